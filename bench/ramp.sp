@@ -1,4 +1,4 @@
-* Amplitude ramp: 1.4 to 3.0 V over 40 us at 3 mA, from a regulated start
+* Amplitude ramp: 1.4 to 3.0 V over 40 us at 3 mA, from the regulated steady state
 .include receiver.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -7,17 +7,18 @@
 .lib cornerDIO.lib dio_tt
 .param vdd=1.2 amp=1.4 amp_end=3.0 iload=3m
 .param tm_en=0 tmode=0
-.param ramp_on=1 tramp0=0.5u tramp=40u tstop=41u tstart=0.2u
+.param vrec0=3.0 n10=1.0 n20=2.0
+.param ramp_on=1 tramp0=0.5u tramp=40u tstart=0.2u
+.param tstop={tramp0+tramp}
 .param ramp_span={amp_end-amp}
+
 ILOAD VREC 0 {iload}
 
-.param vrec0=3.0 n10=1.0 n20=2.0
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 itl1=1000 itl6=1000
 .tran 1n {tstop}
 .save v(VREC)
 
 .meas tran vrec_peak max v(VREC) from={tramp0} to={tstop}
-.meas tran vrec_min min v(VREC) from={tramp0} to={tstop}
+.meas tran vrec_low min v(VREC) from={tramp0} to={tstop}
 .include ../build/monitor/rectifier_vdev.spice
 .control
 quit

@@ -1,6 +1,6 @@
 * Whole-receiver fixture: coil, external capacitors, supplies, load and the macro
 
-* Series-tuned coil, EMF of peak amp between its ends; Q of 30.
+* Series-tuned coil, EMF of peak amp between its ends, Q of 30
 * A ramp bench moves the peak from amp to amp_end over tramp.
 .param ramp_on=0 ramp_span=0 tramp0=0 tramp=1
 BEMF emf0 ACN V='(amp + ramp_on*ramp_span*min(max((time-tramp0)/tramp,0),1)) * sin(2*pi*6.78e6*time)'
@@ -17,14 +17,24 @@ RCF1 xf1 0 20m
 CF2 N2 xf2 100n
 RCF2 xf2 N1 20m
 
-* Pre-charge: VREC, N1 and N2 are held at their starting levels through 50 mOhm
-* that fades out around tpre, so the start does not depend on the operating
-* point converging. A smooth fade, because a switch element stepped the
-* first time point and stopped some runs at 10 ps.
-.param tpre=20n gpre=20
-BPREC VREC 0 I='(v(VREC)-vrec0)*gpre*0.5*(1-tanh((time-tpre)/2n))'
-BPRN1 N1 0 I='(v(N1)-n10)*gpre*0.5*(1-tanh((time-tpre)/2n))'
-BPRN2 N2 0 I='(v(N2)-n20)*gpre*0.5*(1-tanh((time-tpre)/2n))'
+* Steady start
+* VREC, N1, N2 and the tuning capacitor are held at their steady levels
+* through 50 mOhm that fades out around tpre, so the start does not depend on
+* the operating point converging. The tank starts at the zero crossing of its
+* current, with the tuning capacitor at its peak, from the tank law: the EMF
+* supplies the output power plus the coil loss, at pq of control current.
+.param tpre=20n gpre=20 pq=0.4m
+.func itank0() {(amp - sqrt(max(amp*amp - 8*1.42*vrec0*(iload+pq), 0)))/(2*1.42)}
+.func fade() {gpre*0.5*(1-tanh((time-tpre)/2n))}
+BPREC VREC 0 I='(v(VREC)-vrec0)*fade()'
+BPRN1 N1 0 I='(v(N1)-n10)*fade()'
+BPRN2 N2 0 I='(v(N2)-n20)*fade()'
+BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*time))*fade()'
+
+* Solver
+* Gear, because the trapezoidal method rang the coil loop into "timestep too
+* small" at the EMF node. KLU cuts each iteration by about a fifth.
+.option klu method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 itl1=1000 itl6=1000
 
 * VDDA tied to VREC, through a probe for its current
 VIQ VREC VDDA 0
@@ -46,10 +56,11 @@ VTM0 tm00 0 {vdd*(tmode-2*floor(tmode/2))}
 RTM0 tm00 TM_MODE0 1k
 
 * Observation pins, each into a pad's load
-CSTATE STATE 0 1p
+CSTATE1 STATE1 0 1p
+CSTATE0 STATE0 0 1p
 CPUP PUP 0 1p
 CPDOWN PDOWN 0 1p
 
 .include ../ip/rectifier.spice
-XDUT ACP ACN VREC N1 N2 VDDA VDD 0 VREF TM_EN TM_MODE1 TM_MODE0 STATE PUP PDOWN rectifier
+XDUT ACP ACN VREC N1 N2 VDDA VDD 0 VREF TM_EN TM_MODE1 TM_MODE0 STATE1 STATE0 PUP PDOWN rectifier
 

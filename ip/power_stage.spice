@@ -56,10 +56,12 @@ XDS5P ON_S5 g_s5p VREC GND drv_p wn=50u wp=120u
 XDS6 ON_S6 g_s6 VREC GND drv_p wn=70u wp=170u
 XDS7 ON_S7 g_s7 VREC GND drv_p wn=70u wp=170u
 
-* Schottky clamps, 1600 units each: about 0.45 V at 100 mA
-XDPH ACP VREC GND schottky_nbl1 Nx=40 Ny=40
-XDNH ACN VREC GND schottky_nbl1 Nx=40 Ny=40
-XDPL GND ACP GND schottky_nbl1 Nx=40 Ny=40
-XDNL GND ACN GND schottky_nbl1 Nx=40 Ny=40
+* Schottky clamps
+* 400 units: 0.45 V at 20 mA, the residue of a late turn-off, at every
+* corner. A clamp for the full coil current would leak 111 uA at tt.
+XDPH ACP VREC GND schottky_nbl1 Nx=20 Ny=20
+XDNH ACN VREC GND schottky_nbl1 Nx=20 Ny=20
+XDPL GND ACP GND schottky_nbl1 Nx=20 Ny=20
+XDNL GND ACN GND schottky_nbl1 Nx=20 Ny=20
 
 .ends

@@ -15,22 +15,24 @@
 .include lsdn.spice
 .include controller.spice
 
-.subckt rectifier ACP ACN VREC N1 N2 VDDA VDD GND VREF TM_EN TM_MODE1 TM_MODE0 STATE PUP PDOWN
+.subckt rectifier ACP ACN VREC N1 N2 VDDA VDD GND VREF TM_EN TM_MODE1 TM_MODE0 STATE1 STATE0 PUP PDOWN
 
 * Bias and start-up
 XBIAS VDDA GND bgood ibcmp2 ibcmp3 ibcmp4 ibcmp5 ibclk ibcmp1 ibwin ibduty ibdly bias
 XSTD VDDA GND st startup_det
 
 * Clock and active-diode comparators
+* Every sense leg hangs on VDDA, which is tied to VREC outside the macro, so
+* the control current is measured in one pin.
 XCLK VDDA GND ACP ACN ibclk clk clk_cmp
-XCMP2 VDDA GND VREC ACN ibcmp2 run_h c2 cmp_ad
-XCMP3 VDDA GND VREC ACP ibcmp3 run_h c3 cmp_ad
+XCMP2 VDDA GND VDDA ACN ibcmp2 run_h c2 cmp_ad
+XCMP3 VDDA GND VDDA ACP ibcmp3 run_h c3 cmp_ad
 XCMP4 VDDA GND N1 ACP ACN sel ibcmp4 run_h c4 cmp_n1
 XCMP5 VDDA GND N2 ACP ACN sel ibcmp5 top_h c5 cmp_n2
 
 * Loop sensing
-XCMP1 VDDA GND VREC VREF ibcmp1 low_h cmp1
-XWIN VDDA GND VREC VREF ibwin hi_h lo_h window
+XCMP1 VDDA GND VDDA VREF ibcmp1 low_h cmp1
+XWIN VDDA GND VDDA VREF ibwin hi_h lo_h window
 XDUTY VDDA GND ibduty dither_h drst_h pup_h pdown_h duty_det
 
 * Gate logic and power stage
@@ -50,7 +52,7 @@ XDPD VDD VDDA GND pdown_h pdown_c lsdn
 
 * State controller on the core rail
 XCTL VDD GND clk_c st_c bgood_c low_c hi_c lo_c pup_c pdown_c TM_EN TM_MODE1 TM_MODE0
-+ cl0_c cl1_c ch0_c ch1_c bst_c run_c top_c dither_c drst_c STATE PUP PDOWN controller
++ cl0_c cl1_c ch0_c ch1_c bst_c run_c top_c dither_c drst_c STATE1 STATE0 PUP PDOWN controller
 
 * Up to VDDA
 XUL0 VDD VDDA GND cl0_c cl0_h lsup

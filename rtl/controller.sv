@@ -2,10 +2,11 @@
 
 // Mode and state controller of the regulating rectifier. Every decision is
 // taken on the falling edge of the coil clock, half a cycle before the rising
-// edge where the VDDA gate logic loads cfg_low, cfg_high and boost. State 0
-// regulates with 1X and 2X cycles and State 1 with 2X and 3X cycles, cmp1
-// picking the higher mode of the pair. State steps up at the end of a 16-cycle
-// detector window and steps down as soon as VREC overshoots without dithering.
+// edge where the VDDA gate logic loads cfg_low, cfg_high and boost. Each state
+// pairs two adjacent modes (State 0: 1X and boosted 1X, State 1: 1X and 2X,
+// State 2: 2X and 3X) and cmp1 picks the upper mode of the pair while VREC is
+// below target. State steps up at the end of a 16-cycle detector window and
+// steps down at once when VREC overshoots the window.
 
 module controller (
     input  logic       clk,
@@ -25,7 +26,7 @@ module controller (
     output logic       en_top,
     output logic       dither,
     output logic       det_rst,
-    output logic       state,
+    output logic [1:0] state,
     output logic       pup_o,
     output logic       pdown_o
 );
@@ -37,9 +38,15 @@ module controller (
   localparam logic [1:0] VREC = 2'd3;
 
   // mode codes, as tm_mode
-  localparam logic [1:0] MODE_1X = 2'd0;
-  localparam logic [1:0] MODE_2X = 2'd1;
-  localparam logic [1:0] MODE_3X = 2'd3;
+  localparam logic [1:0] MODE_1X       = 2'b00;
+  localparam logic [1:0] MODE_1X_BOOST = 2'b10;
+  localparam logic [1:0] MODE_2X       = 2'b01;
+  localparam logic [1:0] MODE_3X       = 2'b11;
+
+  // states
+  localparam logic [1:0] STATE_LOW  = 2'd0;
+  localparam logic [1:0] STATE_MID  = 2'd1;
+  localparam logic [1:0] STATE_HIGH = 2'd2;
 
   logic       supply_ok;
   logic       ready_meta, ready;
@@ -49,7 +56,7 @@ module controller (
   logic       window_end;
   logic       entered;
   logic       dithered;
-  logic       state_next;
+  logic [1:0] state_next;
   logic [1:0] mode;
   logic [1:0] low_next, high_next;
 
@@ -74,50 +81,49 @@ module controller (
   assign window_end = (window_count == 4'd15);
 
   // state steps
-  // The step is applied to the decision taken on the same edge, so a step
-  // down leaves 3X at once instead of one cycle later.
+  // Before VREC has first entered the window a step down needs only win_hi,
+  // which bounds the overshoot of a start-up. Afterwards it also needs a
+  // window in which the upper mode never ran. The step is applied to the
+  // decision taken on the same edge, so a step down leaves the upper mode at once.
   always_comb begin
     state_next = state;
     if (!tm_en) begin
-      if (state && win_hi && !dithered)
-        state_next = 1'b0;
-      else if (!state && window_end && entered && pup && win_lo)
-        state_next = 1'b1;
+      if (win_hi && state != STATE_LOW && (!entered || !dithered))
+        state_next = state - 2'd1;
+      else if (window_end && pup && win_lo && state != STATE_HIGH)
+        state_next = state + 2'd1;
     end
   end
 
   // mode choice
   always_comb begin
-    if (tm_en) begin
-      case (tm_mode)
-        2'b00:   mode = MODE_1X;
-        2'b11:   mode = MODE_3X;
-        default: mode = MODE_2X;
+    if (tm_en)
+      mode = tm_mode;
+    else
+      case (state_next)
+        STATE_LOW: mode = cmp1 ? MODE_1X_BOOST : MODE_1X;
+        STATE_MID: mode = cmp1 ? MODE_2X : MODE_1X;
+        default:   mode = cmp1 ? MODE_3X : MODE_2X;
       endcase
-    end else if (cmp1) begin
-      mode = state_next ? MODE_3X : MODE_2X;
-    end else begin
-      mode = state_next ? MODE_2X : MODE_1X;
-    end
   end
 
   // rotation tables
   always_comb begin
     case (mode)
-      MODE_1X: begin
-        low_next  = GND;
-        high_next = VREC;
-      end
       MODE_2X: begin
         low_next  = rotation_2x ? N1 : GND;
         high_next = rotation_2x ? VREC : N1;
       end
-      default: begin
+      MODE_3X: begin
         case (rotation_3x)
           2'd0:    begin low_next = GND; high_next = N1;   end
           2'd1:    begin low_next = N1;  high_next = N2;   end
           default: begin low_next = N2;  high_next = VREC; end
         endcase
+      end
+      default: begin
+        low_next  = GND;
+        high_next = VREC;
       end
     endcase
   end
@@ -130,7 +136,7 @@ module controller (
   always_ff @(negedge clk or negedge ready) begin
     if (!ready) begin
       run          <= 1'b0;
-      state        <= 1'b0;
+      state        <= STATE_MID;
       cfg_low      <= GND;
       cfg_high     <= VREC;
       boost        <= 1'b0;
@@ -147,8 +153,9 @@ module controller (
       state    <= state_next;
       cfg_low  <= low_next;
       cfg_high <= high_next;
-      boost    <= (mode == MODE_3X);
-      en_top   <= state_next | (tm_en & (tm_mode == 2'b11));
+      // the boost goes only into an upper mode, never into the braking one
+      boost    <= (mode == MODE_3X) || (mode == MODE_1X_BOOST);
+      en_top   <= (mode == MODE_3X) || (!tm_en && state_next == STATE_HIGH);
       dither   <= cmp1;
 
       if (mode == MODE_2X)

@@ -48,6 +48,7 @@ close $in
 set out [open $folder/.spiceinit w]
 puts $out $init
 puts $out "set num_threads=1"
+puts $out "set xtrtol=7"
 puts $out "set ng_nomodcheck"
 close $out
 
