@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
 
-.PHONY: all rtl monitor build test signoff check regulate sweep-vcr clean
+.PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr clean
 
 all: build
 
@@ -38,6 +38,10 @@ check: test signoff
 # main job: the receiver regulating at 2.2 V and 3 mA, typical corner
 regulate: build
 	signoff sim signoff/rectifier.toml regulate --corner tt --at amp=2.2 --at iload=3m
+
+# CPU seconds a simulated microsecond of the regulate deck, one thread
+speed: build
+	tclsh scripts/speed.tcl
 
 # forced-mode conversion ratio against amplitude, load and mode, typical corner;
 # about 15 CPU-minutes a point, so it runs outside CI and its table is kept

@@ -1,9 +1,24 @@
 #!/usr/bin/env tclsh
 # Run one ngspice deck by hand in its own folder under build/run, one thread.
-# Usage: tclsh scripts/ngrun.tcl DECK ?FOLDER?
+# Usage: tclsh scripts/ngrun.tcl ?-param NAME=VALUE ...? ?-rusage? DECK ?FOLDER?
 
+set overrides {}
+set rusage 0
+while {[string match -* [lindex $argv 0]]} {
+    set option [lindex $argv 0]
+    if {$option eq "-param" && [llength $argv] > 1} {
+        lappend overrides [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    } elseif {$option eq "-rusage"} {
+        set rusage 1
+        set argv [lrange $argv 1 end]
+    } else {
+        puts stderr "ngrun: unknown option $option"
+        exit 2
+    }
+}
 if {[llength $argv] < 1} {
-    puts stderr "usage: ngrun.tcl DECK ?FOLDER?"
+    puts stderr "usage: ngrun.tcl ?-param NAME=VALUE ...? ?-rusage? DECK ?FOLDER?"
     exit 2
 }
 set deck [file normalize [lindex $argv 0]]
@@ -37,8 +52,22 @@ proc expand {path root} {
     return [join $lines \n]
 }
 
+# Overrides go last, where ngspice takes them over the deck's own values,
+# and the usage report goes before the deck's first quit.
+set text [expand $deck $root]
+if {$rusage} {
+    set at [string first "\nquit" $text]
+    if {$at < 0} {
+        puts stderr "ngrun: $deck has no quit to put the usage report before"
+        exit 2
+    }
+    set text "[string range $text 0 $at]rusage all[string range $text $at end]"
+}
+foreach override $overrides {
+    regsub {\n\.end\s*$} $text "\n.param $override\n.end\n" text
+}
 set out [open $folder/$name.sp w]
-puts $out [expand $deck $root]
+puts $out $text
 close $out
 
 # kit start-up file, one thread
