@@ -28,33 +28,35 @@ XMN1 ACP g_mn1 GND GND sg13_hv_nmos w=2000u l=0.45u ng=100
 XMN2 ACN g_mn2 GND GND sg13_hv_nmos w=2000u l=0.45u ng=100
 
 * High sides to VREC, wells on VREC
-* 5000u: 1 ohm at 3 V drive, tt; 8 pF of gate
-XMP1 ACP g_mp1 VREC VREC sg13_hv_pmos w=5000u l=0.4u ng=250
-XMP2 ACN g_mp2 VREC VREC sg13_hv_pmos w=5000u l=0.4u ng=250
+* 7500u: 0.87 ohm at ss_cold, because Mp1 closes the top path of 3X; 12 pF of gate
+XMP1 ACP g_mp1 VREC VREC sg13_hv_pmos w=7500u l=0.4u ng=375
+XMP2 ACN g_mp2 VREC VREC sg13_hv_pmos w=7500u l=0.4u ng=375
 
 * N1 transmission gates
-* N1 sits at 1.0 to 1.5 V, so both halves conduct with only 1.5 to 2 V of drive
-XMP3N ACP g_mp3n N1 GND sg13_hv_nmos w=2000u l=0.45u ng=100
-XMP3P ACP g_mp3p N1 VREC sg13_hv_pmos w=4000u l=0.4u ng=200
-XS5N ACN g_s5n N1 GND sg13_hv_nmos w=2000u l=0.45u ng=100
-XS5P ACN g_s5p N1 VREC sg13_hv_pmos w=4000u l=0.4u ng=200
+* N1 sits at VREC/3 in 3X, where the NMOS half carries most of the current
+* with 1.9 V of drive, and at VREC/2 in 2X, where both halves share it.
+* 3500u and 5000u: 0.9 ohm at VREC/3, ss_cold
+XMP3N ACP g_mp3n N1 GND sg13_hv_nmos w=3500u l=0.45u ng=175
+XMP3P ACP g_mp3p N1 VREC sg13_hv_pmos w=5000u l=0.4u ng=250
+XS5N ACN g_s5n N1 GND sg13_hv_nmos w=3500u l=0.45u ng=175
+XS5P ACN g_s5p N1 VREC sg13_hv_pmos w=5000u l=0.4u ng=250
 
 * N2 switches, PMOS only at about 2 V
-* 6000u: 1 V of back bias from the well on VREC costs a third of the drive
-XS6 ACP g_s6 N2 VREC sg13_hv_pmos w=6000u l=0.4u ng=300
-XS7 ACN g_s7 N2 VREC sg13_hv_pmos w=6000u l=0.4u ng=300
+* 13000u: 0.9 ohm at ss_cold, with 1 V of back bias from the well on VREC
+XS6 ACP g_s6 N2 VREC sg13_hv_pmos w=13000u l=0.4u ng=650
+XS7 ACN g_s7 N2 VREC sg13_hv_pmos w=13000u l=0.4u ng=650
 
 * Gate drivers
 XDMN1 ON_MN1 g_mn1 VREC GND drv_n wn=40u wp=100u
 XDMN2 ON_MN2 g_mn2 VREC GND drv_n wn=40u wp=100u
-XDMP1 ON_MP1 g_mp1 VREC GND drv_p wn=60u wp=150u
-XDMP2 ON_MP2 g_mp2 VREC GND drv_p wn=60u wp=150u
-XDMP3N ON_MP3 g_mp3n VREC GND drv_n wn=40u wp=100u
-XDMP3P ON_MP3 g_mp3p VREC GND drv_p wn=50u wp=120u
-XDS5N ON_S5 g_s5n VREC GND drv_n wn=40u wp=100u
-XDS5P ON_S5 g_s5p VREC GND drv_p wn=50u wp=120u
-XDS6 ON_S6 g_s6 VREC GND drv_p wn=70u wp=170u
-XDS7 ON_S7 g_s7 VREC GND drv_p wn=70u wp=170u
+XDMP1 ON_MP1 g_mp1 VREC GND drv_p wn=90u wp=225u
+XDMP2 ON_MP2 g_mp2 VREC GND drv_p wn=90u wp=225u
+XDMP3N ON_MP3 g_mp3n VREC GND drv_n wn=70u wp=175u
+XDMP3P ON_MP3 g_mp3p VREC GND drv_p wn=60u wp=150u
+XDS5N ON_S5 g_s5n VREC GND drv_n wn=70u wp=175u
+XDS5P ON_S5 g_s5p VREC GND drv_p wn=60u wp=150u
+XDS6 ON_S6 g_s6 VREC GND drv_p wn=150u wp=370u
+XDS7 ON_S7 g_s7 VREC GND drv_p wn=150u wp=370u
 
 * Schottky clamps
 * 400 units: 0.45 V at 20 mA, the residue of a late turn-off, at every
