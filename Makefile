@@ -17,11 +17,16 @@ $(BUILD)/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
-monitor: $(BUILD)/monitor/rectifier_vdev.spice
+monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/clk_cmp_vdev.spice
 
 $(BUILD)/monitor/rectifier_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice)
 	mkdir -p $(BUILD)/monitor
 	tclsh scripts/vdev_monitor.tcl ip/rectifier.spice rectifier xdut > $@
+
+# block benches: the instance and its bench nodes in port order
+$(BUILD)/monitor/clk_cmp_vdev.spice: scripts/vdev_monitor.tcl ip/clk_cmp.spice
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ ip/clk_cmp.spice clk_cmp x1 vdda 0 acp acn ib1 clk
 
 test: build
 	tclsh tests/run_all.tcl

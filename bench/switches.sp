@@ -41,9 +41,15 @@ ILMP3 0 a8 {itest}
 XLMP a9 b9 r2 nl q9 0 0 0 r2 0 0 0 0 0 power_stage
 ILMP a9 0 {itest}
 
-* One clamp, forward at 20 mA and reverse at VREC
-XCF cf 0 0 schottky_nbl1 Nx=20 Ny=20
-ICF 0 cf 20m
+* Clamps of two stages with every switch off, 20 mA past each rail
+XCLA cla clb r1 m10 q10 0 0 0 0 0 0 0 0 0 power_stage
+ICLA cla 0 20m
+ICLB 0 clb 20m
+XCLC clc cld r1 m11 q11 0 0 0 0 0 0 0 0 0 power_stage
+ICLC 0 clc 20m
+ICLD cld 0 20m
+
+* One clamp reverse-biased at VREC
 VCR cr 0 {vrec}
 XCR 0 cr 0 schottky_nbl1 Nx=20 Ny=20
 
@@ -85,7 +91,16 @@ let path_2x_low_ohm = ron_mn_low + ron_mp3_low
 if ron_mp3_low + ron_mp_low gt path_2x_low_ohm
   let path_2x_low_ohm = ron_mp3_low + ron_mp_low
 end
-let clamp_drop_v = v(cf)
+let clamp_drop_v = -v(cla)
+if v(clb) - v(r1) gt clamp_drop_v
+  let clamp_drop_v = v(clb) - v(r1)
+end
+if v(clc) - v(r1) gt clamp_drop_v
+  let clamp_drop_v = v(clc) - v(r1)
+end
+if -v(cld) gt clamp_drop_v
+  let clamp_drop_v = -v(cld)
+end
 let clamp_leak_ua = -1e6*i(vcr)
 print ron_mn ron_mp ron_mp3_2x ron_mp3_3x ron_s5_3x ron_s6_3x
 print path_3x_ohm path_2x_low_ohm ron_mn_low ron_mp3_low ron_mp_low

@@ -1,28 +1,33 @@
-* tb_clk_cmp: clock comparator on the series-tuned coil with a Schottky bridge, edges per cycle and blanking time
+* tb_clk_cmp: clock comparator on the series-tuned coil with a Schottky bridge
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
+.temp 27
 .include ../ip/clk_cmp.spice
 .option method=gear reltol=1e-4
 
 .param vrec=3.0
 .param amp=2.2
 .param freq=6.78meg
+.param tstart=0.1u
+* the bias block gives 2.02, 1.66 and 2.58 uA at tt, ss_cold and ff_hot
+.param ibias=2u
 
-* supply and bias
+* supply and bias, block pins metered
 VSUP vsup 0 {vrec}
 VMDDA vsup vdda 0
-IBREF bref 0 2u
-XMB1 bref bref vsup vsup sg13_hv_pmos w=2u l=2u
-XMB2 ib1 bref vsup vsup sg13_hv_pmos w=2u l=2u
-XMB3 ib2 bref vsup vsup sg13_hv_pmos w=2u l=2u
 VMDDA2 vsup vdda2 0
+IBREF bref 0 {ibias}
+XMB1 bref bref vsup vsup sg13_hv_pmos w=2u l=2u
+XMB2 ibm1 bref vsup vsup sg13_hv_pmos w=2u l=2u
+XMB3 ib2 bref vsup vsup sg13_hv_pmos w=2u l=2u
+VMIB ibm1 ib1 0
 
 * coil, EMF in series with 1.42 Ohm, 1 uH and 551 pF
-* At 2.2 V the bridge does not conduct, so the terminals carry a clean sine.
-* Raise amp to 3.6 or 4.5 V to make the bridge conduct and the coil ring.
+* At 2.2 V and VREC 3.0 V the bridge does not conduct, so the terminals carry
+* a clean sine. An amp of 4.5 makes the bridge conduct and the coil ring.
 VEMF emf acn SIN(0 {amp} {freq})
 RCOIL emf c1 1.42
 LCOIL c1 c2 1u
@@ -40,75 +45,132 @@ ILOAD rail 0 3m
 X1 vdda 0 acp acn ib1 clk clk_cmp
 CL1 clk 0 50f
 
-* second comparator on a source
-* 2.8 us: one crossing and a bounce back 10 ns later
-* 3.0 us: 150 ns of 40 MHz ringing across zero
-* 3.3 us: 1 mV/ns ramps for the hysteresis
-VBN bn 0 1.5
+* second comparator on a source, 0.5 V either side of half of VREC
+* 0.3 us: a rising step that falls back 10 ns later, so CLK2 falls when
+*         the blanking after its rising edge ends
+* 0.7 us: the same for a falling step
+* 1.0 us: 150 ns of 40 MHz ringing across zero
+* 1.25 us: ramps at 1 mV/ns up and down for the hysteresis
+.param vlo={vrec/2-0.5} vhi={vrec/2+0.5} vrlo={vrec/2-0.2} vrhi={vrec/2+0.2}
+VBN bn 0 {vrec/2}
 RBN bn acn2 50
 CBN acn2 0 10p
-VBP bp 0 PWL(0 1.0 2.8u 1.0 2.801u 2.0 2.811u 2.0 2.812u 1.0
-+ 3.0u 1.0 3.001u 2.0 3.0125u 2.0 3.0135u 1.0 3.025u 1.0 3.026u 2.0 3.0375u 2.0 3.0385u 1.0
-+ 3.05u 1.0 3.051u 2.0 3.0625u 2.0 3.0635u 1.0 3.075u 1.0 3.076u 2.0 3.0875u 2.0 3.0885u 1.0
-+ 3.1u 1.0 3.101u 2.0 3.1125u 2.0 3.1135u 1.0 3.125u 1.0 3.126u 2.0 3.1375u 2.0 3.1385u 1.0
-+ 3.15u 1.0 3.151u 2.0 3.25u 2.0 3.251u 1.3 3.3u 1.3 3.7u 1.7 3.75u 1.7 4.15u 1.3)
+VBP bp 0 PWL(0 {vlo} 0.3u {vlo} 0.301u {vhi} 0.311u {vhi} 0.312u {vlo}
++ 0.5u {vlo} 0.501u {vhi} 0.7u {vhi} 0.701u {vlo} 0.711u {vlo} 0.712u {vhi}
++ 0.9u {vhi} 0.901u {vlo}
++ 1.0u {vlo} 1.001u {vhi} 1.0125u {vhi} 1.0135u {vlo} 1.025u {vlo} 1.026u {vhi} 1.0375u {vhi} 1.0385u {vlo}
++ 1.05u {vlo} 1.051u {vhi} 1.0625u {vhi} 1.0635u {vlo} 1.075u {vlo} 1.076u {vhi} 1.0875u {vhi} 1.0885u {vlo}
++ 1.1u {vlo} 1.101u {vhi} 1.1125u {vhi} 1.1135u {vlo} 1.125u {vlo} 1.126u {vhi} 1.1375u {vhi} 1.1385u {vlo}
++ 1.2u {vlo} 1.25u {vrlo} 1.65u {vrhi} 1.7u {vrhi} 2.1u {vrlo})
 RBP bp acp2 50
 CBP acp2 0 10p
 X2 vdda2 0 acp2 acn2 ib2 clk2 clk_cmp
 CL2 clk2 0 50f
 
-.tran 0.1n 4.15u
+.tran 0.5n 2.1u
+.save v(acp) v(acn) v(clk) v(acp2) v(acn2) v(clk2) v(vdda) i(vmdda) i(vmib)
+
+* device voltages of X1, from scripts/vdev_monitor.tcl; this also runs the analysis
+.include ../build/monitor/clk_cmp_vdev.spice
 
 .control
-run
 let vmid = v(vdda)[0]/2
 let tper = 1/6.78e6
+let t0 = 0.62e-6
+let t1 = t0 + 8*tper
 
-* CLK edges on the coil over 12 cycles
-let t0 = 1.0e-6
-let t1 = t0 + 12*tper
+* Every measure is reset first, because a failed one keeps its old value.
+let tx_r = 0
+let tc_r = 0
+let tx_f = 0
+let tc_f = 0
+let tb1 = 0
+let tb2 = 0
+let tb3 = 0
+let tb4 = 0
+let tr1 = 0
+let tr2 = 0
+let th_r = 0
+let th_f = 0
+
+* CLK edges on the coil over eight cycles
 let n = length(time)
 let up = v(clk) gt vmid
 let flips = abs(up[1,n-1] - up[0,n-2]) * (time[1,n-1] gt t0) * (time[1,n-1] lt t1)
-let n_edges = mean(flips) * length(flips)
-let edges_per_cycle = n_edges / 12
+let edges_per_cycle = mean(flips)*length(flips) / 8
 
-* delay from the zero crossing of ACP minus ACN to CLK
+* delay from the first zero crossing of ACP minus ACN to CLK
+* At amplitudes where the coil rings, the terminals cross zero several times
+* within 10 ns, so the crossing is sought in the 40 ns before each CLK edge.
 let vd = v(acp) - v(acn)
-meas tran tx_r when vd=0 rise=1 from=1.0u
-meas tran tc_r when v(clk)=vmid rise=1 from=1.0u
-meas tran tx_f when vd=0 fall=1 from=1.0u
-meas tran tc_f when v(clk)=vmid fall=1 from=1.0u
-let t_rise = tc_r - tx_r
-let t_fall = tc_f - tx_f
+meas tran tc_r when v(clk)=vmid rise=1 from=$&t0
+meas tran tc_f when v(clk)=vmid fall=1 from=$&t0
+let tw_r = tc_r - 40e-9
+let tw_f = tc_f - 40e-9
+meas tran tx_r when vd=0 rise=1 from=$&tw_r to=$&tc_r
+meas tran tx_f when vd=0 fall=1 from=$&tw_f to=$&tc_f
+let t_rise_ns = (tc_r - tx_r)*1e9
+let t_fall_ns = (tc_f - tx_f)*1e9
 
-* blanking: CLK2 rises at the crossing and falls when the blanking ends
-meas tran tb_up when v(clk2)=vmid rise=1 from=2.7u to=2.9u
-meas tran tb_dn when v(clk2)=vmid fall=1 from=2.8u to=2.95u
-let blank_time = tb_dn - tb_up
+* blanking after each edge of CLK2
+meas tran tb1 when v(clk2)=vmid rise=1 from=0.29u to=0.45u
+meas tran tb2 when v(clk2)=vmid fall=1 from=0.29u to=0.45u
+meas tran tb3 when v(clk2)=vmid fall=1 from=0.69u to=0.85u
+meas tran tb4 when v(clk2)=vmid rise=1 from=0.69u to=0.85u
+let blank_rise_ns = (tb2 - tb1)*1e9
+let blank_fall_ns = (tb4 - tb3)*1e9
 
-* ringing: spacing of the first CLK2 edges in the burst
-meas tran tr1 when v(clk2)=vmid cross=1 from=2.99u to=3.25u
-meas tran tr2 when v(clk2)=vmid cross=2 from=2.99u to=3.25u
-let ring_spacing = tr2 - tr1
+* edges during the 40 MHz burst and their spacing
+let up2 = v(clk2) gt vmid
+let burst = abs(up2[1,n-1] - up2[0,n-2]) * (time[1,n-1] gt 0.99e-6) * (time[1,n-1] lt 1.2e-6)
+let ring_edges = mean(burst)*length(burst)
+meas tran tr1 when v(clk2)=vmid cross=1 from=0.99u to=1.2u
+meas tran tr2 when v(clk2)=vmid cross=2 from=0.99u to=1.2u
+let ring_spacing_ns = (tr2 - tr1)*1e9
 
-* hysteresis on the slow ramps
+* hysteresis at ACP minus ACN on the slow ramps
 let vd2 = v(acp2) - v(acn2)
-meas tran th_r when v(clk2)=vmid rise=1 from=3.3u to=3.7u
+meas tran th_r when v(clk2)=vmid rise=1 from=1.25u to=1.65u
 meas tran vh_rise find vd2 at=th_r
-meas tran th_f when v(clk2)=vmid fall=1 from=3.75u to=4.15u
+meas tran th_f when v(clk2)=vmid fall=1 from=1.7u to=2.1u
 meas tran vh_fall find vd2 at=th_f
+let vh_rise_mv = vh_rise*1e3
+let vh_fall_mv = vh_fall*1e3
 
-meas tran idd avg i(vmdda) from=1.0u to=2.4u
+* supply and bias pin current of X1 while it switches
+meas tran idd avg i(vmdda) from=$&t0 to=$&t1
+meas tran ibpin avg i(vmib) from=$&t0 to=$&t1
+let iq_ua = (idd + ibpin)*1e6
 
-print n_edges
+* largest excursion of an inner node beyond GND or VDDA of X1
+* The divider nodes are left out, because they follow the terminals.
+let won = time ge $&vdev_tstart
+let rail_excess = -1
+foreach node tail mirror stage1 hyst sign rise fall up down latch pb
+  let above = vecmax((v(x1.$node) - v(vdda)) * won)
+  let below = vecmax(-v(x1.$node) * won)
+  if above gt rail_excess
+    let rail_excess = above
+  end
+  if below gt rail_excess
+    let rail_excess = below
+  end
+end
+let rail_excess_mv = rail_excess*1e3
+
+let found = (tx_r gt 0) * (tc_r gt 0) * (tx_f gt 0) * (tc_f gt 0) * (tb1 gt 0) * (tb2 gt 0) * (tb3 gt 0) * (tb4 gt 0) * (tr1 gt 0) * (tr2 gt 0) * (th_r gt 0) * (th_f gt 0)
+print found
 print edges_per_cycle
-print t_rise
-print t_fall
-print blank_time
-print ring_spacing
-print vh_rise
-print vh_fall
-print idd
+print t_rise_ns
+print t_fall_ns
+print blank_rise_ns
+print blank_fall_ns
+print ring_edges
+print ring_spacing_ns
+print vh_rise_mv
+print vh_fall_mv
+print iq_ua
+print rail_excess_mv
+quit
 .endc
 .end
