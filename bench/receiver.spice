@@ -33,8 +33,11 @@ BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*time))*fad
 
 * Solver
 * Gear, because the trapezoidal method rang the coil loop into "timestep too
-* small" at the EMF node. KLU cuts each iteration by about a fifth.
-.option klu method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 itl1=1000 itl6=1000
+* small" at the EMF node. KLU cuts each iteration by about a fifth. Every
+* node, device-internal ones too, gets 5 fF to ground: the kit's Schottky
+* model has a substrate PNP whose internal collector node has no capacitance,
+* and without it the clamps stopped every closed-loop run within 0.2 to 0.8 us.
+.option klu method=gear reltol=1e-3 rshunt=1e12 cshunt=5e-15 gmin=1e-11 itl1=1000 itl6=1000
 
 * VDDA tied to VREC, through a probe for its current
 VIQ VREC VDDA 0
