@@ -17,7 +17,8 @@ $(BUILD)/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
-monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/clk_cmp_vdev.spice
+monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/clk_cmp_vdev.spice \
+  $(BUILD)/monitor/gate_logic_vdev.spice
 
 $(BUILD)/monitor/rectifier_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice)
 	mkdir -p $(BUILD)/monitor
@@ -27,6 +28,11 @@ $(BUILD)/monitor/rectifier_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.
 $(BUILD)/monitor/clk_cmp_vdev.spice: scripts/vdev_monitor.tcl ip/clk_cmp.spice
 	mkdir -p $(BUILD)/monitor
 	tclsh scripts/vdev_monitor.tcl -o $@ ip/clk_cmp.spice clk_cmp x1 vdda 0 acp acn ib1 clk
+
+$(BUILD)/monitor/gate_logic_vdev.spice: scripts/vdev_monitor.tcl ip/gate_logic.spice
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ ip/gate_logic.spice gate_logic xgl vdda_gl 0 clk run st \
+	  cl0 cl1 ch0 ch1 bst c2 c3 c4 c5 ibdly sel on_mn1 on_mn2 on_mp1 on_mp2 on_mp3 on_s5 on_s6 on_s7
 
 test: build
 	tclsh tests/run_all.tcl

@@ -1,15 +1,21 @@
-* tb_gate_logic: gate logic into the power stage, edge-to-gate delay, overlap and boost interval
+* tb_gate_logic: gate logic into the power stage, edge-to-gate delay, overlap and boost intervals
 
 .include ../ip/gate_logic.spice
 .include ../ip/power_stage.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
+.lib cornerRES.lib res_typ
+.temp 27
 .option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
 
 .param vdd=1.2 vrec=3.0
 .param tper={1/6.78meg}
+* A hold is only recognised when it closes before the comparators rise, so tcmp must exceed
+* the edge-to-gate delay (30 ns for a run at VDDA 1.4 V).
 .param t0=20n tcfg=3n tcmp=10n
+.param ncycle=13
+.param tstart={t0+tper/2-1n}
 
 * tb(k): the configuration of cycle k is set tcfg after the falling edge ahead of its rising edge
 .func tb(k) {t0 + (k-0.5)*tper + tcfg}
@@ -25,14 +31,16 @@ VCLK clks 0 PULSE(0 {vrec} {t0-0.5n} 1n 1n {tper/2-1n} {tper})
 RCLK clks clk 1k
 
 * configuration sequence by cycle
-* 0 1X, 1 2X bottom, 2 2X upper, 3 2X bottom, 4 3X bottom, 5 3X middle, 6 3X top, 7 to 10 1X
+* 0 1X, 1 2X bottom, 2 2X upper, 3 2X bottom, 4 3X bottom, 5 3X middle, 6 3X top,
+* 7 and 8 1X, 9 to 11 boosted 1X, 12 1X
 VCL0 cl0s 0 PWL(0 0 {tb(2)} 0 {tb(2)+0.5n} {vrec} {tb(3)} {vrec} {tb(3)+0.5n} 0
 + {tb(5)} 0 {tb(5)+0.5n} {vrec} {tb(6)} {vrec} {tb(6)+0.5n} 0)
 VCL1 cl1s 0 PWL(0 0 {tb(6)} 0 {tb(6)+0.5n} {vrec} {tb(7)} {vrec} {tb(7)+0.5n} 0)
 VCH0 ch0s 0 PWL(0 {vrec} {tb(5)} {vrec} {tb(5)+0.5n} 0 {tb(6)} 0 {tb(6)+0.5n} {vrec})
 VCH1 ch1s 0 PWL(0 {vrec} {tb(1)} {vrec} {tb(1)+0.5n} 0 {tb(2)} 0 {tb(2)+0.5n} {vrec}
 + {tb(3)} {vrec} {tb(3)+0.5n} 0 {tb(5)} 0 {tb(5)+0.5n} {vrec})
-VBST bsts 0 PWL(0 0 {tb(4)} 0 {tb(4)+0.5n} {vrec} {tb(7)} {vrec} {tb(7)+0.5n} 0)
+VBST bsts 0 PWL(0 0 {tb(4)} 0 {tb(4)+0.5n} {vrec} {tb(7)} {vrec} {tb(7)+0.5n} 0
++ {tb(9)} 0 {tb(9)+0.5n} {vrec} {tb(12)} {vrec} {tb(12)+0.5n} 0)
 RCL0 cl0s cl0 1k
 RCL1 cl1s cl1 1k
 RCH0 ch0s ch0 1k
@@ -58,7 +66,7 @@ RC4 cns c4 1k
 RC5 cns c5 1k
 
 XGL vdda_gl 0 clk run st cl0 cl1 ch0 ch1 bst c2 c3 c4 c5 ibdly sel
-+ on_mn1 on_mn2 on_mp1 on_mp2 on_mp3 on_s5 on_s6 on_s7 gate_logic
++ on_mn1 on_mn2 on_mp1 on_mp2 on_mp3 on_s5 on_s6 on_s7 gate_logic boost_1x=20n boost_3x=25n
 CSEL sel 0 20f
 
 * power stage, terminals on mid-level sources
@@ -70,13 +78,14 @@ RACN acns acn 10
 VN1 n1 0 {vrec/2}
 VN2 n2 0 {2*vrec/3}
 
-.tran 0.2n {t0+10*tper+25n}
+.tran 0.2n {t0+ncycle*tper+25n}
+.save v(clk) v(run) v(c4) v(vrec) i(vmdda) v(xps.g_mn1) v(xps.g_mn2) v(xps.g_mp1) v(xps.g_mp2)
++ v(xps.g_mp3n) v(xps.g_mp3p) v(xps.g_s5n) v(xps.g_s5p) v(xps.g_s6) v(xps.g_s7)
+
+* device voltages of the gate logic, from scripts/vdev_monitor.tcl; this also runs the analysis
+.include ../build/monitor/gate_logic_vdev.spice
 
 .control
-save clk run c4 vrec vmdda#branch xps.g_mn1 xps.g_mn2 xps.g_mp1 xps.g_mp2 xps.g_mp3n xps.g_mp3p
-+ xps.g_s5n xps.g_s5p xps.g_s6 xps.g_s7
-run
-
 let vhalf = v(vrec)[0]/2
 let n = length(time)
 let dt = time[1,n-1] - time[0,n-2]
@@ -151,10 +160,16 @@ let tstart = edges[2] - 1n
 
 * held switches: delay from the clock edge, boost hold width
 * A switch counts as held when it closes after a clock edge with no comparator or RUN edge since.
+* Boost holds of cycles 4 to 6 are 3X, those of cycles 9 to 11 boosted 1X.
 let t_edge_gate = 0
-let t_boost_min = 1
-let t_boost_max = 0
-let nboost = 0
+let tfirst = ton_clk[1]
+let tcycle = ton_clk[2] - ton_clk[1]
+foreach mode one three
+  let b_min_$mode = 1
+  let b_max_$mode = 0
+  let b_sum_$mode = 0
+  let b_n_$mode = 0
+end
 foreach sw mn1 mn2 mp1 mp2 mp3 s5 s6 s7
   let ev = ton_$sw
   let k = 1
@@ -175,12 +190,26 @@ foreach sw mn1 mn2 mp1 mp2 mp3 s5 s6 s7
       let trunf = vecmin(toff_run + 10*(toff_run le t))
       if toffn < tnext and toffn < trunn and toffn < trunf
         let width = toffn - t
-        let nboost = nboost + 1
-        if width < t_boost_min
-          let t_boost_min = width
+        let cycle = floor((t - tfirst)/tcycle)
+        set mode = none
+        if cycle ge 4 and cycle le 6
+          set mode = three
         end
-        if width > t_boost_max
-          let t_boost_max = width
+        if cycle ge 9 and cycle le 11
+          set mode = one
+        end
+        strcmp other $mode none
+        if $other = 0
+          echo "hold of $sw outside a boosted cycle at $&t s"
+        else
+          let b_n_$mode = b_n_$mode + 1
+          let b_sum_$mode = b_sum_$mode + width
+          if width < b_min_$mode
+            let b_min_$mode = width
+          end
+          if width > b_max_$mode
+            let b_max_$mode = width
+          end
         end
       end
     end
@@ -261,15 +290,22 @@ let iq = mean(i(vmdda)[0,n-2] * dt * (tw ge tstart)) * (n-1) / (time[n-1] - tsta
 let t_edge_gate_ns = t_edge_gate*1e9
 let t_overlap_ns = t_overlap*1e9
 let t_gap_ns = t_gap*1e9
-let t_boost_ns = t_boost_min*1e9
-let t_boost_max_ns = t_boost_max*1e9
 let iq_ua = iq*1e6
-echo "boost holds: $&nboost, $&t_boost_ns to $&t_boost_max_ns ns"
+let boost_1x_ns = b_sum_one/max(b_n_one, 1)*1e9
+let boost_3x_ns = b_sum_three/max(b_n_three, 1)*1e9
+foreach mode one three
+  let lo = b_min_$mode*1e9
+  let hi = b_max_$mode*1e9
+  let count = b_n_$mode
+  echo "boost holds, $mode: $&count, $&lo to $&hi ns"
+end
 echo "t_edge_gate_ns = $&t_edge_gate_ns"
 echo "t_overlap_ns = $&t_overlap_ns"
 echo "t_gap_ns = $&t_gap_ns"
-echo "t_boost_ns = $&t_boost_ns"
+echo "boost_1x_ns = $&boost_1x_ns"
+echo "boost_3x_ns = $&boost_3x_ns"
 echo "iq_ua = $&iq_ua"
+rusage time
 quit
 .endc
 .end

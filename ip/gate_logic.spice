@@ -1,193 +1,209 @@
-* Gate logic on VDDA: configuration register, break-before-make, boost interval, lockout
+* Gate logic on VDDA: configuration register, break-before-make, boost intervals, lockout
 
 * Cells
-.subckt gl_inv a y vdda gnd wn=1u wp=2u
+.subckt gl_inv a y vdda gnd wn=0.5u wp=1u
 XMP y a vdda vdda sg13_hv_pmos w={wp} l=0.4u
 XMN y a gnd gnd sg13_hv_nmos w={wn} l=0.45u
 .ends
 
 .subckt gl_nand2 a b y vdda gnd
-XMPA y a vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMPB y b vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMNA y a m gnd sg13_hv_nmos w=2u l=0.45u
-XMNB m b gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMPA y a vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMPB y b vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMNA y a m gnd sg13_hv_nmos w=1u l=0.45u
+XMNB m b gnd gnd sg13_hv_nmos w=1u l=0.45u
 .ends
 
-.subckt gl_nand3 a b c y vdda gnd
-XMPA y a vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMPB y b vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMPC y c vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMNA y a m1 gnd sg13_hv_nmos w=3u l=0.45u
-XMNB m1 b m2 gnd sg13_hv_nmos w=3u l=0.45u
-XMNC m2 c gnd gnd sg13_hv_nmos w=3u l=0.45u
+.subckt gl_nor2 a b y vdda gnd wn=0.5u wp=2u
+XMPA m a vdda vdda sg13_hv_pmos w={wp} l=0.4u
+XMPB y b m vdda sg13_hv_pmos w={wp} l=0.4u
+XMNA y a gnd gnd sg13_hv_nmos w={wn} l=0.45u
+XMNB y b gnd gnd sg13_hv_nmos w={wn} l=0.45u
 .ends
 
-.subckt gl_nor2 a b y vdda gnd
-XMPA m a vdda vdda sg13_hv_pmos w=4u l=0.4u
-XMPB y b m vdda sg13_hv_pmos w=4u l=0.4u
-XMNA y a gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMNB y b gnd gnd sg13_hv_nmos w=1u l=0.45u
+.subckt gl_nor3 a b c y vdda gnd
+XMPA m1 a vdda vdda sg13_hv_pmos w=3u l=0.4u
+XMPB m2 b m1 vdda sg13_hv_pmos w=3u l=0.4u
+XMPC y c m2 vdda sg13_hv_pmos w=3u l=0.4u
+XMNA y a gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMNB y b gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMNC y c gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 .ends
 
-* Transmission gate, on while en is high
+.subckt gl_nand4 a b c d y vdda gnd
+XMPA y a vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMPB y b vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMPC y c vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMPD y d vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMNA y a m1 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMNB m1 b m2 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMNC m2 c m3 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMND m3 d gnd gnd sg13_hv_nmos w=1.5u l=0.45u
+.ends
+
+* y = not(a or (b and c))
+.subckt gl_aoi21 a b c y vdda gnd
+XMPA m a vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMPB y b m vdda sg13_hv_pmos w=2u l=0.4u
+XMPC y c m vdda sg13_hv_pmos w=2u l=0.4u
+XMNA y a gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMNB y b n gnd sg13_hv_nmos w=1u l=0.45u
+XMNC n c gnd gnd sg13_hv_nmos w=1u l=0.45u
+.ends
+
+* y = not((a or b) and (c or d))
+.subckt gl_oai22 a b c d y vdda gnd
+XMPA m1 a vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMPB y b m1 vdda sg13_hv_pmos w=2u l=0.4u
+XMPC m2 c vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMPD y d m2 vdda sg13_hv_pmos w=2u l=0.4u
+XMNA y a n gnd sg13_hv_nmos w=1u l=0.45u
+XMNB y b n gnd sg13_hv_nmos w=1u l=0.45u
+XMNC n c gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMND n d gnd gnd sg13_hv_nmos w=1u l=0.45u
+.ends
+
+* y = not((a or b) and (c or d) and e)
+.subckt gl_oai221 a b c d e y vdda gnd
+XMPA m1 a vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMPB y b m1 vdda sg13_hv_pmos w=2u l=0.4u
+XMPC m2 c vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMPD y d m2 vdda sg13_hv_pmos w=2u l=0.4u
+XMPE y e vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMNA y a n1 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMNB y b n1 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMNC n1 c n2 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMND n1 d n2 gnd sg13_hv_nmos w=1.5u l=0.45u
+XMNE n2 e gnd gnd sg13_hv_nmos w=1.5u l=0.45u
+.ends
+
 .subckt gl_tg a b en enb vdda gnd
-XMN a en b gnd sg13_hv_nmos w=1u l=0.45u
-XMP a enb b vdda sg13_hv_pmos w=2u l=0.4u
+XMN a en b gnd sg13_hv_nmos w=0.5u l=0.45u
+XMP a enb b vdda sg13_hv_pmos w=1u l=0.4u
 .ends
 
-* Rising-edge flip-flop, true single-phase clock
-.subckt gl_dff d ck q qb vdda gnd
-XM1 a d vdda vdda sg13_hv_pmos w=2u l=0.4u
-XM2 x ck a vdda sg13_hv_pmos w=2u l=0.4u
-XM3 x d gnd gnd sg13_hv_nmos w=1u l=0.45u
-XM4 y ck vdda vdda sg13_hv_pmos w=2u l=0.4u
-XM5 y x b gnd sg13_hv_nmos w=2u l=0.45u
-XM6 b ck gnd gnd sg13_hv_nmos w=2u l=0.45u
-XM7 qb y vdda vdda sg13_hv_pmos w=2u l=0.4u
-XM8 qb ck c gnd sg13_hv_nmos w=2u l=0.45u
-XM9 c y gnd gnd sg13_hv_nmos w=2u l=0.45u
-XQ qb q vdda gnd gl_inv
-* weak keeper on qb, so the state is static and has an operating point
-XKP qb q vdda vdda sg13_hv_pmos w=0.3u l=2u
-XKN qb q gnd gnd sg13_hv_nmos w=0.3u l=3u
+* Latch, transparent while en is high; q is the stored node, held by a weak keeper
+.subckt gl_latch d en enb q qb vdda gnd
+XTN d en q gnd sg13_hv_nmos w=0.5u l=0.45u
+XTP d enb q vdda sg13_hv_pmos w=1u l=0.4u
+XMP qb q vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMN qb q gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XKP q qb vdda vdda sg13_hv_pmos w=0.3u l=2u
+XKN q qb gnd gnd sg13_hv_nmos w=0.3u l=3u
 .ends
 
-* Set-reset latch of two NOR gates, q high after s until r
-.subckt gl_srl s r q vdda gnd
-XN1 r qb q vdda gnd gl_nor2
-XN2 s q qb vdda gnd gl_nor2
+* Break-before-make delays: an inverter whose one edge is slowed by a long device into a capacitor.
+* The slow node drives a single small gate, so the crowbar current stays short.
+.subckt gl_slowrise a y vdda gnd
+XMP y a vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XMN y a gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XC y gnd cap_cmim w=3.5u l=3.5u
 .ends
 
-* Rising edge delayed by about 2.5 ns, falling edge at once: break-before-make.
-* The weak inverter into 70 fF sets the delay; the opening path uses up about 1 ns of it.
-.subckt gl_bbm a y vdda gnd
-XD1 a d1 vdda gnd gl_inv wn=0.3u wp=0.6u
-XC1 d1 gnd cap_cmim w=7u l=7u
-XD2 d1 d2 vdda gnd gl_inv wn=0.3u wp=0.6u
-XA a d2 yb vdda gnd gl_nand2
-XO yb y vdda gnd gl_inv
-.ends
-
-* Boost interval: y rises about 25 ns after a rises, falls with it.
-* 2 uA of mirrored bias charges about 35 fF to the inverter threshold; the reset device empties it at once.
-.subckt gl_dly25 a y vbn vdda gnd
-XMS p vbn gnd gnd sg13_hv_nmos w=2u l=2u
-XMPD p p vdda vdda sg13_hv_pmos w=4u l=2u
-XMPO c p vdda vdda sg13_hv_pmos w=4u l=2u
-XAI a ab vdda gnd gl_inv
-XMR c ab gnd gnd sg13_hv_nmos w=2u l=0.45u
-XCD c gnd cap_cmim w=4.4u l=4.4u
-XS1 c s1 vdda gnd gl_inv wn=1u wp=1u
-XS2 s1 y vdda gnd gl_inv
+.subckt gl_slowfall a y vdda gnd
+XMP y a vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMN y a gnd gnd sg13_hv_nmos w=0.3u l=3.5u
+XC y gnd cap_cmim w=3.5u l=3.5u
 .ends
 
 .subckt gate_logic VDDA GND CLK RUN ST CL0 CL1 CH0 CH1 BST C2 C3 C4 C5 IBDLY SEL
-+ ON_MN1 ON_MN2 ON_MP1 ON_MP2 ON_MP3 ON_S5 ON_S6 ON_S7
++ ON_MN1 ON_MN2 ON_MP1 ON_MP2 ON_MP3 ON_S5 ON_S6 ON_S7 boost_1x=20n boost_3x=25n
 
 * Phases
-XPA0 CLK pab VDDA GND gl_inv wn=2u wp=4u
-XPA pab pa VDDA GND gl_inv wn=4u wp=8u
-XPB pa pb VDDA GND gl_inv wn=4u wp=8u
-XSEL pab SEL VDDA GND gl_inv wn=4u wp=8u
+XPB CLK phase_b VDDA GND gl_inv
+XPA phase_b SEL VDDA GND gl_inv wn=1u wp=2u
 
-* Configuration register, loaded at the rising clock edge
-XRL0 CL0 pa l0 l0b VDDA GND gl_dff
-XRL1 CL1 pa l1 l1b VDDA GND gl_dff
-XRH0 CH0 pa h0 h0b VDDA GND gl_dff
-XRH1 CH1 pa h1 h1b VDDA GND gl_dff
-XRB BST pa b bb VDDA GND gl_dff
+* Run gate and phase windows
+* Each window opens a break-before-make after its phase starts and closes at once.
+XRUN RUN ST run_n VDDA GND gl_nand2
+XRA run_n phase_b open_a VDDA GND gl_nor2
+XRB run_n SEL open_b VDDA GND gl_nor2
+XDA open_a delay_a VDDA GND gl_slowfall
+XDB open_b delay_b VDDA GND gl_slowfall
+XHA delay_a window_a VDDA GND gl_inv
+XHB delay_b window_b VDDA GND gl_inv
 
-* Level decode
-XDLG l1 l0 lg VDDA GND gl_nor2
-XDLN1 l1 l0b ln1 VDDA GND gl_nor2
-XDLN2 l1b l0 ln2 VDDA GND gl_nor2
-XDHN1 h1 h0b hn1 VDDA GND gl_nor2
-XDHN2 h1b h0 hn2 VDDA GND gl_nor2
-XDHV h1b h0b hv VDDA GND gl_nor2
+* S5 holds ACN on N1 a break-before-make after RUN or ST falls
+XPSV run_n passive_n VDDA GND gl_slowfall
 
-* Held low side, after break-before-make
-XBBA pa ha VDDA GND gl_bbm
-XBBB pb hb VDDA GND gl_bbm
+* Configuration register
+* It opens only once the phase B window has closed, so a new code never meets an old window.
+XLEN phase_b window_b load VDDA GND gl_nor2
+XLENI load load_n VDDA GND gl_inv
+XRL0 CL0 load load_n low0 low0_n VDDA GND gl_latch
+XRL1 CL1 load load_n low1 low1_n VDDA GND gl_latch
+XRH0 CH0 load load_n high0 high0_n VDDA GND gl_latch
+XRH1 CH1 load load_n high1 high1_n VDDA GND gl_latch
+XRB BST load load_n boost boost_n VDDA GND gl_latch
 
-* Boost interval at the start of each half-cycle
+* Boost timer
+* A mirrored current discharges the ramp of the open window from VDDA. The detector
+* flips near one NMOS threshold above ground, so the interval scales with VDDA - Vtn,
+* which offsets the spread of the MIM capacitor over the corners. Each ramp is reset
+* for the whole of the other half-cycle, so it always starts from VDDA.
+.param cramp={sqrt(max(4e-12, (boost_3x - 10.1n)*2.25e-3))}
+.param wextra={5.95u*((boost_3x - 7.3n)/(boost_1x - 7.3n) - 1)}
 XMBD IBDLY IBDLY GND GND sg13_hv_nmos w=2u l=2u
-XDYA pa da IBDLY VDDA GND gl_dly25
-XDYB pb db IBDLY VDDA GND gl_dly25
-XIDA da dab VDDA GND gl_inv
-XIDB db dbb VDDA GND gl_inv
-XBWA ha b dab bwan VDDA GND gl_nand3
-XBWB hb b dbb bwbn VDDA GND gl_nand3
-* The high side may close only a break-before-make after the boost hold opens.
-XBDA da dal VDDA GND gl_bbm
-XBDB db dbl VDDA GND gl_bbm
-XIDAL dal dalb VDDA GND gl_inv
-XIDBL dbl dblb VDDA GND gl_inv
-XKA b dalb kan_n VDDA GND gl_nand2
-XKB b dblb kbn_n VDDA GND gl_nand2
+XMSB sink IBDLY GND GND sg13_hv_nmos w=6u l=2u
+XMSX sink IBDLY extra1 GND sg13_hv_nmos w={wextra} l=2u
+* extra current in 1X only (low GND, high VREC)
+XMS1 extra1 high1 extra2 GND sg13_hv_nmos w=1u l=0.45u
+XMS2 extra2 low1_n extra3 GND sg13_hv_nmos w=1u l=0.45u
+XMS3 extra3 low0_n GND GND sg13_hv_nmos w=1u l=0.45u
+* The sink moves to the new ramp at the clock edge, while that ramp is still held at VDDA,
+* so the charge of the sink node never lands on a running ramp.
+XMGA ramp_a open_a sink GND sg13_hv_nmos w=1u l=0.45u
+XMGB ramp_b open_b sink GND sg13_hv_nmos w=1u l=0.45u
+XMRA ramp_a window_a VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMRB ramp_b window_b VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
+XCRA ramp_a GND cap_cmim w={cramp} l={cramp}
+XCRB ramp_b GND cap_cmim w={cramp} l={cramp}
+* elapsed rises once the ramp of the open window is below threshold; the other ramp is high
+XMBN load_bias IBDLY GND GND sg13_hv_nmos w=1u l=2u
+XMBP load_bias load_bias VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XMDL elapsed load_bias VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=2
+XMDA elapsed ramp_a elapsed_stack GND sg13_hv_nmos w=1u l=0.45u
+XMDB elapsed_stack ramp_b GND GND sg13_hv_nmos w=1u l=0.45u
 
-* Hold windows: own phase, or the boost of the other phase
-XHLA hab bwbn hla VDDA GND gl_nand2
-XHLB hbb bwan hlb VDDA GND gl_nand2
-XIHA ha hab VDDA GND gl_inv
-XIHB hb hbb VDDA GND gl_inv
+* Boost windows
+XBN boost_n elapsed boosting VDDA GND gl_nor2
+XPE boosting pending_slow VDDA GND gl_slowrise
+XPEI pending_slow pending VDDA GND gl_inv
+XPEN pending pending_n VDDA GND gl_inv
+XWP window_b window_a boosting hold_acp_n VDDA GND gl_aoi21
+XWN window_a window_b boosting hold_acn_n VDDA GND gl_aoi21
 
-* Active windows: own phase, after the boost, until the high side opens
-XAA pa kan_n lka_n aa_n VDDA GND gl_nand3
-XAB pb kbn_n lkb_n ab_n VDDA GND gl_nand3
-XIAA aa_n aa VDDA GND gl_inv
-XIAB ab_n ab VDDA GND gl_inv
+* Comparator of the high node
+XCV3 C3 compare_vrec SEL phase_b VDDA GND gl_tg
+XCV2 C2 compare_vrec phase_b SEL VDDA GND gl_tg
+XCM3 compare_vrec compare_upper high0 high0_n VDDA GND gl_tg
+XCM5 C5 compare_upper high0_n high0 VDDA GND gl_tg
+XCH compare_upper compare high1 high1_n VDDA GND gl_tg
+XCH4 C4 compare high1_n high1 VDDA GND gl_tg
 
-* Active high sides
-XAMP3 hn1 aa C4 amp3_n VDDA GND gl_nand3
-XAS6 hn2 aa C5 as6_n VDDA GND gl_nand3
-XAMP1 hv aa C3 amp1_n VDDA GND gl_nand3
-XAS5 hn1 ab C4 as5_n VDDA GND gl_nand3
-XAS7 hn2 ab C5 as7_n VDDA GND gl_nand3
-XAMP2 hv ab C2 amp2_n VDDA GND gl_nand3
+* High side windows
+XHPW free_a compare pending_n window_a high_acp_n VDDA GND gl_nand4
+XHNW free_b compare pending_n window_b high_acn_n VDDA GND gl_nand4
 
-* Held low sides
-XHMN2 lg hla hmn2_n VDDA GND gl_nand2
-XHS5 ln1 hla hs5_n VDDA GND gl_nand2
-XHS7 ln2 hla hs7_n VDDA GND gl_nand2
-XHMN1 lg hlb hmn1_n VDDA GND gl_nand2
-XHMP3 ln1 hlb hmp3_n VDDA GND gl_nand2
-XHS6 ln2 hlb hs6_n VDDA GND gl_nand2
+* Lockout
+* seen_a and seen_b are dynamic for one half-cycle; their capacitors keep the gate kicks small.
+XSAP seen_a high_acp_n VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
+XSAN seen_a phase_b GND GND sg13_hv_nmos w=0.5u l=0.45u
+XCSA seen_a GND cap_cmim w=2.5u l=2.5u
+XSBP seen_b high_acn_n VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
+XSBN seen_b SEL GND GND sg13_hv_nmos w=0.5u l=0.45u
+XCSB seen_b GND cap_cmim w=2.5u l=2.5u
+XLKA high_acp_n seen_a free_a VDDA GND gl_nand2
+XLKB high_acn_n seen_b free_b VDDA GND gl_nand2
 
-* Lockout: once a high side has closed and opened again, it stays open until its phase ends
-XGA amp3_n as6_n amp1_n ga VDDA GND gl_nand3
-XGB as5_n as7_n amp2_n gb VDDA GND gl_nand3
-XIGA ga gab VDDA GND gl_inv
-XIGB gb gbb VDDA GND gl_inv
-XSA ga pb seena VDDA GND gl_srl
-XSB gb pa seenb VDDA GND gl_srl
-XLA seena gab lka_n VDDA GND gl_nand2
-XLB seenb gbb lkb_n VDDA GND gl_nand2
-
-* Run gate: the passive doubler (S5 alone) until RUN and ST.
-* RUN falls at any time (the controller's reset is asynchronous), so each side
-* turns on only a break-before-make after the other has turned off.
-XRUN RUN ST runa_n VDDA GND gl_nand2
-XRUNI runa_n runa VDDA GND gl_inv
-XRBA runa run VDDA GND gl_bbm
-XRBP runa_n psv VDDA GND gl_bbm
-XRUNN run runn VDDA GND gl_inv
-XPSVN psv psvn VDDA GND gl_inv
-
-* Switch requests through the run gate
-XOMN1 hmn1_n runn ON_MN1 VDDA GND gl_nor2
-XOMN2 hmn2_n runn ON_MN2 VDDA GND gl_nor2
-XOMP1 amp1_n runn ON_MP1 VDDA GND gl_nor2
-XOMP2 amp2_n runn ON_MP2 VDDA GND gl_nor2
-XOMP3 hmp3_n amp3_n mp3o VDDA GND gl_nand2
-XOS6 hs6_n as6_n s6o VDDA GND gl_nand2
-XOS7 hs7_n as7_n s7o VDDA GND gl_nand2
-XFMP3 mp3o run mp3y VDDA GND gl_nand2
-XFS6 s6o run s6y VDDA GND gl_nand2
-XFS7 s7o run s7y VDDA GND gl_nand2
-XGMP3 mp3y ON_MP3 VDDA GND gl_inv wn=2u wp=4u
-XGS6 s6y ON_S6 VDDA GND gl_inv wn=2u wp=4u
-XGS7 s7y ON_S7 VDDA GND gl_inv wn=2u wp=4u
-* S5 is on in the passive doubler
-XOS5 hs5_n as5_n psvn ON_S5 VDDA GND gl_nand3
+* Switch requests
+* The low code is never 3 and the high code never 0, so N1 and N2 each decode from one bit.
+XOMN1 low1 low0 hold_acp_n ON_MN1 VDDA GND gl_nor3
+XOMN2 low1 low0 hold_acn_n ON_MN2 VDDA GND gl_nor3
+XOMP1 high1_n high0_n high_acp_n ON_MP1 VDDA GND gl_nor3
+XOMP2 high1_n high0_n high_acn_n ON_MP2 VDDA GND gl_nor3
+XOMP3 low0_n hold_acp_n high1 high_acp_n ON_MP3 VDDA GND gl_oai22
+XOS6 low1_n hold_acp_n high0 high_acp_n ON_S6 VDDA GND gl_oai22
+XOS7 low1_n hold_acn_n high0 high_acn_n ON_S7 VDDA GND gl_oai22
+XOS5 low0_n hold_acn_n high1 high_acn_n passive_n ON_S5 VDDA GND gl_oai221
 
 .ends

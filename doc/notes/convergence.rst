@@ -1,0 +1,55 @@
+Whole-receiver runs that stopped
+================================
+
+The first cut's whole-receiver runs stopped with "timestep too small" at a
+Schottky clamp or a comparator latch, at ss_cold above all. The causes found
+since are below, each with its fix. The runs named here are hand runs of the
+regulate deck at tt, 2.2 V, 3 mA (``tclsh scripts/ngrun.tcl``) on a copy of
+the tree, stopped after 0.3 to 1.5 us.
+
+The regulate figure of the first cut came from the passive doubler
+------------------------------------------------------------------
+
+Cause: the gate logic named an internal net ``run``, the output of the
+break-before-make cell of the run gate, and its port was ``RUN``. SPICE names
+are not case sensitive, so the cell's output inverter drove the port against
+the level shifter from the controller. RUN sat at 1.03 V, 380 uA flowed from
+the level shifter into that inverter, and the gate logic stayed in the passive
+doubler. So the first cut's ``function_typical`` figure (2.995 V) measured the
+pre-charged COUT coasting under the passive doubler, and about 380 uA of its
+654 uA of ``iq`` was this fight.
+
+Fix: the gate logic was redrawn, with no internal net named like a port.
+
+The clamps' substrate PNP has a node without capacitance
+---------------------------------------------------------
+
+Once the loop ran, every run stopped within 75 to 540 ns with "timestep too
+small", each time naming ``dmain`` of a clamp while a coil terminal sat on a
+clamp. The time did not move with ``xtrtol`` (1, 3 or 7), with KLU off, with
+``maxord=2`` or with ``itl4=100``. A run with the four clamps taken out of a
+copy went past the first stop. The kit's ``schottky_nbl1`` holds a substrate
+PNP with a 420 kOhm collector resistance and no junction capacitance, so its
+internal collector node has none either (the operating point warns of a
+singular matrix there).
+
+Fix: every whole-receiver run adds 5 fF from every node to ground
+(``cshunt``), device-internal nodes included. With 1 fF the run still stopped
+at 0.38 us, with 2 fF at 0.79 us; with 5 fF and 10 fF it ran to its end. At
+10 fF the clock comparator's blanking timers were slowed so far that the
+clock locked up after the first short half-cycle, so 5 fF was kept. The same
+5 fF stands in for the wire load of each routed node.
+
+Open: the tank is not yet steady
+--------------------------------
+
+With the loop running at 2.2 V and 3 mA, the first 1.5 us show coil currents
+of up to 170 mA, where the steady state needs about 10 mA, coil terminals on
+the clamps at -0.6 V for several nanoseconds at most half-cycle ends, and VREC
+rising from 3.00 to 3.05 V. At each end of a half-cycle the free terminal
+swings below the held one by at most the clamp drop, so the clock comparator
+sees only about 0.1 V after its divider by four. Until its edge arrives, and
+the gate logic has moved the held side, the coil current grows into the clamp
+at about 2 mA/ns. A half-cycle shorter than the blanking time (seen at the
+start, when the tank holds little current) cannot be followed at all. This is
+the next design task for the clock path and stands in ``signoff/pending``.
