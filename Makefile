@@ -18,7 +18,8 @@ $(BUILD)/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
 monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/clk_cmp_vdev.spice \
-  $(BUILD)/monitor/gate_logic_vdev.spice
+  $(BUILD)/monitor/gate_logic_vdev.spice $(BUILD)/monitor/cmp_ad_vdev.spice \
+  $(BUILD)/monitor/cmp_n1_vdev.spice $(BUILD)/monitor/cmp_n2_vdev.spice
 
 $(BUILD)/monitor/rectifier_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice)
 	mkdir -p $(BUILD)/monitor
@@ -33,6 +34,18 @@ $(BUILD)/monitor/gate_logic_vdev.spice: scripts/vdev_monitor.tcl ip/gate_logic.s
 	mkdir -p $(BUILD)/monitor
 	tclsh scripts/vdev_monitor.tcl -o $@ ip/gate_logic.spice gate_logic xgl vdda_gl 0 clk run st \
 	  cl0 cl1 ch0 ch1 bst c2 c3 c4 c5 ibdly sel on_mn1 on_mn2 on_mp1 on_mp2 on_mp3 on_s5 on_s6 on_s7
+
+$(BUILD)/monitor/cmp_ad_vdev.spice: scripts/vdev_monitor.tcl ip/cmp_ad.spice
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ ip/cmp_ad.spice cmp_ad x1 vdda 0 vrec in ib en out
+
+$(BUILD)/monitor/cmp_n1_vdev.spice: scripts/vdev_monitor.tcl ip/cmp_n1.spice
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ ip/cmp_n1.spice cmp_n1 x1 vdda 0 n1 acp acn sel ib en out
+
+$(BUILD)/monitor/cmp_n2_vdev.spice: scripts/vdev_monitor.tcl ip/cmp_n2.spice
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ ip/cmp_n2.spice cmp_n2 x1 vdda 0 n2 acp acn sel ib en out
 
 test: build
 	tclsh tests/run_all.tcl

@@ -1,14 +1,17 @@
-* tb_cmp_n2: active-diode comparator against N2, delays, offsets, input steering and supply current
+* tb_cmp_n2: active-diode comparator against N2, delays, offsets, input steering, supply current and device voltage
 
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../ip/cmp_n2.spice
-.option method=gear reltol=1e-4
-
+.temp 27
 .param vrec=3.0
 .param vn2=2.0
 .param vlo=1.0
+.include ../ip/cmp_n2.spice
+.option method=gear reltol=1e-4
+
 .param per=147.5n
+.param tstart=0
 
 * supplies, pins metered separately
 VSUP vsup 0 {vrec}
@@ -27,15 +30,17 @@ VEN en 0 PWL(0 0 0.5u 0 0.501u {vrec})
 VSEL sel 0 PWL(0 {vrec} 1.7u {vrec} 1.701u 0 1.95u 0 1.951u {vrec})
 
 * ACP sequence
+* 0.55 us: 1 V/ns pulse 50 ns after enable
 * 1.0 us: three active-diode cycles, fast rise, then the switch current
 *         ramps to zero at 2 mA/ns (1 mV/ns across 0.5 Ohm)
 * 1.5 us: 1 V/ns rise and fall
 * 1.8 us: held at VREC while ACN is sensed
-* 2.0 us: slow triangle at 5 mV/us for the offsets
+* 2.0 us: slow triangle at 30 mV/us for the offsets
 * The low level is N1, where a terminal sits before a middle half-cycle.
 .param t1=1.0u t2={1.0u+per} t3={1.0u+2*per}
 VACP srcp 0 PWL(
-+ 0 {vlo} {t1} {vlo} {t1+1.3n} {vn2+0.3} {t1+6.3n} {vn2+0.3} {t1+8.3n} {vn2+0.03}
++ 0 {vlo} 0.55u {vlo} {0.55u+1.3n} {vn2+0.3} 0.58u {vn2+0.3} {0.58u+1.3n} {vlo}
++ {t1} {vlo} {t1+1.3n} {vn2+0.3} {t1+6.3n} {vn2+0.3} {t1+8.3n} {vn2+0.03}
 + {t1+68.3n} {vn2-0.03} {t1+69.3n} {vlo}
 + {t2} {vlo} {t2+1.3n} {vn2+0.3} {t2+6.3n} {vn2+0.3} {t2+8.3n} {vn2+0.03}
 + {t2+68.3n} {vn2-0.03} {t2+69.3n} {vlo}
@@ -43,8 +48,8 @@ VACP srcp 0 PWL(
 + {t3+68.3n} {vn2-0.03} {t3+69.3n} {vlo}
 + 1.5u {vlo} {1.5u+1.3n} {vn2+0.3} {1.57u} {vn2+0.3} {1.57u+1.3n} {vlo}
 + 1.8u {vlo} 1.803u {vrec} 1.9u {vrec} 1.903u {vlo}
-+ 2.0u {vlo} 2.01u {vn2-0.015} 2.2u {vn2-0.015} 9.2u {vn2+0.02} 9.4u {vn2+0.02}
-+ 16.4u {vn2-0.015} 16.5u {vn2-0.015})
++ 2.0u {vlo} 2.01u {vn2-0.02} 2.2u {vn2-0.02} 4.0u {vn2+0.035} 4.2u {vn2+0.035}
++ 6.0u {vn2-0.02} 6.1u {vn2-0.02})
 RACP srcp acp 20
 CACP acp 0 10p
 
@@ -56,18 +61,43 @@ CACN acn 0 10p
 X1 vdda 0 n2 acp acn sel ib en out cmp_n2
 CL out 0 20f
 
-.tran 0.1n 16.5u
+.tran 0.1n 6.1u
+.save v(src) i(vmdda) i(vmn2) i(vmib) v(sel)
+
+* device voltages, from scripts/vdev_monitor.tcl; this also runs the analysis
+.include ../build/monitor/cmp_n2_vdev.spice
 
 .control
-run
 let vr = v(vdda)[0]
 let vn = v(n2)[0]
 let vmid = vr/2
-let ipin = i(vmdda) + i(vmn2) + i(vmib)
+* the level pin counts only while the block draws from it
+let ipin = i(vmdda) + i(vmib) + (abs(i(vmn2)) + i(vmn2))/2
 let t1 = 1.0e-6
 let t2 = 1.1475e-6
 let tp = 1.295e-6
 let t4 = 1.4425e-6
+
+* Every measure is reset first, because a failed one keeps its old value.
+let tx_en = 0
+let to_en = 0
+let tx_on = 0
+let to_on = 0
+let tx_off = 0
+let to_off = 0
+let txn_on = 0
+let ton_on = 0
+let txn_off = 0
+let ton_off = 0
+let tx_ramp = 0
+let to_ramp = 0
+let tos_on = 0
+let tos_off = 0
+
+* turn-on 50 ns after enable
+meas tran tx_en when v(acp)=vn rise=1 from=0.54u to=0.6u
+meas tran to_en when v(out)=vmid rise=1 from=0.54u to=0.6u
+let t_on_en = to_en - tx_en
 
 * delays at 1 V/ns, ACP then ACN
 meas tran tx_on when v(acp)=vn rise=1 from=1.5u to=1.6u
@@ -91,18 +121,31 @@ meas tran tx_ramp when v(acp)=vn fall=1 from=$&t2 to=$&tp
 meas tran to_ramp when v(out)=vmid fall=1 from=$&t2 to=$&tp
 let t_ramp = to_ramp - tx_ramp
 
+* three cycles and the fast pulse must give exactly four rising edges
+let rise4 = 0
+let rise5 = 0
+meas tran rise4 when v(out)=vmid rise=4 from=0.9u to=1.6u
+meas tran rise5 when v(out)=vmid rise=5 from=0.9u to=1.6u
+let rises = 3 + (rise4 gt 0) + (rise5 gt 0)
+
 * offsets on the slow triangle
-meas tran tos_on when v(out)=vmid rise=1 from=2.2u to=9.2u
+meas tran tos_on when v(out)=vmid rise=1 from=2.2u to=4.0u
 meas tran vin_on find v(acp) at=tos_on
-meas tran tos_off when v(out)=vmid fall=1 from=9.4u to=16.4u
+meas tran tos_off when v(out)=vmid fall=1 from=4.2u to=6.0u
 meas tran vin_off find v(acp) at=tos_off
 let vos_on = vin_on - vn
 let vos_off = vin_off - vn
 
 * supply current at the pins
-meas tran idd_off avg ipin from=0.2u to=0.5u
+meas tran idd_off avg ipin from=0.2u to=0.45u
 meas tran idd_on avg ipin from=$&t1 to=$&t4
+let iq_ua = idd_on*1e6
+let iq_ua_off = idd_off*1e6
 
+let found = (tx_en gt 0) * (to_en gt 0) * (tx_on gt 0) * (to_on gt 0) * (tx_off gt 0) * (to_off gt 0) * (txn_on gt 0) * (ton_on gt 0) * (txn_off gt 0) * (ton_off gt 0) * (tx_ramp gt 0) * (to_ramp gt 0) * (tos_on gt 0) * (tos_off gt 0)
+print found
+
+print t_on_en
 print t_on
 print t_off
 print t_on_acn
@@ -110,7 +153,10 @@ print t_off_acn
 print t_ramp
 print vos_on
 print vos_off
-print idd_on
-print idd_off
+print rises
+print out_unsel
+print iq_ua
+print iq_ua_off
+quit
 .endc
 .end

@@ -3,15 +3,11 @@
 .subckt cmp_ad VDDA GND VREC IN IB EN OUT
 
 * enable
-XMENP ENB EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
-XMENN ENB EN GND GND sg13_hv_nmos w=0.5u l=0.45u
-
-* bias entry, 2 uA
-XMBS IB EN BIAS GND sg13_hv_nmos w=2u l=0.45u
-XMBD BIAS BIAS GND GND sg13_hv_nmos w=0.5u l=0.5u
-XMBOFF BIAS ENB GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMYOFF Y ENB GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMVGOFF VG EN VREC VREC sg13_hv_pmos w=0.5u l=0.4u
+* Every NMOS source sits on S, so one switch with the full EN swing on its
+* gate turns the whole block off. A switch in series with IB starves at
+* VDDA 1.4 V (ss, 0 C).
+XMEN S EN GND GND sg13_hv_nmos w=4u l=0.45u
+XMBD IB IB S GND sg13_hv_nmos w=0.5u l=0.5u
 
 * common-gate pair
 XMREF VG VG VREC VREC sg13_hv_pmos w=8u l=0.5u ng=2
@@ -19,36 +15,30 @@ XMSEN Y VG IN VREC sg13_hv_pmos w=8u l=0.5u ng=2
 * holds VG to VREC against the kick of fast IN edges
 XCVG VREC VG cap_cmim w=8u l=8u
 
-* sinks, 16 uA each
-* Short sinks keep the time constant at Y near 5 ns, and OUT lags a slow
-* turn-off ramp by about that much.
-XMKREF VG BIAS GND GND sg13_hv_nmos w=4u l=0.5u
-* 4.72u: turn-on offset +3 mV
-XMKSEN Y BIAS GND GND sg13_hv_nmos w=4.72u l=0.5u
-* 0.3u: turn-off offset +11 mV, so OUT falls 5 ns ahead of zero current
-* at 2 mA/ns in a 0.5 Ohm switch
-XMKOFF YOFF BIAS GND GND sg13_hv_nmos w=0.3u l=0.5u
-XMKSW Y SOFF YOFF GND sg13_hv_nmos w=1u l=0.45u
+* sinks, 16 uA and 19 uA
+XMKREF VG IB S GND sg13_hv_nmos w=4u l=0.5u
+* 4.72u against 4u: turn-on offset +4 mV
+XMKSEN Y IB S GND sg13_hv_nmos w=4.72u l=0.5u
 
-* offset switching
-* The turn-off offset engages about 10 ns after OUT rises, so the switch
-* current can build up first, and is released about 15 ns after OUT falls.
-XMDP1 DA VG VREC VREC sg13_hv_pmos w=2u l=0.8u
-XMDP2 D OUT DA VREC sg13_hv_pmos w=0.5u l=0.4u
-XMDN2 D OUT DB GND sg13_hv_nmos w=0.5u l=0.45u
-XMDN1 DB BIAS GND GND sg13_hv_nmos w=0.5u l=0.5u
-XCD D GND cap_cmim w=3u l=3u
-XMDOFF D EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
-XMSP SOFF D VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
-XMSN SOFF D GND GND sg13_hv_nmos w=0.5u l=0.45u
+* turn-off offset
+* D follows OUT through about 25 ns, so the offset sink comes in about 8 ns
+* after OUT rises (17 ns at VDDA 1.4 V) and leaves some 35 ns after it falls.
+* Engaging it at once makes the output relaxation-oscillate.
+XRD OUT D GND rhigh w=0.5u l=42u b=1
+XCD D GND cap_cmim w=8u l=8u
+* 0.3u: +11 mV, so OUT falls 3.5 ns (ss_cold) to 5 ns (tt) ahead of zero
+* current at 2 mA/ns in a 0.5 Ohm switch
+XMKOFF YOFF IB S GND sg13_hv_nmos w=0.3u l=0.5u
+XMKSW Y D YOFF GND sg13_hv_nmos w=1u l=0.45u
 
 * output
-* trips near the top of Y, so a falling Y is caught early
-XMIP YB Y VDDA VDDA sg13_hv_pmos w=1u l=0.4u
-XMIN YB Y GND GND sg13_hv_nmos w=0.3u l=1u
-XMOP1 OA YB VDDA VDDA sg13_hv_pmos w=4u l=0.4u
-XMOP2 OUT ENB OA VDDA sg13_hv_pmos w=4u l=0.4u
-XMON1 OUT YB GND GND sg13_hv_nmos w=1.5u l=0.45u
-XMON2 OUT ENB GND GND sg13_hv_nmos w=0.5u l=0.45u
+* The NAND trips near the top of Y, so a falling Y is caught early. With EN
+* low its NMOS stack is open, so a floating Y draws no current.
+XMNP1 YB Y VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMNP2 YB EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
+XMNN1 YB Y YN GND sg13_hv_nmos w=0.3u l=1u
+XMNN2 YN EN GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMOP OUT YB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XMON OUT YB GND GND sg13_hv_nmos w=1u l=0.45u
 
 .ends cmp_ad

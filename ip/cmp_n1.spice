@@ -1,4 +1,4 @@
-* cmp_n1: common-gate active-diode comparator against N1, input steered by SEL
+* cmp_n1: active-diode comparator against N1, input steered by SEL
 
 .subckt cmp_n1 VDDA GND N1 ACP ACN SEL IB EN OUT
 
@@ -8,68 +8,63 @@ XMENN ENB EN GND GND sg13_hv_nmos w=0.5u l=0.45u
 XMSLP SELB SEL VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
 XMSLN SELB SEL GND GND sg13_hv_nmos w=0.5u l=0.45u
 
-* bias entry, 2 uA
-XMBS IB EN BIAS GND sg13_hv_nmos w=2u l=0.45u
-XMBD BIAS BIAS GND GND sg13_hv_nmos w=2u l=0.5u
-XMBOFF BIAS ENB GND GND sg13_hv_nmos w=0.5u l=0.45u
+* bias, every NMOS source on S
+XMEN S EN GND GND sg13_hv_nmos w=4u l=0.45u
+XMBD IB IB S GND sg13_hv_nmos w=0.5u l=0.5u
 
-* PMOS bias, 2 uA
-XMPK PB BIAS GND GND sg13_hv_nmos w=2u l=0.5u
-XMPD PB PB VDDA VDDA sg13_hv_pmos w=2u l=1u
-XMPOFF PB EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
+* level shift toward VDDA
+* N1 sits near VDDA/2, where neither a common-gate stage nor a plain pair
+* has headroom at VDDA 1.4 V (ss, 0 C). Each divider lifts its input by 0.6
+* of the way to VDDA, so the pairs below see 0.4 of the difference. Each
+* divider has its own top switch, so none ties N1, ACP and ACN together
+* while the block is off.
+XMTR VR ENB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XRRT VR XB GND rhigh w=0.5u l=50u b=1
+XRRB XB N1 GND rhigh w=0.5u l=50u b=2
+* 1 pF holds XB against the swing of O, which reaches it through both
+* reference gates. It is split 3:2 like the divider, so XB takes its level
+* at once when the block is enabled.
+XCXBT VR XB cap_cmim w=20u l=20u
+XCXBB XB N1 cap_cmim w=16.3u l=16.3u
+XMTP VP ENB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XRPT VP XP GND rhigh w=0.5u l=50u b=1
+XRPB XP ACP GND rhigh w=0.5u l=50u b=2
+XMTN VN ENB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XRNT VN XN GND rhigh w=0.5u l=50u b=1
+XRNB XN ACN GND rhigh w=0.5u l=50u b=2
 
-* reference, 4 uA
-XMREF VG VG N1 N1 sg13_hv_pmos w=5u l=0.5u
-XMKREF VG BIAS GND GND sg13_hv_nmos w=4u l=0.5u
-* 490 fF: a 3 V swing on the unselected input kicks VG by less than 0.1 V
-XCVG N1 VG cap_cmim w=18u l=18u
-XMVGOFF VG EN N1 N1 sg13_hv_pmos w=0.5u l=0.4u
+* input pairs, tail steered by SEL
+* 4.03u against 4u: turn-on offset +4 mV
+XMSP M XP TP GND sg13_hv_nmos w=4u l=0.5u
+XMRP O XB TP GND sg13_hv_nmos w=4.03u l=0.5u
+XMSN M XN TN GND sg13_hv_nmos w=4u l=0.5u
+XMRN O XB TN GND sg13_hv_nmos w=4.03u l=0.5u
+XMTSP TP SEL TT GND sg13_hv_nmos w=2u l=0.45u
+XMTSN TN SELB TT GND sg13_hv_nmos w=2u l=0.45u
+* 8 uA
+XMTAIL TT IB S GND sg13_hv_nmos w=2u l=0.5u
 
-* sensing inputs, each well at its own source
-XMSA YA VG ACP ACP sg13_hv_pmos w=10u l=0.5u ng=2
-XMSB YB VG ACN ACN sg13_hv_pmos w=10u l=0.5u ng=2
+* load, O high while the selected input is above N1
+XMMD M M VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+XMMO O M VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
-* sense sink, 8 uA, steered to the selected input
-* 8.6u: turn-on offset +3 mV
-XMKSEN K BIAS GND GND sg13_hv_nmos w=8.6u l=0.5u ng=2
-* 1.3u: turn-off offset +18 mV, so OUT falls 5 ns ahead of zero current
-* at 2 mA/ns in a 0.5 Ohm switch
-XMKOFF KOFF BIAS GND GND sg13_hv_nmos w=1.3u l=0.5u
-XMKSW K SOFF KOFF GND sg13_hv_nmos w=1u l=0.45u
-XMSTA YA SEL K GND sg13_hv_nmos w=1u l=0.45u
-XMSTB YB SELB K GND sg13_hv_nmos w=1u l=0.45u
+* turn-off offset
+* D follows OUT through about 25 ns, so the offset sink comes in about 8 ns
+* after OUT rises and leaves some 35 ns after it falls.
+XRD OUT D GND rhigh w=0.5u l=42u b=1
+XCD D GND cap_cmim w=8u l=8u
+* 0.3u by 1.8u: +16 mV, so OUT falls about 4 ns ahead of zero current
+* at 2 mA/ns in a 0.5 Ohm switch (ss_cold)
+XMKOFF OFF IB S GND sg13_hv_nmos w=0.3u l=1.8u
+XMKSW O D OFF GND sg13_hv_nmos w=1u l=0.45u
 
-* second stage, K against VG
-* Both sit near 0.2 V with N1 at 0.95 V, so a PMOS pair compares them.
-* W swings no higher than the tail node, which keeps it fast.
-XMPT T PB VDDA VDDA sg13_hv_pmos w=4u l=1u
-XMPA W K T T sg13_hv_pmos w=1u l=0.5u
-XMPB QB VG T T sg13_hv_pmos w=1u l=0.5u
-XMQB QB QB GND GND sg13_hv_nmos w=1u l=1u
-XMQA W QB GND GND sg13_hv_nmos w=1u l=1u
-
-* level shift to VDDA, Z high while the selected input is above N1
-XMZN Z W GND GND sg13_hv_nmos w=1u l=0.5u
-XMZP Z PB VDDA VDDA sg13_hv_pmos w=6u l=1u ng=2
-
-* offset switching
-* The turn-off offset engages about 10 ns after OUT rises, so the switch
-* current can build up first, and is released about 15 ns after OUT falls.
-XMDP1 DA PB VDDA VDDA sg13_hv_pmos w=1u l=1u
-XMDP2 D OUT DA VDDA sg13_hv_pmos w=0.5u l=0.4u
-XMDN2 D OUT DB GND sg13_hv_nmos w=0.5u l=0.45u
-XMDN1 DB BIAS GND GND sg13_hv_nmos w=2u l=0.5u
-XCD D GND cap_cmim w=3u l=3u
-XMDOFF D EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
-XMSP SOFF D VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
-XMSN SOFF D GND GND sg13_hv_nmos w=0.5u l=0.45u
-
-* output
-XMO1P1 O1 Z VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
-XMO1P2 O1 EN VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
-XMO1N1 O1 Z O1S GND sg13_hv_nmos w=0.6u l=0.45u
-XMO1N2 O1S EN GND GND sg13_hv_nmos w=0.6u l=0.45u
-XMO2P OUT O1 VDDA VDDA sg13_hv_pmos w=3u l=0.4u
-XMO2N OUT O1 GND GND sg13_hv_nmos w=1.5u l=0.45u
+* second stage and output, 6 uA
+* Z is held high while EN is low, so OUT stays low and the inverter draws
+* no current.
+XMCS Z O VDDA VDDA sg13_hv_pmos w=4u l=0.5u
+XMZK Z IB S GND sg13_hv_nmos w=1.5u l=0.5u
+XMZUP Z EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
+XMOP OUT Z VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XMON OUT Z GND GND sg13_hv_nmos w=1u l=0.45u
 
 .ends cmp_n1

@@ -1,0 +1,394 @@
+Active-diode comparators (cmp_ad, cmp_n1, cmp_n2)
+=================================================
+
+Each high-side switch of the power stage closes while its coil terminal is
+above the level it connects to, and opens shortly before the current through
+it reaches zero. Four comparators make that decision. CMP2 and CMP3 are
+``cmp_ad`` instances against VREC, CMP4 is ``cmp_n1`` against N1 and CMP5 is
+``cmp_n2`` against N2. OUT is high while the sensed terminal is above its
+level. A small positive offset (about 4 mV) holds OUT low until the terminal
+is clearly above the level, and a larger turn-off offset, switched in after
+OUT rises, opens the switch a few nanoseconds ahead of zero current on the
+steepest approach (2X at 3.0 V amplitude, ss_cold, about 2 mA/ns into a
+0.5 Ohm switch, which is 1 mV/ns at the terminal). With EN low, OUT is low
+and the block draws no current.
+
+Every block must work from VDDA 1.4 V at ss, 0 C, where the controller takes
+over from the passive doubler, up to 3.15 V at ff, 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, GND
+     - input
+     - Supply, 1.4 to 3.15 V
+   * - VREC, N1, N2
+     - input
+     - Level the terminal is compared with (VREC for cmp_ad)
+   * - IN, or ACP and ACN
+     - input
+     - Coil terminal, -0.45 V to VREC plus 0.45 V
+   * - SEL
+     - input
+     - cmp_n1 and cmp_n2, high to sense ACP, low to sense ACN
+   * - IB
+     - input
+     - 2 uA sourced into the block by a PMOS mirror on VDDA
+   * - EN
+     - input
+     - High to enable
+   * - OUT
+     - output
+     - High while the sensed terminal is above its level
+
+cmp_ad
+------
+
+cmp_ad is a common-gate comparator. A diode-connected PMOS with its source at
+VREC carries 16 uA and sets the gate line VG, and a PMOS of the same width
+with its source at IN carries whatever the level difference gives it into a
+19 uA sink. The drain Y of the sense device rises once IN is about 4 mV above
+VREC. A NAND of Y and EN, whose slow NMOS stack trips near the top of Y,
+and an inverter make OUT. A 96 fF capacitor from VG to VREC holds VG against
+the kick of fast IN edges.
+
+Every NMOS source of the block sits on one node S, which a single NMOS with
+EN on its gate connects to GND. With EN low nothing conducts. The IB line
+then rises to VDDA because the mirror that feeds it has nowhere to send its
+current, and Y may float, but the NAND's NMOS stack is open, so OUT stays low
+without crowbar current.
+
+The turn-off offset is a 1.2 uA sink on Y, switched by an NMOS whose gate D
+follows OUT through 250 kOhm and 96 fF. From that 25 ns time constant, D
+reaches the switch's threshold about 8 ns after OUT rises at VDDA 3.0 V
+(about 17 ns at 1.4 V), so the switch current builds up first, and drops
+below it about 35 ns after OUT falls. The offset therefore comes in and goes
+out smoothly, with no logic edge of its own. The release outlasts the 25 ns
+lockout of the gate logic, so a terminal that rings just after its switch
+opens must also clear the larger offset. With the offset on, OUT falls at
+about 11 mV.
+
+The block has 14 MOS against 26 before.
+
+cmp_n1 and cmp_n2
+-----------------
+
+N1 sits near VDDA/2 in 2X (0.7 V at VDDA 1.4 V). A common-gate stage needs
+the level to exceed a PMOS threshold plus a sink's saturation voltage, and at
+ss, 0 C a 10 um PMOS already needs 0.7 V of source-gate voltage for 1 uA, so
+the gate line would have to sit at or below GND. A plain NMOS or PMOS pair
+has no headroom at mid-supply either. We therefore lift each input toward
+VDDA with an rhigh divider and compare the lifted nodes with an NMOS pair.
+
+In cmp_n1 each divider moves its node 0.6 of the way from its input to VDDA
+(450 kOhm below, 300 kOhm above), so XB is 1.12 V at N1 0.7 V and VDDA 1.4 V,
+and the pair sees 0.4 of the input difference. cmp_n2 uses halfway dividers
+(300 kOhm each), because N2 is higher. The lifted nodes follow their inputs
+with a time constant of a few nanoseconds, set by the divider resistance and
+the rhigh and gate capacitance, and this sets most of the turn-on delay of
+7 to 12 ns. The reference node XB has 1 pF split between VDDA and the level
+in the ratio of the divider, so it settles as soon as the block is enabled
+and stays put when O swings.
+
+Two pairs share the reference XB, one for ACP and one for ACN. Their sources
+reach the 8 uA tail through switches driven by SEL and its complement, so the
+unselected input cannot reach OUT whatever its level. The sense drains feed a
+PMOS diode, whose mirror drives O against the reference drains, so O is high
+while the selected input is above the level. O drives a PMOS common-source
+stage with a 6 uA sink, whose output Z drives the output inverter. Z is held
+high while EN is low. Each divider has its own PMOS top switch, so the
+dividers draw nothing while the block is off and never tie N1, ACP and ACN
+together. The reference devices are 4.03 um against 4 um for the sense
+devices, which gives the turn-on offset of about 4 mV.
+
+The turn-off offset is a sink on O, switched by the same RC-delayed copy of
+OUT as in cmp_ad. It is 0.3 um by 1.8 um in cmp_n1 (about 16 mV) and 0.3 um
+by 3.6 um in cmp_n2 (about 8 mV), which gives a turn-off 2.6 ns (cmp_n1) and
+4.9 ns (cmp_n2) ahead of zero current at ss_cold.
+
+Each of the two blocks has 25 MOS against 40 before. The level shifter of
+cmp_n2 is the divider and the second stage, since Z already swings from GND
+to VDDA.
+
+Quiescent current
+-----------------
+
+The iq_ua figures of the results are averages over three active-diode cycles with EN
+high, counting the VDDA pin, IB and the level pin while the block draws from
+it. The level-pin current of cmp_n1 and cmp_n2 flows out of the block (the
+reference divider feeds N1 or N2 from VDDA), so it is already in the VDDA
+figure. The sense dividers draw up to 5 uA each from VDDA into the coil
+terminals while a terminal is at GND.
+
+Budgets are 40 uA for cmp_ad and cmp_n1 and 60 uA for cmp_n2. With EN low,
+every block draws less than 0.2 nA.
+
+Benches
+-------
+
+``bench/tb_cmp_ad.sp``, ``bench/tb_cmp_n1.sp`` and ``bench/tb_cmp_n2.sp``
+drive the terminal through 20 Ohm and 10 pF. After enable at 0.5 us they
+apply a 1 V/ns pulse 50 ns after enable, three active-diode cycles whose
+switch current ramps to zero at 2 mA/ns (the terminal falls 1 mV/ns through
+the level), a pulse with 1 V/ns edges and a slow triangle (30 mV/us) for the
+static offsets. cmp_n1 and cmp_n2 also sense ACN with SEL low while ACP sits
+at VREC. Each bench prints the delays (``t_on`` and ``t_off`` at 1 V/ns,
+``t_ramp`` against zero current, negative when OUT falls early), the offsets,
+``rises`` (four rising edges are expected over the three cycles and the
+pulse), ``iq_ua`` enabled and ``iq_ua_off`` disabled, ``found`` (1 when every
+measure found its event) and ``vdev_max`` from the generated monitor. The
+benches select corners by their ``.lib`` lines, ``.temp`` and the ``vrec``
+parameter.
+
+Results
+-------
+
+Every run below printed ``found`` = 1 and ``rises`` = 4. The corners are tt
+(27 C, VREC 3.0 V), ss_cold (mos_ss, res_wcs, cap_wcs, 0 C, 2.85 V), ff_hot
+(mos_ff, res_bcs, cap_bcs, 70 C, 3.15 V), and the two crossings low (mos_ss,
+res_wcs, cap_wcs, 0 C, VDDA 1.4 V) and mid (mos_ff, res_wcs, cap_wcs, 70 C,
+VDDA 2.3 V). In every run VDDA equals VREC. The level is VREC for cmp_ad. For
+cmp_n1 it is N1 1.0 V at the corners, 0.7 V at low and 1.15 V at mid (2X).
+For cmp_n2 it is N2 2.0 V with N1 1.0 V at the corners, 0.933 V with 0.467 V
+at low and 1.533 V with 0.767 V at mid (3X). Delays are in ns, offsets in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - t_on
+     - t_off
+     - t_ramp
+     - Offset on
+     - Offset off
+     - iq_ua
+     - vdev_max (V)
+   * - tb_cmp_ad
+     - tt
+     - 0.90
+     - 1.59
+     - -4.8
+     - 3.6
+     - 11.2
+     - 25.5
+     - 3.25
+   * - tb_cmp_ad
+     - ss_cold
+     - 0.91
+     - 1.63
+     - -3.5
+     - 4.0
+     - 10.4
+     - 23.7
+     - 3.10
+   * - tb_cmp_ad
+     - ff_hot
+     - 0.92
+     - 1.55
+     - -7.2
+     - 4.0
+     - 13.1
+     - 27.7
+     - 3.40
+   * - tb_cmp_ad
+     - low
+     - 1.71
+     - 1.89
+     - -6.3
+     - 17.0
+     - 19.6
+     - 16.0
+     - 1.66
+   * - tb_cmp_ad
+     - mid
+     - 1.01
+     - 1.47
+     - -9.5
+     - 8.9
+     - 17.0
+     - 20.8
+     - 2.55
+   * - tb_cmp_n1
+     - tt
+     - 10.28
+     - 3.82
+     - -9.2
+     - 4.8
+     - 15.9
+     - 33.1
+     - 3.25
+   * - tb_cmp_n1
+     - ss_cold
+     - 11.55
+     - 4.26
+     - -2.6
+     - 5.1
+     - 16.4
+     - 30.2
+     - 3.00
+   * - tb_cmp_n1
+     - ff_hot
+     - 9.12
+     - 3.45
+     - -12.7
+     - 5.8
+     - 16.9
+     - 38.5
+     - 3.45
+   * - tb_cmp_n1
+     - low
+     - 9.34
+     - 5.67
+     - +6.6
+     - 4.2
+     - 16.2
+     - 18.6
+     - 1.49
+   * - tb_cmp_n1
+     - mid
+     - 10.84
+     - 4.00
+     - -6.6
+     - 5.3
+     - 16.8
+     - 25.5
+     - 2.48
+   * - tb_cmp_n2
+     - tt
+     - 7.65
+     - 3.35
+     - -7.5
+     - 4.5
+     - 7.4
+     - 31.2
+     - 3.06
+   * - tb_cmp_n2
+     - ss_cold
+     - 8.44
+     - 3.65
+     - -4.9
+     - 4.7
+     - 7.6
+     - 28.4
+     - 2.88
+   * - tb_cmp_n2
+     - ff_hot
+     - 6.95
+     - 3.11
+     - -9.4
+     - 6.2
+     - 8.0
+     - 36.2
+     - 3.25
+   * - tb_cmp_n2
+     - low
+     - 6.58
+     - 5.72
+     - +5.4
+     - 4.1
+     - 7.7
+     - 18.8
+     - 1.44
+   * - tb_cmp_n2
+     - mid
+     - 7.65
+     - 3.93
+     - -2.0
+     - 4.4
+     - 7.6
+     - 24.3
+     - 2.34
+
+The ACN path of cmp_n1 and cmp_n2 matches the ACP path within 0.2 ns in every
+run, the turn-on 50 ns after enable is no slower than the steady one, and ACP
+held at VREC while ACN is selected lifts OUT by 8 to 19 mV at most. At the
+low crossing, cmp_n1 and cmp_n2 turn off 6.6 and 5.4 ns after zero current
+on the 1 mV/ns ramp. At 1.4 V of amplitude the approach is far less steep
+than that, so we left the offsets set for ss_cold. The turn-on delay of
+cmp_n1 and cmp_n2 on a 1 V/ns edge is 7 to 12 ns, above the 5 ns class.
+
+The block benches went from 61, 104 and 123 s of CPU (old blocks, old
+16.5 us benches, tt) to 17, 29 and 27 s. Part of that is the shorter bench.
+The new benches take 27, 53 and 49 s with the old blocks, so the blocks alone
+save 39 to 46% of a bench that runs at a fixed 0.1 ns step.
+
+Failures and fixes
+------------------
+
+- At VDDA 1.4 V, ss, 0 C, the NMOS switch in series with IB (gate at EN)
+  passed only 46 nA (cmp_ad) and 131 nA (cmp_n1) of the 2 uA, because its
+  source sat a diode drop above GND. The switch now sits in the common source
+  S of every NMOS, where EN gives it the full VDDA of gate drive.
+- cmp_n1 had no output edge for about 1.1 us after enable at the same point.
+  Besides the starved bias, its common-gate reference cannot reach N1 0.7 V
+  at ss, 0 C, because the gate line would have to go below GND. The divider
+  and NMOS pair replace the common-gate stage in cmp_n1 and cmp_n2.
+- Halving the reference leg of cmp_ad (2 um sink, 4 um PMOS) moved the
+  turn-on offset from +3.5 mV to about -15 mV. The narrow devices do not
+  scale with the 4 um and 8 um ones, so the original widths were kept.
+- In cmp_n1, the swing of O reached XB through the gate-drain capacitance of
+  both reference devices and lifted it by up to 27 mV, decaying over tens of
+  nanoseconds, so OUT fell 21 ns before zero current at tt. The 1 pF split
+  capacitor on XB fixed it (about -10 ns at tt, set by the offset).
+- The first cmp_n1 shared one top switch among its three dividers, which
+  tied N1 to ACP and ACN through 1.2 MOhm while the block was off (1 uA out
+  of N1). Each divider now has its own top switch.
+- A 13.5 fF MIM capacitor across each lower divider leg brought the turn-on
+  delay of cmp_n1 and cmp_n2 down to 3.2 to 4.7 ns. In the whole receiver,
+  however, every run with it stopped with "timestep too small" at the
+  high-side Schottky clamp within 0.1 to 0.5 us, or failed its operating
+  point, while the same run with an ideal 13.5 fF capacitor in its place ran
+  to the end. The kit capacitor has 55 mOhm in series, which on a node of
+  about 180 kOhm driven by the coil terminal seems to be the trouble. The
+  capacitors were taken out, at the cost of the slower turn-on.
+- In the benches, ``>`` inside a ``let`` is an output redirection in the
+  ngspice control language, so the checks use ``gt``. The disabled current
+  was first averaged up to 0.5 us, where the enable edge lies, and is now
+  averaged from 0.2 to 0.45 us.
+
+Whole receiver
+--------------
+
+The regulate deck (tt, 2.2 V, 3 mA) was run outside CI on a copy of the
+checkout, once with the old comparators and once with these, at the same
+time on the same machine, from 0 to 0.3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old comparators
+     - These comparators
+   * - MOS in the four comparators
+     - 132
+     - 78
+   * - Accepted time points
+     - 1237
+     - 1190
+   * - Newton iterations
+     - 8316
+     - 8126
+   * - Transient CPU time
+     - 40.1 s
+     - 36.3 s
+   * - iq_ua
+     - 159.5
+     - 165.1
+   * - vdev_max
+     - 3.53 V
+     - 3.54 V
+
+The comparators now cost about 10% less of the whole run, through fewer MOS
+and slightly fewer time points. The 5.6 uA more of iq is mostly the divider current
+of cmp_n1.
+
+With all three new blocks, a longer regulate run stops with "timestep too
+small" at 0.327 us, at a clock edge while ACN sits on its low clamp. With
+any one of them and the old other two, the run reaches 0.6 us, and with the
+old comparators it reaches 1.0 us. This is not solved. Mismatch, cmp_n1 in
+3X at VREC 1.4 V (N1 0.47 V) and the node excursion, which only the whole
+receiver shows, were not run.
