@@ -25,7 +25,7 @@
 ILOAD VREC 0 {iload}
 
 .tran 1n {tstop}
-.save v(VREC) v(N1) v(N2) v(pcoil) i(VCORE) i(VCOIL)
+.save v(VREC) v(N1) v(N2) v(pcoil) i(VCORE) i(VCOIL) v(xdut.clk)
 
 * Power into the macro at the coil terminals
 BPCOIL pcoil 0 V='(v(ACP)-v(ACN))*i(VCOIL)'
@@ -40,7 +40,10 @@ BPCOIL pcoil 0 V='(v(ACP)-v(ACN))*i(VCOIL)'
 .csparam tmid_cs={tsettle+twindow/2}
 .csparam tstop_cs={tstop}
 
-* Figures only from a window in which VREC no longer drifts
+.include clock_edges.spice
+
+* Figures only from a window in which VREC no longer drifts and the coil
+* clock gives two edges a cycle
 .control
 meas tran p_coil_w avg v(pcoil) from=$&tsettle_cs to=$&tstop_cs
 meas tran i_core_a avg i(VCORE) from=$&tsettle_cs to=$&tstop_cs
@@ -55,7 +58,8 @@ meas tran first_half avg v(VREC) from=$&tsettle_cs to=$&tmid_cs
 meas tran second_half avg v(VREC) from=$&tmid_cs to=$&tstop_cs
 let vrec_drift_mv = 1000*(second_half - first_half)
 echo "vrec_drift_mv = $&vrec_drift_mv"
-if abs(vrec_drift_mv) le 1000*drift_bound_cs
+
+if (abs(vrec_drift_mv) le 1000*drift_bound_cs) and (abs(edges_per_cycle - 2) le 0.1)
   let vcr = vrec_window/amp_cs
   * energy the capacitors gained over the window
   let stored = 0.5*(220n*(vrec_end^2-vrec_start^2) + 100n*(n1_end^2-n1_start^2) + 100n*((n2_end-n1_end)^2-(n2_start-n1_start)^2))
@@ -64,7 +68,7 @@ if abs(vrec_drift_mv) le 1000*drift_bound_cs
   echo "vcr = $&vcr"
   echo "pce_pct = $&pce"
 else
-  echo "VREC still drifts: no VCR or PCE figure from this window"
+  echo "VREC still drifts, or the coil clock did not give two edges a cycle: no VCR or PCE figure from this window"
 end
 quit
 .endc

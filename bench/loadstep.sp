@@ -17,14 +17,25 @@
 ILOAD VREC 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {iload_step})
 
 .tran 1n {tstop}
-.save v(VREC)
+.save v(VREC) v(xdut.clk)
 
-.meas tran vrec_before avg v(VREC) from={tsettle} to={tstep}
-.meas tran vrec_low min v(VREC) from={tstep} to={tstop}
-.meas tran vrec_step_mean avg v(VREC) from={tsettle} to={tstop}
-.meas tran undershoot_mv param='1000*(vrec_before-vrec_low)'
 .include ../build/monitor/rectifier_vdev.spice
+.csparam tsettle_cs={tsettle}
+.csparam tstep_cs={tstep}
+.csparam tstop_cs={tstop}
+.include clock_edges.spice
+
+* Figures only while the coil clock gives two edges a cycle
 .control
+if abs(edges_per_cycle - 2) le 0.1
+  meas tran vrec_before avg v(VREC) from=$&tsettle_cs to=$&tstep_cs
+  meas tran vrec_low min v(VREC) from=$&tstep_cs to=$&tstop_cs
+  meas tran vrec_step_mean avg v(VREC) from=$&tsettle_cs to=$&tstop_cs
+  let undershoot_mv = 1000*(vrec_before - vrec_low)
+  echo "undershoot_mv = $&undershoot_mv"
+else
+  echo "the coil clock did not give two edges a cycle: no load-step figure"
+end
 quit
 .endc
 .end

@@ -20,7 +20,7 @@
 ILOAD VREC 0 {iload}
 
 .tran 1n {tstop}
-.save v(VREC) i(VIQ)
+.save v(VREC) i(VIQ) v(xdut.clk)
 
 .meas tran iq avg i(VIQ) from={tsettle} to={tstop}
 .meas tran iq_ua param='iq*1e6'
@@ -30,7 +30,10 @@ ILOAD VREC 0 {iload}
 .csparam tmid_cs={tsettle+twindow/2}
 .csparam tstop_cs={tstop}
 
-* VREC figures only from a window in which VREC no longer drifts
+.include clock_edges.spice
+
+* VREC figures only from a window in which VREC no longer drifts and the
+* coil clock gives two edges a cycle
 .control
 meas tran window_min min v(VREC) from=$&tsettle_cs to=$&tstop_cs
 meas tran window_max max v(VREC) from=$&tsettle_cs to=$&tstop_cs
@@ -39,14 +42,15 @@ meas tran first_half avg v(VREC) from=$&tsettle_cs to=$&tmid_cs
 meas tran second_half avg v(VREC) from=$&tmid_cs to=$&tstop_cs
 let vrec_drift_mv = 1000*(second_half - first_half)
 echo "vrec_drift_mv = $&vrec_drift_mv"
-if abs(vrec_drift_mv) le 1000*drift_bound_cs
+
+if (abs(vrec_drift_mv) le 1000*drift_bound_cs) and (abs(edges_per_cycle - 2) le 0.1)
   let ripple = 1000*(window_max - window_min)
   echo "vrec_min = $&window_min"
   echo "vrec_max = $&window_max"
   echo "vrec_mean = $&window_mean"
   echo "vrec_ripple_mv = $&ripple"
 else
-  echo "VREC still drifts: no VREC figure from this window"
+  echo "VREC still drifts, or the coil clock did not give two edges a cycle: no VREC figure from this window"
 end
 quit
 .endc
