@@ -129,3 +129,148 @@ A second reading of the plan and the specification found one more case.
        Block benches were run at 1.4 V, ss, 0 C: six blocks work, cmp_ad,
        cmp_n1 and clk_cmp do not. Still open.
      - ``doc/notes/low_supply.rst``; pending ``low-supply-handover``
+
+Third review, after the first landing
+-------------------------------------
+
+The first landing was read again by a reviewer who had no part in it, and a
+second reviewer measured where the simulation time went. A further reviewer
+then worked cases through the changed plan by hand. Their findings are
+R3-1 to R3-9 and C1 to C8. The last column names what this landing built and
+the run that shows it. The hand runs named there are listed in
+``doc/notes/convergence.rst``, ``doc/notes/sim_speed.rst`` and the block notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 34 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Run and status
+   * - R3-1
+     - serious
+     - At 1.8 V the 1X/2X pair tops out near 2.83 V, below the window, and
+       State could step up only after VREC had entered it.
+     - State steps up on Pup before the first entry, and steps down at once
+       on win_hi until then.
+     - ``rtl/controller.sv``; ``startup`` at every corner
+       (``startup_time``, ``stress_startup``) and from 0 V at 3.0 V
+       (``stress_startup_3v0``) in CI
+   * - R3-2, C1
+     - serious
+     - At 3.0 V one 2X pair overshoots VREC by about 140 mV (3.356 V in the
+       first cut).
+     - State 0 pairs 1X with boosted 1X; reset state is State 1.
+     - Controller, gate logic ``boost_1x``; ``regulate`` at 2.7 and 3.0 V
+       (``vrec_min_handover``, ``vrec_max_handover``, ``vrec_max``) in CI
+   * - R3-3
+     - serious
+     - The 3X paths measured 2.0 to 3.3 Ohm at ss_cold.
+     - Switches sized at their node voltages: Mp1/Mp2 7500u, N1 gates
+       3500u/5000u, S6/S7 13000u.
+     - ``switches`` bench, ss_cold hand run: worst 3X path 1.79 Ohm, 1X
+       switching capacitance 64 pF (over the 50 pF budget); row
+       ``switch_path_3x``
+   * - R3-4, C3
+     - serious
+     - 1600-unit clamps leak 111 uA at tt; 51 to 82 units drop up to 0.99 V.
+     - 400 units.
+     - ``switches`` bench: 0.41 V at 20 mA on the power stage's own clamps
+       (tt), row ``clamp_drop``; planted fault ``clamp_units``
+   * - R3-5, C6
+     - serious
+     - ``iq`` was 654 uA at tt, and missed the sense legs.
+     - Sense legs on VDDA; no net named like a port (``run`` against
+       ``RUN`` was 380 uA of the 654 uA); gate logic 18.5 uA.
+     - Regulate hand runs at tt: 144 to 171 uA; row ``iq`` in CI
+   * - R3-6
+     - serious
+     - clk_cmp's timer node swung to -1.66 V.
+     - clk_cmp redrawn, timers one threshold from their own rail.
+     - ``tb_clk_cmp``: no node past its rails by more than 42 mV
+   * - R3-7
+     - serious
+     - Runs started off their steady state; PCE 6.6% measured COUT charging.
+     - Tank, COUT, CF1, CF2 from the tank law; controller out of reset from
+       the first cycle; drift bound; PCE net of stored energy; 32-cycle
+       windows; figures only while the clock gives two edges a cycle.
+     - ``regulate``, ``forced``, ``loadstep`` decks
+   * - R3-8
+     - serious
+     - cmp_ad and cmp_n1 starved, clk_cmp blanked 11 ns, at VDDA 1.4 V, ss.
+     - Enable in the comparators' common source; clk_cmp timers independent
+       of VDDA.
+     - Block benches at 1.4 V, ss, slow passives, 0 C: all work (block
+       notes). Rows in the project's configuration not built yet (pending)
+   * - R3-9, C5
+     - serious
+     - 225 s of CPU a simulated microsecond.
+     - Budget 60 s/us, goal 30; KLU, ``xtrtol=7``, fewer MOS.
+     - ``make speed``: 81.7 s/us, still over the budget (pending)
+   * - C2
+     - serious
+     - A boost in the braking mode makes the burst larger.
+     - The boost goes only into the upper mode of a pair.
+     - ``rtl/controller.sv``
+   * - C4
+     - serious
+     - Without the PMOS leg of S5 there is no passive doubler, and the N1
+       switches barely conduct at VDDA 1.4 V.
+     - S5 keeps its PMOS leg.
+     - ``switches`` bench: the 2X path at 1.4 V is 29.7 Ohm at tt; open
+       (row ``switch_path_2x_handover``, pending)
+   * - C7
+     - minor
+     - Two ripple budgets.
+     - One, 120 mV.
+     - Row ``ripple`` in CI
+   * - C8
+     - serious
+     - Boosted 1X at 37 ns pushes as hard as 2X.
+     - About 20 ns, held over the corners.
+     - ``tb_gate_logic``: 19.1 to 20.9 ns over the corners, 6.3 ns at VDDA
+       1.4 V; ``make sweep-vcr`` not run (pending)
+
+Found by the runs of this landing
+---------------------------------
+
+These came from whole-receiver hand runs, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 34 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Run and status
+   * - W1
+     - serious
+     - The gate logic's internal net ``run`` was its port ``RUN``, so the
+       first cut never left the passive doubler.
+     - Gate logic redrawn.
+     - ``doc/notes/convergence.rst``
+   * - W2
+     - serious
+     - Every closed-loop run stopped within 0.1 to 0.8 us at a Schottky
+       clamp, whose substrate PNP has an internal node without capacitance.
+     - 5 fF from every node to ground in the fixture.
+     - ``doc/notes/convergence.rst``; some runs still stop (pending
+       ``convergence``)
+   * - W3
+     - serious
+     - At each half-cycle end the coil current grows into a clamp at omega
+       times the tank current until the clock edge has moved the held side,
+       about 11 to 13 ns: 50 to 100 mA at 2.2 V, 3.8 V across a device.
+     - A faster clock path; the clamp budget of 20 mA holds only if the
+       path is a few nanoseconds.
+     - Open (pending ``clock-path``)
+   * - W4
+     - serious
+     - A half-cycle shorter than the blanking time (at the start, with little
+       tank current) leaves the clock locked with one terminal held.
+     - Open, with W3.
+     - Regulate hand run with 10 fF a node (``doc/notes/convergence.rst``)

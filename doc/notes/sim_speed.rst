@@ -1,89 +1,85 @@
 Simulation speed of the whole receiver
 ======================================
 
-The IHP high-voltage MOS model is PSP 103 compiled to OSDI. One device
-evaluation costs about 5 to 8 us of CPU on this machine (a 101-stage ring of
-hv inverters: 202 devices, 10,280 iterations, 14.9 s of load time). The cost
-does not depend on the device width, so it is the count of MOS instances
-that sets the speed.
+Every figure of the receiver rests on transient runs of the whole macro, so
+their CPU time is a budget like the quiescent current. The IHP high-voltage
+MOS model is PSP 103 compiled to OSDI, and one evaluation costs about 5 to
+11 us of CPU whatever the device size, so the speed is set by three numbers:
+the MOS count, the time points a simulated microsecond, and the Newton
+iterations a point. The budget is 60 s of CPU a simulated microsecond on the
+regulate deck at tt, one thread, and 30 s is the goal that a 2-core machine
+needs to finish CI inside its two hours.
 
-The gate logic and power stage alone, with stand-in comparators, ran at
-about 55 s of CPU a simulated microsecond (gear, reltol 1e-3).
+``make speed`` runs the regulate deck at tt, 2.2 V, 3 mA from its steady start
+over a 2 us window (2.5 us simulated), one thread, and prints
+``cpu_s_per_us``, accepted and rejected points a microsecond, iterations a
+point and the MOS count of the macro.
 
-Failure: d_cosim halves the speed
----------------------------------
-
-Cause: ngspice reduces trtol to 1 for the whole circuit as soon as one XSPICE
-``A`` device is present, which is the case for the controller's d_cosim and its
-bridges. On the same 0.6 us run the accepted time points went from 1,982 to
-4,158 and the run time from 33 s to 74 s.
-
-First fix, withdrawn: ``set xtrtol=7`` keeps the analog default. The 0.6 us
-run then took 37 s with 1,941 time points, but on the whole receiver every
-run stopped with "timestep too small" within 70 to 300 ns, each time just as
-a comparator switched. ``xtrtol=3`` lasted 1.36 us. With the default of 1 the
-same 3 us regulate run finished (270 s), so the default stays and the cost is
-taken in run length instead.
-
-Failure: trapezoidal integration stops
---------------------------------------
-
-Cause: with the default trapezoidal method the coil loop stopped with
-"timestep too small" at the EMF node within the first 150 ns.
-
-Fix: every bench uses ``method=gear`` with ``reltol=1e-3``. Gear was about
-30% slower where both ran.
-
-The whole receiver
-------------------
-
-The whole receiver has about 880 devices (monitor count, resistors and
-capacitors included). Measured on hand runs of the benches at tt:
+Steps so far
+------------
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Simulated
-     - Wall time
-     - Rate
-   * - regulate, 2.2 V, 3 mA (``tclsh scripts/ngrun.tcl``)
-     - 3.5 us
-     - 1,290 s
-     - 368 s/us
-   * - forced 1X, 3.0 V, 6 mA (``tclsh scripts/ngrun.tcl``)
-     - 3.5 us
-     - 998 s
-     - 285 s/us
+     - MOS
+     - CPU s/us
+     - Accepted / rejected points a us
+     - Iterations a point
+   * - First cut, regulate at tt, 0.4 us hand run (``ngrun.tcl`` with
+       ``rusage``), gear, reltol 1e-3
+     - 862
+     - 196
+     - 5,890 / 2,530
+     - 3.7
+   * - the same with KLU
+     - 862
+     - 165
+     - 5,880 / 2,490
+     - 3.7
+   * - the same with KLU and ``xtrtol=7``
+     - 862
+     - 106
+     - 2,700 / 1,000
+     - 5.1
+   * - This landing, ``make speed`` (2026-12-21, four to six other ngspice
+       runs on the machine)
+     - 585
+     - 81.7
+     - 1,432 / 524
+     - 9.1
 
-The forced run took 28,341 accepted and 11,985 rejected time points and
-146,629 Newton iterations, 5.3 ms each. With stand-in comparators (a plain
-differential pair each) the same receiver ran at about 95 s/us, so most of the
-time points come from the active-diode and clock comparators, whose switched
-offsets and blanking timers make many edges a cycle.
+The first three rows are of the first cut, whose loop never ran: its gate
+logic held the stage in the passive doubler (``doc/notes/convergence.rst``),
+so those runs had few switching events. The last row is the first with the
+loop running, and it meets neither the budget nor the goal.
 
-What was cut for CI
--------------------
+Levers
+------
 
-At about 6 minutes of CPU a simulated microsecond the plan's 850 us of CI
-benches would need 85 CPU-hours. The benches were cut first, as the plan asks:
-pre-charged runs hold VREC, N1 and N2 from sources until 20 ns, regulate runs
-2.5 us and measures over its last 1.5 us (about 10 cycles), forced runs 2.5 us
-and measures its last 1.3 us, the load step is 3 us with the step at 1.5 us,
-and only the nodes that a measure needs are saved (the device-voltage monitor
-saves the macro's nodes, which costs memory but no simulation time). Each
-whole-receiver run also has a time limit in the sign-off configuration (20
-minutes, 5 for start-up and ramp), so that CI stays within its two hours.
+- ``set xtrtol=7`` (in ``.spiceinit``, from the sign-off configuration and
+  from ``scripts/ngrun.tcl``) gives the circuit back the analog default of
+  ``trtol``, which any XSPICE device would otherwise force to 1. It halved the
+  time points. It did not cause the runs that stop: the same stops came at
+  the same times with ``xtrtol`` 1 and 3.
+- KLU (``.option klu`` in the fixture) took about a fifth off each iteration.
+- The MOS count went from 862 to 585: gate logic 396 to 197, clock
+  comparator 50 to 26, active-diode comparators 132 to 78.
+- The iterations a point are now the largest cost. They come from Newton
+  dives at the ends of half-cycles, where a coil terminal sits on a Schottky
+  clamp with tens of milliamperes, and 5 fF on every node (``cshunt``) is what
+  keeps those dives from ending the run. With 10 fF the iterations fell to
+  3.7 a point and the run to 44 s/us, but the clock comparator then locked
+  up. A faster clock path, which keeps the coil current out of the clamps, is
+  the next lever.
 
-The first CI run on a clean clone took 2,229 s in all for 44 runs on 8 cores
-(``scripts/bench_times.tcl`` in its log): a 2.5 us regulate run took 550 to
-575 s, about 225 s of CPU a simulated microsecond with eight runs side by
-side.
+CI time
+-------
 
-Start-up (15 us) and the amplitude ramp (41 us) cannot finish inside those
-limits: at the present rate they need about 1.5 and 4 CPU-hours a corner. They
-are run in CI, stopped by the limit, and stand in ``signoff/pending``. The
-short measuring windows are a real limit of the figures: a 1.5 us window at
-3 mA shows VREC falling by about 20 mV if nothing were delivered, so a met
-``vrec_min`` at light load says less than it seems; ``vrec_max`` and the
-dither activity are the stronger evidence of regulation.
+Runs are bounded by simulated time. The time limits in
+``signoff/rectifier.toml`` are guards of about three times a run's wall time
+on a machine half as fast with every core busy. ``scripts/bench_times.tcl``
+prints the wall time of every run after each ``signoff run`` in the CI log.
+At 80 s/us the runs of the sign-off configuration add up to about ten
+CPU-hours, so CI on eight cores takes well over the 30-minute aim, and a
+2-core machine would need the goal of 30 s/us.
