@@ -49,20 +49,46 @@ carries no DC.
      - 3X
 
 2X rotates bottom and upper, 3X rotates bottom, middle and top. In 3X each
-half-cycle starts with both terminals held on the low level for about 23 ns
+half-cycle starts with both terminals held on the low level for about 25 ns
 (the boost interval), which raises the coil current and lets a half-cycle
-clamp above (pi/4) of the EMF peak.
+clamp above (pi/4) of the EMF peak. Boosted 1X is the 1X bridge with a
+boost interval of about 20 ns. It delivers a small step into VREC in every
+half-cycle, which is what regulation near 3.0 V of amplitude needs.
 
 The state controller decides on the falling clock edge, half a cycle ahead,
-and a register in the gate logic on VDDA applies the decision at the next
-rising edge with break-before-make. In State 0 the mode is 1X or 2X, in State
-1 it is 2X or 3X, and the comparator CMP1 (VREC against 2.5 VREF) picks the
-higher mode of the pair every cycle. A 16-cycle duty-ratio detector steps the
-state up when the higher mode ran nearly every cycle and VREC is below its
-window; the state steps down at once when VREC is above the window and no
-boost cycle ran since the detector's reset. Until St (VDDA above 1.4 V) and
-the bias-good flag are both high the stage is a passive doubler: S5 holds ACN
-on N1 and the Schottky clamps rectify ACP.
+and latches in the gate logic on VDDA apply the decision at the next rising
+edge with break-before-make. Each state pairs two adjacent modes, and the
+comparator CMP1 (VREC against 2.5 VREF) picks the upper mode of the pair in
+every cycle while VREC is below 3.0 V.
+
+.. list-table:: States
+   :header-rows: 1
+
+   * - State
+     - Lower mode
+     - Upper mode
+     - Amplitude range it serves
+   * - 0
+     - 1X
+     - boosted 1X
+     - above about 2.7 V
+   * - 1 (reset)
+     - 1X
+     - 2X
+     - middle
+   * - 2
+     - 2X
+     - 3X
+     - below about 1.8 V
+
+A 16-cycle duty-ratio detector steps the state up when the upper mode ran in
+nearly every cycle and VREC is below its window (2.92 to 3.08 V). The state
+steps down at once when VREC is above the window, and, once VREC has been
+inside the window, only if the upper mode did not run since the detector's
+last reset. The boost goes only into an upper mode, never into the braking
+one. Until St (VDDA above 1.4 V) and the bias-good flag are both high the
+stage is a passive doubler: S5 holds ACN on N1 and the Schottky clamps
+rectify ACP.
 
 Ports
 -----
@@ -84,7 +110,7 @@ Ports
      - Level nodes; CF1 of 100 nF from N1 to GND and CF2 of 100 nF from N2 to N1 outside
    * - VDDA
      - input
-     - Control supply, tied to VREC outside so that its current can be measured
+     - Control supply and the sense point of VREC for CMP1, the window and CMP2/CMP3; tied to VREC at COUT outside, so that its current can be measured
    * - VDD
      - input
      - 1.2 V core rail of the state controller (1.14 to 1.26 V)
@@ -96,8 +122,8 @@ Ports
      - 1.2 V reference
    * - TM_EN, TM_MODE1, TM_MODE0
      - input
-     - Test mode at core levels: TM_EN high forces the mode of TM_MODE (00 1X, 01 2X, 11 3X) and freezes the state
-   * - STATE, PUP, PDOWN
+     - Test mode at core levels: TM_EN high forces the mode of TM_MODE (00 1X, 10 boosted 1X, 01 2X, 11 3X) and freezes the state
+   * - STATE1, STATE0, PUP, PDOWN
      - output
      - Observation of the state and of the duty-ratio detector, core levels
 
