@@ -67,12 +67,21 @@ regulate: build
 speed: build
 	tclsh scripts/speed.tcl
 
-# forced-mode conversion ratio against amplitude, load and mode, typical corner;
-# about 15 CPU-minutes a point, so it runs outside CI and its table is kept
+# forced-mode conversion ratio against amplitude, load, mode and boost
+# interval, typical corner; each run takes several CPU-minutes, so the sweep
+# runs outside CI and its tables are kept with the command that made them
+SWEEP := signoff sim signoff/rectifier.toml forced --corner tt --samples 0
 sweep-vcr: build
-	signoff sim signoff/rectifier.toml forced --corner tt --samples 0 \
-	  --at amp=1.2,1.4,1.8,2.2 --at iload=3m,10m --at tmode=0,1,3 | tee build/sweep_vcr.log
-	cp build/signoff/rectifier.sim.forced/spec/table.md doc/vcr_sweep_table.md
+	mkdir -p doc/sweep
+	$(SWEEP) --at amp=1.2,1.4,1.8,2.2,2.7,3.0 --at iload=3m,10m --at tmode=0,1 | tee build/sweep_plain.log
+	{ echo "Made by: $(SWEEP) --at amp=1.2,1.4,1.8,2.2,2.7,3.0 --at iload=3m,10m --at tmode=0,1"; echo; \
+	  cat build/signoff/rectifier.sim.forced/spec/table.md; } > doc/sweep/vcr_plain.md
+	$(SWEEP) --at amp=2.2,2.7,3.0 --at iload=3m,10m --at tmode=2 --at boost_1x=15n,20n,25n | tee build/sweep_boost_1x.log
+	{ echo "Made by: $(SWEEP) --at amp=2.2,2.7,3.0 --at iload=3m,10m --at tmode=2 --at boost_1x=15n,20n,25n"; echo; \
+	  cat build/signoff/rectifier.sim.forced/spec/table.md; } > doc/sweep/vcr_boost_1x.md
+	$(SWEEP) --at amp=1.2,1.4,1.8 --at iload=3m,10m --at tmode=3 --at boost_3x=20n,25n,30n | tee build/sweep_boost_3x.log
+	{ echo "Made by: $(SWEEP) --at amp=1.2,1.4,1.8 --at iload=3m,10m --at tmode=3 --at boost_3x=20n,25n,30n"; echo; \
+	  cat build/signoff/rectifier.sim.forced/spec/table.md; } > doc/sweep/vcr_boost_3x.md
 
 clean:
 	rm -rf $(BUILD)

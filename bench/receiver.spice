@@ -65,5 +65,8 @@ CPUP PUP 0 1p
 CPDOWN PDOWN 0 1p
 
 .include ../ip/rectifier.spice
+* Boost intervals, swept by make sweep-vcr
+.param boost_1x=20n boost_3x=25n
 XDUT ACP ACN VREC N1 N2 VDDA VDD 0 VREF TM_EN TM_MODE1 TM_MODE0 STATE1 STATE0 PUP PDOWN rectifier
++ boost_1x={boost_1x} boost_3x={boost_3x}
 

@@ -16,6 +16,7 @@
 .include controller.spice
 
 .subckt rectifier ACP ACN VREC N1 N2 VDDA VDD GND VREF TM_EN TM_MODE1 TM_MODE0 STATE1 STATE0 PUP PDOWN
++ boost_1x=20n boost_3x=25n
 
 * Bias and start-up
 XBIAS VDDA GND bgood ibcmp2 ibcmp3 ibcmp4 ibcmp5 ibclk ibcmp1 ibwin ibduty ibdly bias
@@ -38,6 +39,7 @@ XDUTY VDDA GND ibduty dither_h drst_h pup_h pdown_h duty_det
 * Gate logic and power stage
 XGL VDDA GND clk run_h st cl0_h cl1_h ch0_h ch1_h bst_h c2 c3 c4 c5 ibdly sel
 + on_mn1 on_mn2 on_mp1 on_mp2 on_mp3 on_s5 on_s6 on_s7 gate_logic
++ boost_1x={boost_1x} boost_3x={boost_3x}
 XPS ACP ACN VREC N1 N2 GND on_mn1 on_mn2 on_mp1 on_mp2 on_mp3 on_s5 on_s6 on_s7 power_stage
 
 * Down to the core
