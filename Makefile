@@ -17,13 +17,19 @@ $(BUILD)/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
-monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/clk_cmp_vdev.spice \
+monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/rectifier_vdev_ran.spice \
+  $(BUILD)/monitor/clk_cmp_vdev.spice \
   $(BUILD)/monitor/gate_logic_vdev.spice $(BUILD)/monitor/cmp_ad_vdev.spice \
   $(BUILD)/monitor/cmp_n1_vdev.spice $(BUILD)/monitor/cmp_n2_vdev.spice
 
 $(BUILD)/monitor/rectifier_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice)
 	mkdir -p $(BUILD)/monitor
 	tclsh scripts/vdev_monitor.tcl ip/rectifier.spice rectifier xdut > $@
+
+# for a bench that runs its own analysis, in steps
+$(BUILD)/monitor/rectifier_vdev_ran.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice)
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ -ran ip/rectifier.spice rectifier xdut
 
 # block benches: the instance and its bench nodes in port order
 $(BUILD)/monitor/clk_cmp_vdev.spice: scripts/vdev_monitor.tcl ip/clk_cmp.spice

@@ -68,7 +68,7 @@ else
   echo "VREC did not stay in its window for 2 us before the run's limit: no start-up time"
 end
 .endc
-.include ../build/monitor/rectifier_vdev.spice
+.include ../build/monitor/rectifier_vdev_ran.spice
 .control
 quit
 .endc

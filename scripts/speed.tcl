@@ -2,10 +2,6 @@
 # Simulation speed of the whole receiver: the regulate deck at tt, 2.2 V, 3 mA, one thread.
 # Usage: tclsh scripts/speed.tcl ?WINDOW?   (measuring window in seconds, default 2u)
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set window [expr {[llength $argv] ? [lindex $argv 0] : "2u"}]
-set folder $root/build/run/speed
-
 # MOS count of the macro
 # Every subcircuit of the top level's files is read, and the instances below
 # the top cell are counted through the hierarchy, each kit MOS once.
@@ -49,46 +45,66 @@ proc count_mos {cell cellsName} {
     return $count
 }
 
-array set cells {}
-read_cells $root/ip/rectifier.spice cells
-set mos [count_mos rectifier cells]
-
-# Run
-set status [catch {exec tclsh $root/scripts/ngrun.tcl -rusage -param twindow=$window \
-    $root/bench/regulate.sp $folder} output]
-set channel [open $folder/regulate.sp]
-set deck [read $channel]
-close $channel
-set channel [open $folder/run.log]
-set log [read $channel]
-close $channel
-if {$status} {
-    puts stderr "speed: the run failed, see $folder/run.log"
-    exit 1
+# Figures from ngspice's usage report over SIMULATED microseconds
+proc usage_figures {log simulated} {
+    foreach {key pattern} {
+        seconds    {Transient analysis time = ([0-9.eE+-]+)}
+        accepted   {Accepted timepoints = ([0-9]+)}
+        rejected   {Rejected timepoints = ([0-9]+)}
+        iterations {Transient iterations = ([0-9]+)}
+    } {
+        if {![regexp $pattern $log -> value]} {
+            return -code error "no \"[lindex [split $pattern =] 0]\" in the usage report"
+        }
+        set figure($key) $value
+    }
+    if {!($simulated > 0) || $figure(accepted) + $figure(rejected) == 0} {
+        return -code error "no simulated time or no time points"
+    }
+    return [list \
+        [format "cpu_s_per_us = %.1f" [expr {$figure(seconds) / $simulated}]] \
+        [format "accepted_per_us = %.0f" [expr {$figure(accepted) / $simulated}]] \
+        [format "rejected_per_us = %.0f" [expr {$figure(rejected) / $simulated}]] \
+        [format "iterations_per_point = %.2f" \
+            [expr {double($figure(iterations)) / ($figure(accepted) + $figure(rejected))}]]]
 }
 
-# Usage report
-foreach {key pattern} {
-    seconds   {Transient analysis time = ([0-9.eE+-]+)}
-    accepted  {Accepted timepoints = ([0-9]+)}
-    rejected  {Rejected timepoints = ([0-9]+)}
-    iterations {Transient iterations = ([0-9]+)}
-} {
-    if {![regexp $pattern $log -> value]} {
-        puts stderr "speed: no \"[lindex [split $pattern =] 0]\" in $folder/run.log"
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set window [expr {[llength $argv] ? [lindex $argv 0] : "2u"}]
+    if {![regexp {^[0-9]+(\.[0-9]*)?u$} $window]} {
+        puts stderr "speed: the window is given in microseconds, as 2u"
+        exit 2
+    }
+    set folder $root/build/run/speed
+
+    array set cells {}
+    read_cells $root/ip/rectifier.spice cells
+    set mos [count_mos rectifier cells]
+
+    if {[catch {exec tclsh $root/scripts/ngrun.tcl -rusage -param twindow=$window \
+            $root/bench/regulate.sp $folder} output]} {
+        puts stderr "speed: the run failed, see $folder/run.log"
         exit 1
     }
-    set figure($key) $value
+    set deck [read_text $folder/regulate.sp]
+    if {![regexp {\.param tsettle=\{amp < 1.8 \? 3u : ([0-9.]+)u\}} $deck -> settle]} {
+        puts stderr "speed: cannot read the settling time of the regulate deck"
+        exit 1
+    }
+    set simulated [expr {$settle + [string map {u ""} $window]}]
+    if {[catch {usage_figures [read_text $folder/run.log] $simulated} lines]} {
+        puts stderr "speed: $lines in $folder/run.log"
+        exit 1
+    }
+    puts [format "simulated_us = %.3f" $simulated]
+    puts [join $lines \n]
+    puts "mos_count = $mos"
 }
-if {![regexp {tstop=\{tsettle\+twindow\}} $deck] || ![regexp {\.param tsettle=\{amp < 1.8 \? 3u : ([0-9.]+)u\}} $deck -> settle]} {
-    puts stderr "speed: cannot read the simulated time of the regulate deck"
-    exit 1
-}
-set simulated [expr {($settle * 1e-6 + [string map {u e-6} $window]) * 1e6}]
-
-puts [format "simulated_us = %.3f" $simulated]
-puts [format "cpu_s_per_us = %.1f" [expr {$figure(seconds) / $simulated}]]
-puts [format "accepted_per_us = %.0f" [expr {$figure(accepted) / $simulated}]]
-puts [format "rejected_per_us = %.0f" [expr {$figure(rejected) / $simulated}]]
-puts [format "iterations_per_point = %.2f" [expr {double($figure(iterations)) / ($figure(accepted) + $figure(rejected))}]]
-puts "mos_count = $mos"

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Write the ngspice fragment that measures vdev_max of one macro instance.
 
-set usage "usage: vdev_monitor.tcl ?-o FILE? SPICE TOPCELL INSTANCE ?NODE ...?
+set usage "usage: vdev_monitor.tcl ?-o FILE? ?-ran? SPICE TOPCELL INSTANCE ?NODE ...?
+  -ran: the bench runs its analysis itself before this fragment, so it has no run command
   NODE: the bench node of each port of TOPCELL, in port order (default: the port names)"
 
 # terminals of the kit devices, by subcircuit name
@@ -277,6 +278,7 @@ proc term {pair} {
 
 # command line
 set output ""
+set ran 0
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
     set value [lindex $argv 1]
@@ -284,6 +286,10 @@ while {[string match -* [lindex $argv 0]]} {
     switch -- $option {
         -o {
             set output $value
+        }
+        -ran {
+            set ran 1
+            set argv [linsert $argv 0 $value]
         }
         default {
             puts stderr $usage
@@ -360,7 +366,9 @@ for {set i 0} {$i < [llength $nodes]} {incr i 8} {
     lappend lines ".save [join $group { }]"
 }
 lappend lines ".control"
-lappend lines "run"
+if {!$ran} {
+    lappend lines "run"
+}
 lappend lines "let vdev_on = time ge vdev_tstart"
 lappend lines "let vdev_all = vector([llength $pair_list])*0"
 set index 0

@@ -133,6 +133,13 @@ lassign [generate [file join $cases vdev_flat.spice] mon_flat xdut vp vq] status
 check "bench node count: non-zero exit" {$status != 0}
 check "bench node count: message" {[string match "*3 ports*2 bench nodes*" $message]} $message
 
+# a bench that runs its own analysis first gets a fragment without run
+lassign [generate -ran [file join $cases vdev_flat.spice] mon_flat xdut vp vq vm] status after message
+check "-ran: exit 0" {$status == 0} $message
+check "-ran: no run command" {![regexp -line {^run$} $after]} $after
+check "plain: one run command" {[regexp -all -line {^run$} $flat] == 1}
+check "-ran: the same figure lines" {[string map [list "\nrun\n" "\n"] $flat] eq $after}
+
 if {$failed == 0} {
     file delete -force $work
 }
