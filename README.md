@@ -57,7 +57,9 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image and the device-voltage monitor, runs the project's tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image and the device-voltage monitors, runs the project's tests, then `signoff run` on every configuration in `signoff/` |
+| `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
+| `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
 
 Tools: ngspice 45 with the IHP OSDI models, Icarus Verilog 13 (its `ivlng`
 library for `d_cosim`), tclsh 8.6, and `signoff`, the project's sign-off
@@ -67,8 +69,9 @@ everything that failed is on the pending list.
 
 A single bench at one corner while designing:
 `signoff sim signoff/rectifier.toml forced --corner tt --at amp=1.2 --at iload=3m --at tmode=3`,
-or by hand `tclsh scripts/ngrun.tcl bench/regulate.sp` (typical models, one thread,
-its own run folder under `build/run`).
+or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp`
+(typical models, one thread, its own run folder under `build/run`;
+`-param twindow=1u` shortens the window, `-rusage` adds ngspice's usage report).
 
 ## Files
 
@@ -76,8 +79,8 @@ its own run folder under `build/run`).
 |---|---|
 | `ip/` | One SPICE subcircuit a block; `rectifier.spice` is the top level, `controller.spice` the co-simulated controller |
 | `rtl/` | The state controller in SystemVerilog and its `d_cosim` wrapper |
-| `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the bias bench, and one block bench a block (`tb_*.sp`) |
-| `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper and the bench-time report |
+| `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, and one block bench a block (`tb_*.sp`) |
+| `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits (a copy) and the pending list |
 | `doc/` | Design review, datasheet, design notes |
