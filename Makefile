@@ -5,7 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
 
-.PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr clean
+.PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
+  lvs-power-stage pex-power-stage layout-png clean
 
 all: build
 
@@ -88,6 +89,32 @@ sweep-vcr: build
 	$(SWEEP) --at amp=1.2,1.4,1.8 --at iload=3m,10m --at tmode=3 --at boost_3x=20n,25n,30n | tee build/sweep_boost_3x.log
 	{ echo "Made by: $(SWEEP) --at amp=1.2,1.4,1.8 --at iload=3m,10m --at tmode=3 --at boost_3x=20n,25n,30n"; echo; \
 	  cat build/signoff/rectifier.sim.forced/spec/table.md; } > doc/sweep/vcr_boost_3x.md
+
+# power stage, drawn; outside CI until its LVS is clean (doc/notes/layout.rst)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/power_stage.gds
+
+$(BUILD)/layout/power_stage.gds: layout/power_stage.tcl
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/power_stage.tcl
+
+drc-power-stage: layout
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(BUILD)/layout/power_stage.gds --topcell=power_stage --mp=1 \
+	  --run_dir=$(BUILD)/layout/drc --no_density
+
+lvs-power-stage: layout
+	$(MAGIC) layout/extract.tcl power_stage lvs
+	$(PYTHON_EXE) layout/schottky_terminals.py $(BUILD)/layout/power_stage.gds power_stage \
+	  $(BUILD)/layout/power_stage_lvs.spice
+	netgen -batch lvs "$(BUILD)/layout/power_stage_lvs.spice power_stage" "ip/power_stage.spice power_stage" \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl $(BUILD)/layout/power_stage_lvs.out
+
+pex-power-stage: layout
+	$(MAGIC) layout/extract.tcl power_stage c
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/power_stage.gds doc/power_stage_layout.png 700
 
 clean:
 	rm -rf $(BUILD)
