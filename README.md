@@ -80,7 +80,8 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 | `ip/` | One SPICE subcircuit a block; `rectifier.spice` is the top level, `controller.spice` the co-simulated controller |
 | `rtl/` | The state controller in SystemVerilog and its `d_cosim` wrapper |
 | `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, and one block bench a block (`tb_*.sp`) |
-| `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report |
+| `layout/` | One Magic Tcl script a drawn block (the power stage so far) and its extraction script; the Schottky terminals for LVS are found with KLayout, scripted in Python because KLayout has no Tcl binding |
+| `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits (a copy) and the pending list |
 | `doc/` | Design review, datasheet, design notes |
