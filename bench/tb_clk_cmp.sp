@@ -67,8 +67,46 @@ CBP acp2 0 10p
 X2 vdda2 0 acp2 acn2 ib2 clk2 clk_cmp
 CL2 clk2 0 50f
 
+* third comparator at the end of a half-cycle
+* The active high side has opened at zero current and the coil current
+* reverses at 7 mA/ns, which is omega times 170 mA of tank current. It first
+* slews the free terminal from VREC through the held one, then grows into the
+* Schottky clamp at GND until the held side takes over 30 ns later. The held
+* side is 0.6 Ohm to GND, and each terminal carries 20 pF of switch drains.
+* Half-cycles of 73.7 ns follow each other, so the blanking timers are only
+* half a cycle past their last edge, as in the receiver.
+* e1: ACP is free and falls (CLK3 falls, timers long released)
+* e2: ACN is free and falls (CLK3 rises)
+* e3: ACP is free and falls (CLK3 falls)
+.param islew=7e6 thalf=73.7n e1=0.3u e2={e1+thalf} e3={e1+2*thalf}
+VHIGHP hpc 0 PWL(0 1 {e1} 1 {e1+0.1n} 0 {e2+31n} 0 {e2+31.1n} 1 {e3} 1 {e3+0.1n} 0)
+VLOWP lpc 0 PWL(0 0 {e1+31n} 0 {e1+31.1n} 1 {e2+31n} 1 {e2+31.1n} 0 {e3+31n} 0 {e3+31.1n} 1)
+VHIGHN hnc 0 PWL(0 0 {e1+31n} 0 {e1+31.1n} 1 {e2} 1 {e2+0.1n} 0)
+VLOWN lnc 0 PWL(0 1 {e1+31n} 1 {e1+31.1n} 0 {e2+31n} 0 {e2+31.1n} 1)
+SHIGHP vsup acp3 hpc 0 swhigh
+SLOWP acp3 0 lpc 0 swlow
+SHIGHN vsup acn3 hnc 0 swhigh
+SLOWN acn3 0 lnc 0 swlow
+.model swhigh sw vt=0.5 vh=0.1 ron=1 roff=1e9
+.model swlow sw vt=0.5 vh=0.1 ron=0.6 roff=1e9
+ICOILP acp3 acn3 PWL(0 0 {e1} 0 {e1+30n} {islew*30n} {e1+30.5n} 0 {e3} 0 {e3+30n} {islew*30n} {e3+30.5n} 0)
+ICOILN acn3 acp3 PWL(0 0 {e2} 0 {e2+30n} {islew*30n} {e2+30.5n} 0)
+CTERMP acp3 0 20p
+CTERMN acn3 0 20p
+VCLAMPP 0 clampp 0
+VCLAMPN 0 clampn 0
+XDLOWP clampp acp3 0 schottky_nbl1 Nx=20 Ny=20
+XDLOWN clampn acn3 0 schottky_nbl1 Nx=20 Ny=20
+XDHIGHP acp3 vsup 0 schottky_nbl1 Nx=20 Ny=20
+XDHIGHN acn3 vsup 0 schottky_nbl1 Nx=20 Ny=20
+VMDDA3 vsup vdda3 0
+XMB4 ib3 bref vsup vsup sg13_hv_pmos w=2u l=2u
+X3 vdda3 0 acp3 acn3 ib3 clk3 clk_cmp
+CL3 clk3 0 50f
+
 .tran 0.5n 2.1u
 .save v(acp) v(acn) v(clk) v(acp2) v(acn2) v(clk2) v(vdda) i(vmdda) i(vmib)
+.save v(acp3) v(acn3) v(clk3) i(vclampp) i(vclampn)
 
 * device voltages of X1, from scripts/vdev_monitor.tcl; this also runs the analysis
 .include ../build/monitor/clk_cmp_vdev.spice
@@ -146,7 +184,7 @@ let iq_ua = (idd + ibpin)*1e6
 * The divider nodes are left out, because they follow the terminals.
 let won = time ge $&vdev_tstart
 let rail_excess = -1
-foreach node tail mirror stage1 hyst sign rise fall up down latch pb
+foreach node tail mirror stage1 hyst sign rise fall up down latch pb detect_bias detect_p detect_n
   let above = vecmax((v(x1.$node) - v(vdda)) * won)
   let below = vecmax(-v(x1.$node) * won)
   if above gt rail_excess
@@ -158,7 +196,40 @@ foreach node tail mirror stage1 hyst sign rise fall up down latch pb
 end
 let rail_excess_mv = rail_excess*1e3
 
-let found = (tx_r gt 0) * (tc_r gt 0) * (tx_f gt 0) * (tc_f gt 0) * (tb1 gt 0) * (tb2 gt 0) * (tb3 gt 0) * (tb4 gt 0) * (tr1 gt 0) * (tr2 gt 0) * (th_r gt 0) * (th_f gt 0)
+* half-cycle end: crossing to CLK3 and the clamp current at that edge
+let te1 = 0.3e-6
+let te2 = te1 + 73.7e-9
+let te3 = te1 + 2*73.7e-9
+let te1b = te1 + 30e-9
+let te2b = te2 + 30e-9
+let te3b = te3 + 30e-9
+let tx_h1 = 0
+let tc_h1 = 0
+let tx_h2 = 0
+let tc_h2 = 0
+let tx_h3 = 0
+let tc_h3 = 0
+let vd3 = v(acp3) - v(acn3)
+meas tran tx_h1 when vd3=0 fall=1 from=$&te1 to=$&te1b
+meas tran tc_h1 when v(clk3)=vmid fall=1 from=$&te1 to=$&te1b
+meas tran tx_h2 when vd3=0 rise=1 from=$&te2 to=$&te2b
+meas tran tc_h2 when v(clk3)=vmid rise=1 from=$&te2 to=$&te2b
+meas tran tx_h3 when vd3=0 fall=1 from=$&te3 to=$&te3b
+meas tran tc_h3 when v(clk3)=vmid fall=1 from=$&te3 to=$&te3b
+meas tran iclamp_1 find i(vclampp) at=tc_h1
+meas tran iclamp_2 find i(vclampn) at=tc_h2
+meas tran iclamp_3 find i(vclampp) at=tc_h3
+let t_end_first_ns = (tc_h1 - tx_h1)*1e9
+let t_end_rise_ns = (tc_h2 - tx_h2)*1e9
+let t_end_fall_ns = (tc_h3 - tx_h3)*1e9
+let iclamp_first_ma = iclamp_1*1e3
+let iclamp_rise_ma = iclamp_2*1e3
+let iclamp_fall_ma = iclamp_3*1e3
+let up3 = v(clk3) gt vmid
+let flips3 = abs(up3[1,n-1] - up3[0,n-2]) * (time[1,n-1] gt 0.29e-6) * (time[1,n-1] lt 0.9e-6)
+let end_edges = mean(flips3)*length(flips3)
+
+let found = (tx_r gt 0) * (tc_r gt 0) * (tx_f gt 0) * (tc_f gt 0) * (tb1 gt 0) * (tb2 gt 0) * (tb3 gt 0) * (tb4 gt 0) * (tr1 gt 0) * (tr2 gt 0) * (th_r gt 0) * (th_f gt 0) * (tx_h1 gt 0) * (tc_h1 gt 0) * (tx_h2 gt 0) * (tc_h2 gt 0) * (tx_h3 gt 0) * (tc_h3 gt 0)
 print found
 print edges_per_cycle
 print t_rise_ns
@@ -171,6 +242,13 @@ print vh_rise_mv
 print vh_fall_mv
 print iq_ua
 print rail_excess_mv
+print t_end_first_ns
+print t_end_rise_ns
+print t_end_fall_ns
+print iclamp_first_ma
+print iclamp_rise_ma
+print iclamp_fall_ma
+print end_edges
 quit
 .endc
 .end

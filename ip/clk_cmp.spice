@@ -36,6 +36,31 @@ XMHSW HYST CLK GND GND sg13_hv_nmos w=0.5u l=0.45u
 XMGAIN SIGN STAGE1 GND GND sg13_hv_nmos w=1u l=0.45u
 XMLOAD SIGN PB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 
+* ground detectors
+* Each terminal is the source of a common-gate NMOS whose gate sits at the
+* voltage of a five times wider device carrying 0.25 uA. At the end of a
+* half-cycle the free terminal crosses the held one near GND and runs onto its
+* clamp, while the divided pair sees only a quarter of the clamp drop. Once a
+* terminal is 0.1 to 0.2 V below GND its detector pulls its PMOS diode down,
+* and the copy drives STAGE1 (ACP) or SIGN (ACN) with several uA. The result
+* still passes the blanking of the latch. A held terminal below GND only
+* confirms the present state.
+XMDBL DETECT_BIAS PB VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XMDB DETECT_BIAS DETECT_BIAS GND GND sg13_hv_nmos w=5u l=1u
+* 150 fF holds it within 15 mV through the terminal edges
+XCDB DETECT_BIAS GND cap_cmim w=10u l=10u
+* 1u/1u: 17 to 23 uA at -0.45 V, within what the PMOS diode carries at VDDA 1.4 V
+XMDP DETECT_P DETECT_BIAS ACP GND sg13_hv_nmos w=1u l=1u
+XMDPL DETECT_P DETECT_P VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMDPC STAGE1 DETECT_P VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XMDN DETECT_N DETECT_BIAS ACN GND sg13_hv_nmos w=1u l=1u
+XMDNL DETECT_N DETECT_N VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMDNC SIGN DETECT_N VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+* A few nA hold each diode node below VDDA while its terminal is high. Without
+* them the node floats and an edge of the terminal lifts it past VDDA.
+XMDPK DETECT_P DETECT_BIAS GND GND sg13_hv_nmos w=0.5u l=8u
+XMDNK DETECT_N DETECT_BIAS GND GND sg13_hv_nmos w=0.5u l=8u
+
 * blanking timers, 0.5 uA each
 * RISE is released when CLK rises and enables the pull-up of LATCH once it
 * has fallen by a PMOS threshold. FALL does the same for the pull-down
@@ -47,10 +72,11 @@ XMLOAD SIGN PB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 * whose junction to the substrate the model leaves out.
 XMRRISE RISE CLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
 XMSRISE RISE IB GND GND sg13_hv_nmos w=1u l=2u
-XMCRISE RISE VDDA RISE RISE sg13_hv_pmos w=4u l=4.4u
+* 3.4u: 42 ns at tt and 56 ns at ss_cold on the bias block's 1.66 uA, inside the 73.7 ns half-cycle
+XMCRISE RISE VDDA RISE RISE sg13_hv_pmos w=4u l=3.4u
 XMRFALL FALL CLK GND GND sg13_hv_nmos w=0.5u l=0.45u
 XMSFALL FALL PB VDDA VDDA sg13_hv_pmos w=1u l=2u
-XMCFALL GND FALL GND GND sg13_hv_pmos w=4u l=4.4u
+XMCFALL GND FALL GND GND sg13_hv_pmos w=4u l=3.4u
 
 * latch
 * Each side passes SIGN to LATCH only through its timer or, to hold the
