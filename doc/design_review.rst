@@ -265,12 +265,18 @@ These came from whole-receiver hand runs, not from a review.
      - At each half-cycle end the coil current grows into a clamp at omega
        times the tank current until the clock edge has moved the held side,
        about 11 to 13 ns: 50 to 100 mA at 2.2 V, 3.8 V across a device.
-     - A faster clock path; the clamp budget of 20 mA holds only if the
-       path is a few nanoseconds.
-     - Open (pending ``clock-path``)
+     - A faster clock path: ground detectors on each terminal in clk_cmp
+       (crossing to CLK 4.6 ns median at tt, from 32.6 ns). The gate logic
+       and drivers still add about 4.7 ns.
+     - Regulate hand runs at tt: largest clamp current 62 mA (from 96 mA),
+       ``vdev_max`` 3.55 V; at ss_cold 79 mA and 3.70 V. Open (pending
+       ``clock-path``)
    * - W4
      - serious
      - A half-cycle shorter than the blanking time (at the start, with little
        tank current) leaves the clock locked with one terminal held.
-     - Open, with W3.
-     - Regulate hand run with 10 fF a node (``doc/notes/convergence.rst``)
+     - Blanking shortened to 43 ns at tt; it still spreads from 30 to
+       56 ns with the bias current over the corners.
+     - ``tb_clk_cmp`` case of three half-cycle ends in a row; the receiver
+       at tt gave 2.0 edges a cycle (``doc/notes/clk_cmp.rst``). Open at
+       ss_cold (pending ``clock-path``)

@@ -40,8 +40,8 @@ at 0.38 us, with 2 fF at 0.79 us; with 5 fF and 10 fF it ran to its end. At
 clock locked up after the first short half-cycle, so 5 fF was kept. The same
 5 fF stands in for the wire load of each routed node.
 
-Open: the tank is not yet steady
---------------------------------
+The clock came late at each half-cycle end
+------------------------------------------
 
 With the loop running at 2.2 V and 3 mA, the first 1.5 us show coil currents
 of up to 170 mA, where the steady state needs about 10 mA, coil terminals on
