@@ -208,7 +208,7 @@ the run that shows it. The hand runs named there are listed in
      - serious
      - 225 s of CPU a simulated microsecond.
      - Budget 60 s/us, goal 30; KLU, ``xtrtol=7``, fewer MOS.
-     - ``make speed``: 81.7 s/us, still over the budget (pending)
+     - ``make speed``: 78.9 s/us, still over the budget (pending)
    * - C2
      - serious
      - A boost in the braking mode makes the burst larger.

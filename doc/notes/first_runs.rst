@@ -1,6 +1,11 @@
 First whole-receiver runs
 =========================
 
+These are the first cut's figures, kept as its record. Its gate logic held
+the stage in the passive doubler during every run (design review W1,
+``doc/notes/convergence.rst``), so the regulation figures below show the
+pre-charged COUT coasting, not the loop.
+
 The first whole run of ``.ci/run`` on a clean clone (2026-12-20, 2,229 s,
 ``SIGNOFF OPEN``) gave the figures below, and the second run that day, with
 the ramp bench's span fixed so that the ramp runs too, gave the same figures

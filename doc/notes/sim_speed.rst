@@ -42,17 +42,25 @@ Steps so far
      - 106
      - 2,700 / 1,000
      - 5.1
-   * - This landing, ``make speed`` (2026-12-21, four to six other ngspice
-       runs on the machine)
+   * - This landing before the faster clock comparator, ``make speed``
+       (2026-12-21, four to six other ngspice runs on the machine)
      - 585
      - 81.7
      - 1,432 / 524
      - 9.1
+   * - This landing, ``make speed`` on the final netlists (2026-12-21, two
+       other ngspice runs on the machine)
+     - 595
+     - 78.9
+     - 3,005 / 1,085
+     - 4.2
 
 The first three rows are of the first cut, whose loop never ran: its gate
 logic held the stage in the passive doubler (``doc/notes/convergence.rst``),
-so those runs had few switching events. The last row is the first with the
-loop running, and it meets neither the budget nor the goal.
+so those runs had few switching events. The last two rows have the loop
+running. With the faster clock comparator the clock no longer slips, so the
+run has twice the time points of a half-cycle end but less than half the
+Newton dives. Neither meets the budget nor the goal.
 
 Levers
 ------
@@ -80,6 +88,6 @@ Runs are bounded by simulated time. The time limits in
 ``signoff/rectifier.toml`` are guards of about three times a run's wall time
 on a machine half as fast with every core busy. ``scripts/bench_times.tcl``
 prints the wall time of every run after each ``signoff run`` in the CI log.
-At 80 s/us the runs of the sign-off configuration add up to about ten
+At 79 s/us the runs of the sign-off configuration add up to about ten
 CPU-hours, so CI on eight cores takes well over the 30-minute aim, and a
 2-core machine would need the goal of 30 s/us.
