@@ -130,48 +130,64 @@ Ports
 Measured figures
 ----------------
 
+All figures are from the schematic netlists at the corner named, from the
+sign-off benches run one at a time (``signoff sim``, 2026-12-21) or the hand
+runs named in the design notes. The power stage is drawn but not yet
+simulated extracted. What is not met is listed, with its reason, in
+``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Condition
-     - Typical
+     - Result
      - Limit
-   * - VREC, mean
-     - 2.2 V amplitude, 3 mA, tt
-     - 2.995 V
-     - 2.85 to 3.15 V
-   * - VREC, mean
-     - 2.2 V amplitude, 3 mA, ff_hot
-     - 3.054 V
-     - 2.85 to 3.15 V
-   * - Load-step undershoot
-     - 3 to 10 mA in 100 ns, 2.2 V, tt
-     - 50 mV
-     - 120 mV
-   * - VCR, forced 3X
-     - 1.2 V, 3 mA, tt
-     - 2.375 (missed)
-     - 2.4
-   * - Quiescent VDDA current
-     - 2.2 V, 3 mA, tt
-     - 654 uA (missed)
-     - 500 uA
    * - PCE, forced 1X
+     - 3.0 V amplitude, 6 mA, tt
+     - 82.3% (VREC 2.31 V)
+     - at least 72%
+   * - Largest device voltage, forced 1X
      - 3.0 V, 6 mA, tt
-     - 6.6% (missed)
-     - 72%
-   * - Gate-logic break-before-make
-     - tt, 3.0 V
-     - 0.95 ns
-     - 1 to 2 ns (plan)
+     - 2.73 V
+     - 3.6 V
+   * - Mean VREC
+     - 2.2 V, 3 mA, tt
+     - no figure yet: the run stops at 2.65 us
+     - 2.85 to 3.15 V
+   * - Quiescent VDDA current
+     - 2.2 V, 3 mA, tt, 1.5 us hand runs
+     - 144 to 171 uA
+     - 500 uA
+   * - Largest device voltage while regulating
+     - 2.2 V, 3 mA, 1.5 us hand runs
+     - 3.55 V (tt), 3.70 V (ss_cold), missed
+     - 3.6 V
+   * - Worst 3X switch path
+     - held low side plus active high side, ss_cold
+     - 1.79 Ohm
+     - 1.8 Ohm
+   * - Clamp drop
+     - 20 mA, every corner
+     - 0.36 to 0.44 V
+     - 0.45 V
+   * - Clamp leakage, one clamp
+     - reverse at VREC, tt / ff_hot
+     - 28 uA / 96 uA
+     -
+   * - Boost interval, boosted 1X / 3X
+     - gate-logic bench, tt
+     - 20.0 / 25.1 ns
+     - about 20 / 25 ns
+   * - Clock comparator, crossing to CLK
+     - half-cycle end, block bench, tt
+     - 1.4 to 2.3 ns
+     -
    * - Clock edges a cycle
-     - through the coil, every corner
+     - through the coil, every corner (block bench)
      - 2
      - 2
 
-All figures are from the schematic netlists (nothing is drawn yet), from the
-first CI run and the runs listed in ``doc/notes/first_runs.rst`` and
-``doc/notes/gate_logic.rst``
-and the block benches of ``doc/notes/block_failures.rst``. Ripple,
-start-up time and most of the corner spread are not measured yet; ``signoff/pending`` lists them.
+Start-up time, ripple, the load step and the conversion ratio of forced 3X
+have no figure yet. Ripple against amplitude and load is the model's work and
+is not built.

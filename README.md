@@ -27,27 +27,27 @@ and 4, reworked for a series-tuned coil.
 
 ## Results
 
-Figures come from `signoff run signoff/rectifier.toml` (kind models) on the
-schematic netlists with the kit's models; nothing is drawn yet. Each line names
-its bench and corner. The specification's rows that are not met, and the parts
-not built yet, are listed in `signoff/pending`.
+Figures come from the schematic netlists with the kit's models; the power
+stage is drawn (`doc/notes/layout.rst`) but not yet simulated extracted. Each
+line names its row, bench, corner and run. The rows that are not met, and the
+parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-| Figure (specification's limit) | Result | Bench |
+| Figure (specification's limit) | Result | Row, bench and run |
 |---|---|---|
-| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 2.995 V at tt (met), 3.054 V at ff_hot; ss_cold run stopped | `regulate` |
-| VREC range over 1.5 us, 1.4 to 3.0 V, 3 and 10 mA (2.85 to 3.15 V) | 2.877 to 3.356 V at tt and ff_hot; over the window at 3.0 V | `regulate` |
-| Undershoot, 3 to 10 mA in 100 ns (120 mV) | 50 mV at tt, 22 mV at ff_hot | `loadstep` |
-| Quiescent VDDA current (500 uA) | 654 uA at tt, missed | `regulate` |
-| Largest device voltage (3.6 V) | 4.25 to 5.14 V, missed (clk_cmp timer node) | all |
-| PCE, forced 1X, 3.0 V, 6 mA (72%) | 6.6% at tt, missed | `forced` |
-| VCR, forced 3X, 1.2 V, 3 mA (2.4) | 2.375 at tt, missed; most samples fail to run | `forced` |
-| Start-up time, 1.8 V, 1 mA (60 us) | not finished: the run needs about 1.5 CPU-hours | `startup` |
-| Bias loop gain (0.8) | 0.556 to 0.558 over corners | `bias` |
+| PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.3% at tt, VCR 0.77 (met, schematic) | `pce_1x`, `forced`, `signoff sim` 2026-12-21 |
+| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.73 V at tt | `stress_forced_1x`, `forced`, `signoff sim` 2026-12-21 |
+| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | no figure: the run stopped at 2.65 us with "timestep too small" at a clamp | `function_typical`, `regulate`, `signoff sim` 2026-12-21 |
+| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 144 to 171 uA over 1.5 us hand runs; the sign-off run stops before its window | `iq`, `regulate` |
+| Largest device voltage while regulating (3.6 V) | 3.55 V at tt, 3.70 V at ss_cold (1.5 us hand runs) | `stress_regulate`, `regulate` |
+| Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt | `switch_path_3x`, `switches`, `signoff sim` 2026-12-21 |
+| Clamp drop at 20 mA (0.45 V, own row) | 0.44 V at ss_cold, 0.41 V at tt | `clamp_drop`, `switches`, `signoff sim` 2026-12-21 |
+| Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
+| Simulation speed (60 s a simulated us) | 78.9 s/us, 595 MOS | `make speed`, 2026-12-21 |
 
-All figures are from the schematic netlists (nothing is drawn yet) in the
-first CI run of the project, 2026-12-20 (`doc/notes/first_runs.rst`); runs
-are 2.5 us long, which limits what they show (`doc/notes/sim_speed.rst`).
-The CI log of each landing holds the figures of that landing.
+The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
+never left its passive doubler; the cause and the repairs since are in
+`doc/notes/convergence.rst` and `doc/design_review.rst`. The CI log of each
+landing holds every figure of that landing, with the wall time of each run.
 
 ## Use
 
