@@ -19,18 +19,21 @@ ILOAD VREC 0 {iload}
 
 * Run in steps, until VREC has stayed inside 2.85 to 3.15 V for thold
 * A pause every tcheck looks back over the last thold, and the run ends at the
-* first look that finds VREC inside, or at tlimit.
+* first look that finds VREC inside, at tlimit, or when the simulator has
+* stopped and a resume no longer moves time on.
 .control
 let t_pause = thold_cs
 stop when time > $&t_pause
 tran 1n $&tlimit_cs
 let settled = 0
 let running = 1
+let t_before = 0
 while running
   let t_last = time[length(time)-1]
-  if t_last ge tlimit_cs - tcheck_cs
+  if (t_last ge tlimit_cs - tcheck_cs) or (t_last le t_before)
     let running = 0
   else
+    let t_before = t_last
     let t_from = t_last - thold_cs
     meas tran recent_min min v(VREC) from=$&t_from to=$&t_last
     meas tran recent_max max v(VREC) from=$&t_from to=$&t_last

@@ -53,3 +53,15 @@ the gate logic has moved the held side, the coil current grows into the clamp
 at about 2 mA/ns. A half-cycle shorter than the blanking time (seen at the
 start, when the tank holds little current) cannot be followed at all. This is
 the next design task for the clock path and stands in ``signoff/pending``.
+
+The start-up bench looped on a stopped run
+------------------------------------------
+
+Cause: the start-up bench pauses every 0.5 us and resumes. When ngspice had
+stopped the run with "timestep too small", each resume returned at once at
+the same time, so the loop went on until the 50-minute guard of the sign-off
+configuration ended it (the first CI run of this landing: the starts at
+1.8 V, ff_hot, and at 3.0 V, tt).
+
+Fix: the loop ends when a resume no longer moves time on. The run still
+fails, because ngspice reported the error.
