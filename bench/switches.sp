@@ -63,6 +63,26 @@ XQ aq bq rq nq qq 0 pb pa pa pb 0 0 0 0 power_stage
 RNQ nq 0 1meg
 RQQ qq 0 1meg
 
+* Switching charge of 3X over one rotation (bottom, middle, top), levels at
+* a third and two thirds of VREC, 2 ns between configurations, no boost
+.param t3x={3*tclk} th={tclk/2} ton={tclk/2-4n}
+VTR tr 0 {vrec}
+VTN1 tn1 0 {vrec/3}
+VTN2 tn2 0 {2*vrec/3}
+VMN1T tmn1 0 pulse(0 {vrec} {th+2n} 1n 1n {ton} {t3x})
+VMN2T tmn2 0 pulse(0 {vrec} 2n 1n 1n {ton} {t3x})
+VMP1T tmp1 0 pulse(0 {vrec} {2*tclk+2n} 1n 1n {ton} {t3x})
+VMP2T tmp2 0 pulse(0 {vrec} {2*tclk+th+2n} 1n 1n {ton} {t3x})
+VS5T ts5 0 pulse(0 {vrec} {th+2n} 1n 1n {tclk-4n} {t3x})
+VS7T ts7 0 pulse(0 {vrec} {tclk+th+2n} 1n 1n {tclk-4n} {t3x})
+BMP3T tmp3 0 V='v(tmp3a) + v(tmp3b)'
+VMP3A tmp3a 0 pulse(0 {vrec} 2n 1n 1n {ton} {t3x})
+VMP3B tmp3b 0 pulse(0 {vrec} {tclk+th+2n} 1n 1n {ton} {t3x})
+BS6T ts6 0 V='v(ts6a) + v(ts6b)'
+VS6A ts6a 0 pulse(0 {vrec} {tclk+2n} 1n 1n {ton} {t3x})
+VS6B ts6b 0 pulse(0 {vrec} {2*tclk+th+2n} 1n 1n {ton} {t3x})
+XT at bt tr tn1 tn2 0 tmn1 tmn2 tmp1 tmp2 tmp3 ts5 ts6 ts7 power_stage
+
 .csparam itest_cs={itest}
 .csparam vrec_cs={vrec}
 .csparam tclk_cs={tclk}
@@ -106,13 +126,20 @@ print ron_mn ron_mp ron_mp3_2x ron_mp3_3x ron_s5_3x ron_s6_3x
 print path_3x_ohm path_2x_low_ohm ron_mn_low ron_mp3_low ron_mp_low
 print clamp_drop_v clamp_leak_ua
 
-let t3 = 3*tclk_cs
+let t3 = 6*tclk_cs
 tran 0.2n $&t3
 let t1 = tclk_cs
 let t2 = 2*tclk_cs
 meas tran charge_1x integ i(vrq) from=$&t1 to=$&t2
 let switch_cap_1x_pf = -1e12*charge_1x/vrec_cs
 print switch_cap_1x_pf
+
+* second rotation, per cycle
+let t4 = 3*tclk_cs
+let t5 = 6*tclk_cs
+meas tran charge_3x integ i(vtr) from=$&t4 to=$&t5
+let switch_cap_3x_pf = -1e12*charge_3x/(3*vrec_cs)
+print switch_cap_3x_pf
 quit
 .endc
 .end

@@ -72,11 +72,11 @@ XMDNK DETECT_N DETECT_BIAS GND GND sg13_hv_nmos w=0.5u l=8u
 * whose junction to the substrate the model leaves out.
 XMRRISE RISE CLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
 XMSRISE RISE IB GND GND sg13_hv_nmos w=1u l=2u
-* 3.4u: 42 ns at tt and 56 ns at ss_cold on the bias block's 1.66 uA, inside the 73.7 ns half-cycle
-XMCRISE RISE VDDA RISE RISE sg13_hv_pmos w=4u l=3.4u
+* 3.15u with the wider latch devices: 42 ns at tt and 56 ns at ss_cold on the bias block's 1.66 uA, inside the 73.7 ns half-cycle
+XMCRISE RISE VDDA RISE RISE sg13_hv_pmos w=4u l=3.15u
 XMRFALL FALL CLK GND GND sg13_hv_nmos w=0.5u l=0.45u
 XMSFALL FALL PB VDDA VDDA sg13_hv_pmos w=1u l=2u
-XMCFALL GND FALL GND GND sg13_hv_pmos w=4u l=3.4u
+XMCFALL GND FALL GND GND sg13_hv_pmos w=4u l=3.15u
 
 * latch
 * Each side passes SIGN to LATCH only through its timer or, to hold the
@@ -85,10 +85,10 @@ XMCFALL GND FALL GND GND sg13_hv_pmos w=4u l=3.4u
 * The timer devices are wide because half a cycle after an edge their gates
 * are only about 0.25 V past threshold.
 XMPSIGN UP SIGN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
-XMPTIME LATCH RISE UP VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMPTIME LATCH RISE UP VDDA sg13_hv_pmos w=4u l=0.4u
 XMPHOLD LATCH CLK UP VDDA sg13_hv_pmos w=0.5u l=0.4u
 XMNSIGN DOWN SIGN GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMNTIME LATCH FALL DOWN GND sg13_hv_nmos w=1.5u l=0.45u
+XMNTIME LATCH FALL DOWN GND sg13_hv_nmos w=4u l=0.45u
 XMNHOLD LATCH CLK DOWN GND sg13_hv_nmos w=0.5u l=0.45u
 
 * clock driver, 50 fF

@@ -41,21 +41,21 @@ XMSN M XN TN GND sg13_hv_nmos w=4u l=0.5u
 XMRN O XB TN GND sg13_hv_nmos w=4.03u l=0.5u
 XMTSP TP SEL TT GND sg13_hv_nmos w=2u l=0.45u
 XMTSN TN SELB TT GND sg13_hv_nmos w=2u l=0.45u
-* 8 uA
-XMTAIL TT IB S GND sg13_hv_nmos w=2u l=0.5u
+* 24 uA, because the first stage slews its output by the input imbalance
+* alone, and at 8 uA it let go late in the receiver
+XMTAIL TT IB S GND sg13_hv_nmos w=6u l=0.5u
 
 * load, O high while the selected input is above N2
-XMMD M M VDDA VDDA sg13_hv_pmos w=2u l=0.5u
-XMMO O M VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+XMMD M M VDDA VDDA sg13_hv_pmos w=4u l=0.5u
+XMMO O M VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 
 * turn-off offset
 * D follows OUT through about 25 ns, so the offset sink comes in about 8 ns
 * after OUT rises and leaves some 35 ns after it falls.
 XRD OUT D GND rhigh w=0.5u l=42u b=1
 XCD D GND cap_cmim w=8u l=8u
-* 0.3u by 3.6u: +8 mV, so OUT falls about 7 ns ahead of zero current
-* at 2 mA/ns in a 0.5 Ohm switch (ss_cold)
-XMKOFF OFF IB S GND sg13_hv_nmos w=0.3u l=3.6u
+* 1u by 0.5u: about +27 mV
+XMKOFF OFF IB S GND sg13_hv_nmos w=1u l=0.5u
 XMKSW O D OFF GND sg13_hv_nmos w=1u l=0.45u
 
 * second stage and output, 6 uA

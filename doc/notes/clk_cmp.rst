@@ -365,3 +365,20 @@ Open items
 
 Not run: mismatch, the sf and fs corners, the points at VDDA 2.3 V and at
 ss_cold with VDDA 3.15 V, and the receiver at ff_hot.
+- In the receiver at tt, 2.2 V, 3 mA, CLK fell about 5.4 ns after a slow
+  crossing near GND (8 mA into the clamp). The ground detector and SIGN took
+  2 ns of that, and LATCH then rose for 3 ns through the timer device, whose
+  gate is only about 0.3 V past threshold half a cycle after the last edge.
+  The timer devices of the latch went from 1.5 to 4 um, and the timer
+  capacitors from 3.4 to 3.15 um long to keep the blanking (41.9 and 45.5 ns
+  at tt in the block bench). In the receiver the crossing-to-CLK delay fell
+  by 1 to 1.5 ns. Wider SIGN devices were tried as well, but their gate
+  load slowed the pair path from 7.4 to 10.7 ns, so they were left as they
+  were.
+- Ending the half-cycle on the high side's own turn-off (the lockout signal
+  of the gate logic moving the comparator at once, about 5 ns before the
+  crossing) was tried in the receiver and taken out again. After a short
+  conduction near the end of a braking half-cycle the coil current turned
+  back and the terminal never swung, so the clock ran at the blanking limit
+  (edges 50 ns apart) with up to 120 mA in the clamps.
+

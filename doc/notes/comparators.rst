@@ -345,6 +345,19 @@ Failures and fixes
   to the end. The kit capacitor has 55 mOhm in series, which on a node of
   about 180 kOhm driven by the coil terminal seems to be the trouble. The
   capacitors were taken out, at the cost of the slower turn-on.
+- In the whole receiver at tt, 2.2 V, 3 mA (hand runs of the regulate deck
+  with every node of cmp_n1 saved, 0 to 0.84 us), cmp_n1 let Mp3 go about
+  12 ns after zero current in the bottom half-cycles of 2X, where its block
+  bench had shown it 9 to 12 ns ahead on a 1 mV/ns ramp. In the receiver the
+  switch had carried 60 mA, so O sat 0.5 V past the trip point of the second
+  stage, and the first stage slewed it down at about 23 mV/ns from the input
+  imbalance alone. Reverse current then built to 50 mA, and the terminal hit
+  its clamp with 60 to 70 mA. Fix: tail current 8 to 24 uA and the mirror
+  load twice as wide, with the turn-off offset raised to about 34 mV in
+  cmp_n1 and 35 mV in cmp_n2. The block benches now give t_off 2.8 and
+  2.4 ns and t_ramp -17.8 and -19.7 ns (tt, 3.0 V), and the receiver run
+  over the same 0.84 us kept every clamp under 7 mA. Each block draws about
+  10 uA more while enabled (43 and 42 uA).
 - In the benches, ``>`` inside a ``let`` is an output redirection in the
   ngspice control language, so the checks use ``gt``. The disabled current
   was first averaged up to 0.5 us, where the enable edge lies, and is now

@@ -65,3 +65,60 @@ configuration ended it (the first CI run of this landing: the starts at
 
 Fix: the loop ends when a resume no longer moves time on. The run still
 fails, because ngspice reported the error.
+
+The operating point failed at ss_cold
+-------------------------------------
+
+Cause: with the models at ss and 0 C, gmin stepping and source stepping both
+failed, each reporting a singular matrix at an internal node of an rhigh
+divider in cmp_n1, and the transient operating point that ngspice tries last
+then stopped with "timestep too small" at a clamp. A hand run of the forced
+deck at 3.0 V, 6 mA, forced 1X, ss_cold, stopped at its first time point.
+
+Fix: ``rshunt`` went from 1 TOhm to 1 GOhm in the fixture. The same run's
+operating point then converged in dynamic gmin stepping. 1 GOhm draws about
+3 nA from a node at 3 V, which is far below any current the benches report.
+With 0.1 TOhm (``gmin`` 1e-10 instead) it still failed.
+
+The regulate deck at ss_cold still fails its operating point. Hand runs of
+the regulate deck at 2.2 V, 3 mA, ss_cold, each stopped after 5 ns, all ended
+with "Transient op failed" at the high-side clamp of ACP: ``rshunt`` 0.1 GOhm,
+``gminsteps`` and ``srcsteps`` of 50, ``noopiter``, VREC held at 2.6 V instead
+of 3.0 V, the coil loop opened through 1 MOhm for the first 2 ns, and
+``.nodeset`` on the clock comparator's latch. The forced deck converges there
+and the regulate deck does not, so the configuration that the controller and
+the gate logic hold at the operating point is the next place to look.
+
+Runs that stopped at a clamp at tt
+----------------------------------
+
+With the comparator repairs of ``doc/notes/comparators.rst`` the regulate deck
+at tt, 2.2 V, 3 mA (the ``function_typical`` point) still stopped with
+"timestep too small". Each variant below is the deck that ``signoff sim``
+wrote, run by hand with one change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - none (``.tran 1n``)
+     - stopped at 1.152 us, "trouble with node emf0", as an N1 switch opened
+       with 7.6 mA still flowing; at 10 mA stopped at 0.878 us at the
+       clamp
+   * - ``itl4=50``
+     - stopped at 1.152 us, as before
+   * - ``itl4=50 maxord=2``
+     - stopped at 1.152 us
+   * - ``gmin=1e-10``
+     - stopped at 0.777 us at the clamp
+   * - KLU ``pivrel=1e-2``
+     - stopped at 0.859 us at the clamp
+   * - ``cshunt`` 8 fF
+     - stopped at 2.38 us at the clamp
+   * - ``.tran 0.5n``
+     - stopped at 1.87 us at the clamp
+   * - ``.tran 0.25n``
+     - ran to its end at 5.22 us: mean VREC 2.976 V, 2.959 to 2.995 V,
+       ripple 36 mV, drift -17.7 mV over 32 cycles, ``iq`` 193 uA,
+       ``vdev_max`` 3.38 V, 699 s of CPU (134 s a simulated microsecond)
