@@ -1,23 +1,63 @@
 * Power stage: eight switches, Schottky clamps and gate drivers
 
-* Driver stages on VREC. drv_n makes a high gate from a high ON, drv_p a low one.
-* Taper of about 6; the last stage sets the gate edge (2 ns into the switch).
-.subckt drv_inv in out vrec gnd wn=1u wp=2u
-XMP out in vrec vrec sg13_hv_pmos w={wp} l=0.4u ng={max(1,floor(wp/10u))}
-XMN out in gnd gnd sg13_hv_nmos w={wn} l=0.45u ng={max(1,floor(wn/10u))}
+* Gate drivers on VREC, one inverter chain a switch, with the widths written
+* out so that LVS compares every device. Each stage is the last one divided by
+* 7, 40 and 200 (a taper of about 6), and the last stage sets the gate edge
+* (2 ns into the switch). Four stages give a gate in phase with ON, three an
+* inverted one.
+
+* Mn1 and Mn2
+.subckt drv_mn on gate vrec gnd
+XMP1 a on vrec vrec sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMN1 a on gnd gnd sg13_hv_nmos w=0.2u l=0.45u ng=1
+XMP2 b a vrec vrec sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMN2 b a gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMP3 c b vrec vrec sg13_hv_pmos w=14.285714u l=0.4u ng=1
+XMN3 c b gnd gnd sg13_hv_nmos w=5.714286u l=0.45u ng=1
+XMP4 gate c vrec vrec sg13_hv_pmos w=100u l=0.4u ng=10
+XMN4 gate c gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
 .ends
 
-.subckt drv_n on gate vrec gnd wn=40u wp=100u
-X1 on a vrec gnd drv_inv wn={wn/200} wp={wp/200}
-X2 a b vrec gnd drv_inv wn={wn/40} wp={wp/40}
-X3 b c vrec gnd drv_inv wn={wn/7} wp={wp/7}
-X4 c gate vrec gnd drv_inv wn={wn} wp={wp}
+* Mp1 and Mp2
+.subckt drv_mp on gate vrec gnd
+XMP1 a on vrec vrec sg13_hv_pmos w=5.625u l=0.4u ng=1
+XMN1 a on gnd gnd sg13_hv_nmos w=2.25u l=0.45u ng=1
+XMP2 b a vrec vrec sg13_hv_pmos w=32.142857u l=0.4u ng=3
+XMN2 b a gnd gnd sg13_hv_nmos w=12.857143u l=0.45u ng=1
+XMP3 gate b vrec vrec sg13_hv_pmos w=225u l=0.4u ng=22
+XMN3 gate b gnd gnd sg13_hv_nmos w=90u l=0.45u ng=9
 .ends
 
-.subckt drv_p on gate vrec gnd wn=40u wp=100u
-X1 on a vrec gnd drv_inv wn={wn/40} wp={wp/40}
-X2 a b vrec gnd drv_inv wn={wn/7} wp={wp/7}
-X3 b gate vrec gnd drv_inv wn={wn} wp={wp}
+* NMOS halves of Mp3 and S5
+.subckt drv_n1n on gate vrec gnd
+XMP1 a on vrec vrec sg13_hv_pmos w=0.875u l=0.4u ng=1
+XMN1 a on gnd gnd sg13_hv_nmos w=0.35u l=0.45u ng=1
+XMP2 b a vrec vrec sg13_hv_pmos w=4.375u l=0.4u ng=1
+XMN2 b a gnd gnd sg13_hv_nmos w=1.75u l=0.45u ng=1
+XMP3 c b vrec vrec sg13_hv_pmos w=25u l=0.4u ng=2
+XMN3 c b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1
+XMP4 gate c vrec vrec sg13_hv_pmos w=175u l=0.4u ng=17
+XMN4 gate c gnd gnd sg13_hv_nmos w=70u l=0.45u ng=7
+.ends
+
+* PMOS halves of Mp3 and S5
+.subckt drv_n1p on gate vrec gnd
+XMP1 a on vrec vrec sg13_hv_pmos w=3.75u l=0.4u ng=1
+XMN1 a on gnd gnd sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMP2 b a vrec vrec sg13_hv_pmos w=21.428571u l=0.4u ng=2
+XMN2 b a gnd gnd sg13_hv_nmos w=8.571429u l=0.45u ng=1
+XMP3 gate b vrec vrec sg13_hv_pmos w=150u l=0.4u ng=15
+XMN3 gate b gnd gnd sg13_hv_nmos w=60u l=0.45u ng=6
+.ends
+
+* S6 and S7
+.subckt drv_n2 on gate vrec gnd
+XMP1 a on vrec vrec sg13_hv_pmos w=9.25u l=0.4u ng=1
+XMN1 a on gnd gnd sg13_hv_nmos w=3.75u l=0.45u ng=1
+XMP2 b a vrec vrec sg13_hv_pmos w=52.857143u l=0.4u ng=5
+XMN2 b a gnd gnd sg13_hv_nmos w=21.428571u l=0.45u ng=2
+XMP3 gate b vrec vrec sg13_hv_pmos w=370u l=0.4u ng=37
+XMN3 gate b gnd gnd sg13_hv_nmos w=150u l=0.45u ng=15
 .ends
 
 .subckt power_stage ACP ACN VREC N1 N2 GND ON_MN1 ON_MN2 ON_MP1 ON_MP2 ON_MP3 ON_S5 ON_S6 ON_S7
@@ -47,16 +87,16 @@ XS6 ACP g_s6 N2 VREC sg13_hv_pmos w=13000u l=0.4u ng=650
 XS7 ACN g_s7 N2 VREC sg13_hv_pmos w=13000u l=0.4u ng=650
 
 * Gate drivers
-XDMN1 ON_MN1 g_mn1 VREC GND drv_n wn=40u wp=100u
-XDMN2 ON_MN2 g_mn2 VREC GND drv_n wn=40u wp=100u
-XDMP1 ON_MP1 g_mp1 VREC GND drv_p wn=90u wp=225u
-XDMP2 ON_MP2 g_mp2 VREC GND drv_p wn=90u wp=225u
-XDMP3N ON_MP3 g_mp3n VREC GND drv_n wn=70u wp=175u
-XDMP3P ON_MP3 g_mp3p VREC GND drv_p wn=60u wp=150u
-XDS5N ON_S5 g_s5n VREC GND drv_n wn=70u wp=175u
-XDS5P ON_S5 g_s5p VREC GND drv_p wn=60u wp=150u
-XDS6 ON_S6 g_s6 VREC GND drv_p wn=150u wp=370u
-XDS7 ON_S7 g_s7 VREC GND drv_p wn=150u wp=370u
+XDMN1 ON_MN1 g_mn1 VREC GND drv_mn
+XDMN2 ON_MN2 g_mn2 VREC GND drv_mn
+XDMP1 ON_MP1 g_mp1 VREC GND drv_mp
+XDMP2 ON_MP2 g_mp2 VREC GND drv_mp
+XDMP3N ON_MP3 g_mp3n VREC GND drv_n1n
+XDMP3P ON_MP3 g_mp3p VREC GND drv_n1p
+XDS5N ON_S5 g_s5n VREC GND drv_n1n
+XDS5P ON_S5 g_s5p VREC GND drv_n1p
+XDS6 ON_S6 g_s6 VREC GND drv_n2
+XDS7 ON_S7 g_s7 VREC GND drv_n2
 
 * Schottky clamps
 * 400 units: 0.45 V at 20 mA, the residue of a late turn-off, at every
