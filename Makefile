@@ -3,10 +3,13 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# drawn blocks: their views take minutes to build, so they run by hand
+DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml
+CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
 BUILD := build
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
-  lvs-power-stage pex-power-stage layout-png clean
+  lvs-power-stage pex-power-stage layout-png signoff-power-stage clean
 
 all: build
 
@@ -90,7 +93,7 @@ sweep-vcr: build
 	{ echo "Made by: $(SWEEP) --at amp=1.2,1.4,1.8 --at iload=3m,10m --at tmode=3 --at boost_3x=20n,25n,30n"; echo; \
 	  cat build/signoff/rectifier.sim.forced/spec/table.md; } > doc/sweep/vcr_boost_3x.md
 
-# power stage, drawn; outside CI until its LVS is clean (doc/notes/layout.rst)
+# power stage, drawn (doc/notes/layout.rst); outside CI
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(BUILD)/layout/power_stage.gds
 
@@ -110,8 +113,17 @@ lvs-power-stage: layout
 	netgen -batch lvs "$(BUILD)/layout/power_stage_lvs.spice power_stage" "ip/power_stage.spice power_stage" \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl $(BUILD)/layout/power_stage_lvs.out
 
-pex-power-stage: layout
+# the extracted netlist that signoff/power_stage.toml simulates: Magic's
+# capacitance extraction with the Schottky clamps added
+pex-power-stage: $(BUILD)/layout/power_stage_pex.spice
+
+$(BUILD)/layout/power_stage_pex.spice: $(BUILD)/layout/power_stage.gds layout/extract.tcl layout/schottky_terminals.py
 	$(MAGIC) layout/extract.tcl power_stage c
+	cp $(BUILD)/layout/power_stage_c.spice $@
+	$(PYTHON_EXE) layout/schottky_terminals.py $(BUILD)/layout/power_stage.gds power_stage $@
+
+signoff-power-stage: pex-power-stage
+	signoff run signoff/power_stage.toml
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/power_stage.gds doc/power_stage_layout.png 700

@@ -4,7 +4,7 @@
 #       layout/extract.tcl CELL lvs|c
 # "lvs" writes build/layout/CELL_lvs.spice (devices only), "c" writes the
 # flat build/layout/CELL_c.spice with the capacitance of every node to
-# ground and between nodes.
+# ground and between nodes, as a subcircuit in the port order of the labels.
 
 set cell [lindex $argv end-1]
 set mode [lindex $argv end]
@@ -24,6 +24,8 @@ if {$mode eq "lvs"} {
     extract all
     ext2spice hierarchy off
     ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice merge conservative
 }
 ext2spice -o ../${cell}_$mode.spice
 quit -noprompt
