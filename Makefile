@@ -9,7 +9,8 @@ CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
 BUILD := build
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
-  lvs-power-stage pex-power-stage layout-png signoff-power-stage clean
+  lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
+  signoff-cmp-ad clean
 
 all: build
 
@@ -125,8 +126,25 @@ $(BUILD)/layout/power_stage_pex.spice: $(BUILD)/layout/power_stage.gds layout/ex
 signoff-power-stage: pex-power-stage
 	signoff run signoff/power_stage.toml
 
-layout-png: layout
+# active-diode comparator against VREC, drawn; outside CI
+layout-cmp-ad: $(BUILD)/layout/cmp_ad.gds
+
+$(BUILD)/layout/cmp_ad.gds: layout/cmp_ad.tcl layout/rhigh_layers.py
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/cmp_ad.tcl
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+drc-cmp-ad: layout-cmp-ad
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(BUILD)/layout/cmp_ad.gds --topcell=cmp_ad --mp=1 \
+	  --run_dir=$(BUILD)/layout/drc_cmp_ad --no_density
+
+signoff-cmp-ad: layout-cmp-ad
+	signoff run signoff/cmp_ad.toml
+
+layout-png: layout layout-cmp-ad
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/power_stage.gds doc/power_stage_layout.png 700
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_ad.gds doc/cmp_ad_layout.png 500
 
 clean:
 	rm -rf $(BUILD)
