@@ -29,7 +29,9 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Via stack from metal "from" to metal "to" over a rectangle. The cuts of
 # each level sit side by side along the longer side, because Magic cannot
-# stack two via types in one place.
+# stack two via types in one place. TopVia1 is kept 0.35 um inside its
+# part, since Magic's cuts leave only 0.1 um of the 0.42 um that TopMetal1
+# must enclose (TV1.d).
 proc stack {x1 y1 x2 y2 from to} {
     set levels [expr {$to - $from}]
     if {$levels < 1} {return}
@@ -43,11 +45,26 @@ proc stack {x1 y1 x2 y2 from to} {
         set a [expr {$k * $step + ($k > 0 ? 0.1 : 0)}]
         set b [expr {($k + 1) * $step - ($k < $levels - 1 ? 0.1 : 0)}]
         set via via[expr {$from + $k}]
+        set inset [expr {$from + $k == 5 ? 0.35 : 0}]
         if {$horizontal} {
-            rect $via [expr {$xl + $a}] $yl [expr {$xl + $b}] $yh
+            rect $via [expr {$xl + $a + $inset}] [expr {$yl + $inset}] [expr {$xl + $b - $inset}] [expr {$yh - $inset}]
         } else {
-            rect $via $xl [expr {$yl + $a}] $xh [expr {$yl + $b}]
+            rect $via [expr {$xl + $inset}] [expr {$yl + $a + $inset}] [expr {$xh - $inset}] [expr {$yl + $b - $inset}]
         }
+    }
+}
+
+# Metal2 to TopMetal1 over a long horizontal bar, with Via2 to TopVia1
+# repeated every 8 um along it, so that no lower metal carries the bar's
+# current further than a few microns. TopVia1 stays 0.35 um inside the
+# bar for its TopMetal1 enclosure.
+proc strap {x1 y1 x2 y2} {
+    for {set m 2} {$m <= 6} {incr m} {rect metal$m $x1 $y1 $x2 $y2}
+    for {set x [expr {$x1 + 0.2}]} {$x + 7.95 <= $x2} {set x [expr {$x + 8.0}]} {
+        foreach via {via2 via3 via4} a {0.1 1.85 3.6} b {1.75 3.5 5.35} {
+            rect $via [expr {$x + $a}] [expr {$y1 + 0.1}] [expr {$x + $b}] [expr {$y2 - 0.1}]
+        }
+        rect via5 [expr {$x + 5.45}] [expr {$y1 + 0.35}] [expr {$x + 7.95}] [expr {$y2 - 0.35}]
     }
 }
 
@@ -68,7 +85,7 @@ proc label_port {name layer x1 y1 x2 y2 index} {
 
 set serial 0
 set generated {}
-proc mos {type w nf cx cy} {
+proc mos {type w nf cx cy {depth 8.1}} {
     global serial generated
     set l [expr {$type eq "nmos" ? 0.45 : 0.4}]
     set key "$type $w $nf"
@@ -91,7 +108,7 @@ proc mos {type w nf cx cy} {
     set xn [expr {$nf * $pitch / 2.0}]
     set d [dict create type $type cx $cx cy $cy w $w nf $nf pitch $pitch \
         x0 [expr {$cx - $xn}] xn [expr {$cx + $xn}] \
-        yb [expr {$cy - $w / 2.0}] yt [expr {$cy + $w / 2.0}]]
+        yb [expr {$cy - $w / 2.0}] yt [expr {$cy + $w / 2.0}] depth $depth]
     guard_ring $d
     return $d
 }
@@ -112,7 +129,7 @@ proc trim_gate_bar {def w} {
 
 # Contacted tap ring, 0.6 um wide, around the device and its combs
 proc ring_box {d} {
-    return [list [expr {[dict get $d x0] - 2.6}] [expr {[dict get $d yb] - 8.1}] \
+    return [list [expr {[dict get $d x0] - 2.6}] [expr {[dict get $d yb] - [dict get $d depth]}] \
         [expr {[dict get $d xn] + 2.6}] [expr {[dict get $d yt] + 3.1}]]
 }
 
@@ -291,32 +308,83 @@ proc chain {kind wn wp left yb xout gndx vrecx port index} {
 
 # Switch rows
 #
-# Each switch is split into rows of at most 125 fingers of 20 um. A row's
-# source bar runs left to its own spine, its drain bar right to the coil
-# spine, its gate bus left to the switch's gate strap and its ring tie
-# (at mid height) left to the GND or VREC spine.
+# Each switch is split into rows of at most 125 fingers of 20 um, and into
+# two rows at least, so that a row carries at most 100 of the 200 mA peak
+# coil current. Below its fingers a row has a drain bar and, 1.7 um further
+# down, a source bar, each of Metal2 to TopMetal1. The bars are 10 um high
+# on NMOS rows, whose Mn1 and Mn2 fingers take 2 mA each (2.4 mA for every
+# micron of row), and 6.8 um on PMOS rows (1 mA/um at most), where the ring
+# must stay within 17.5 um of the fingers to keep every part of the row
+# within 20 um of a well tie (LU.a). Every finger column reaches its bar
+# through Metal1 and a column of Via1. The source bar runs left in
+# TopMetal1 to its level spine, the drain bar right to the coil spine, both
+# joined to the TopMetal2 there by TopVia2. The gate bus runs left to the
+# switch's gate strap and the ring tie (at mid height) left to the GND or
+# VREC spine.
 
-set row_pitch 34.0
 set finger_width 20
 
+proc bar_height {type} {
+    return [expr {$type eq "nmos" ? 10.0 : 6.8}]
+}
+
+proc ring_depth {type} {
+    return [expr {2 * [bar_height $type] + 3.9}]
+}
+
+proc row_pitch {type} {
+    return [expr {[ring_depth $type] + 25.5}]
+}
+
+proc row_count {nf} {
+    return [expr {max(int(ceil($nf / 125.0)), 2)}]
+}
+
+# Columns and bars of one switch row; returns the x span of each bar and
+# the y span of the drain and the source bar
+proc row_combs {d} {
+    set nf [dict get $d nf]
+    set yb [dict get $d yb]
+    set h [bar_height [dict get $d type]]
+    set dtop [expr {$yb - 0.8}]; set dbot [expr {$dtop - $h}]
+    set stop [expr {$dbot - 1.7}]; set sbot [expr {$stop - $h}]
+    set colbot [expr {$yb - 0.025}]
+    set sl 1e9; set sh -1e9; set dl 1e9; set dh -1e9
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [column $d $i]
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$x - 0.13}] $sbot [expr {$x + 0.13}] $colbot
+            rect via1 [expr {$x - 0.13}] [expr {$sbot + 0.2}] [expr {$x + 0.13}] [expr {$stop - 0.2}]
+            set sl [expr {min($sl, $x - 0.13)}]; set sh [expr {max($sh, $x + 0.13)}]
+        } else {
+            rect metal1 [expr {$x - 0.13}] $dbot [expr {$x + 0.13}] $colbot
+            rect via1 [expr {$x - 0.13}] [expr {$dbot + 0.2}] [expr {$x + 0.13}] [expr {$dtop - 0.2}]
+            set dl [expr {min($dl, $x - 0.13)}]; set dh [expr {max($dh, $x + 0.13)}]
+        }
+    }
+    strap $sl $sbot $sh $stop
+    strap $dl $dbot $dh $dtop
+    return [list $sl $sh $dl $dh $dbot $dtop $sbot $stop]
+}
+
 proc switch_rows {type nf yfirst xleft source bulk gatex coilx} {
-    global row_pitch finger_width spine
-    set rows [expr {int(ceil($nf / 125.0))}]
+    global finger_width spine
+    set rows [row_count $nf]
     set buses {}
     for {set k 0} {$k < $rows} {incr k} {
         set count [expr {$nf / $rows + ($k < $nf % $rows ? 1 : 0)}]
         set width [width_of $type $count]
-        set yb [expr {$yfirst + $k * $row_pitch}]
+        set yb [expr {$yfirst + $k * [row_pitch $type]}]
         set d [mos $type $finger_width $count [expr {$xleft + $width / 2.0}] \
-            [expr {$yb + $finger_width / 2.0}]]
-        lassign [combs $d] sl sh dl dh
+            [expr {$yb + $finger_width / 2.0}] [ring_depth $type]]
+        lassign [row_combs $d] sl sh dl dh dbot dtop sbot stop
 
-        lassign [dict get $spine $source] s1 s2
-        rect metal2 [expr {$s1 + 0.5}] [expr {$yb - 6.2}] $sl [expr {$yb - 3.8}]
-        rect via2 [expr {$s1 + 0.5}] [expr {$yb - 6.1}] [expr {$s2 - 0.5}] [expr {$yb - 3.9}]
+        lassign [top_spine $source] t1 t2
+        rect metal6 $t1 $sbot $sl $stop
+        stack $t1 $sbot $t2 $stop 6 7
 
-        rect metal2 $dl [expr {$yb - 3.2}] [expr {$coilx + 9.5}] [expr {$yb - 0.8}]
-        rect via2 [expr {$coilx + 0.5}] [expr {$yb - 3.1}] [expr {$coilx + 9.5}] [expr {$yb - 0.9}]
+        rect metal6 $dh $dbot [expr {$coilx + 12.0}] $dtop
+        stack [expr {$coilx - 2.0}] $dbot [expr {$coilx + 12.0}] $dtop 6 7
 
         set bus [expr {$yb + $finger_width + 0.8}]
         gate_up $d $bus
@@ -331,12 +399,20 @@ proc switch_rows {type nf yfirst xleft source bulk gatex coilx} {
     return [list $rows $buses]
 }
 
+# TopMetal2 over a level spine, 13 um wide (200 mA at 16 mA/um), 5 um
+# apart because of TM2.bR
+proc top_spine {net} {
+    global spine
+    lassign [dict get $spine $net] s1 s2
+    return [list [expr {$s1 - 3.5}] [expr {$s2 + 3.5}]]
+}
+
 # One half of the stage from x = origin: drivers, gate straps, level spines,
 # switch rows and the coil spine. Returns the coil spine x, the top y and
 # the GND and N2 spine spans.
 
 proc half {origin groups bottom} {
-    global spine row_pitch
+    global spine
     set chainw 0
     foreach g $groups {
         lassign $g type nf source bulk kind wn wp port index
@@ -346,20 +422,22 @@ proc half {origin groups bottom} {
     set gatex [expr {$xdriver + $chainw + 3.0}]
     set x [expr {$gatex + 4.0}]
     set spine {}
+    set x [expr {$x + 3.5}]
     foreach net {GND VREC N1 N2} {
         dict set spine $net [list $x [expr {$x + 6.0}]]
-        set x [expr {$x + 8.0}]
+        set x [expr {$x + 18.0}]
     }
-    set xleft [expr {$x + 2.0}]
+    set xleft [expr {$x - 12.0 + 3.5 + 3.0}]
     set coilx [expr {$xleft + [width_of nmos 125] + 3.0}]
 
     set y [expr {$bottom}]
     set ports {}
     foreach g $groups {
         lassign $g type nf source bulk kind wn wp port index
-        set rows [expr {int(ceil($nf / 125.0))}]
-        set height [expr {max($rows * $row_pitch, 38.0)}]
-        lassign [switch_rows $type $nf [expr {$y + 9.0}] $xleft $source $bulk $gatex $coilx] rows buses
+        set rows [row_count $nf]
+        set first [expr {$y + 4.0 + [ring_depth $type]}]
+        set height [expr {$first - $y + ($rows - 1) * [row_pitch $type] + 24.0}]
+        lassign [switch_rows $type $nf $first $xleft $source $bulk $gatex $coilx] rows buses
 
         set ybc [expr {$y + 13.5}]
         lassign [spine_x GND] gnd1 gnd2
@@ -385,13 +463,24 @@ proc half {origin groups bottom} {
         set y [expr {$y + $height + 4.0}]
     }
 
-    # spines
+    # spines, their TopMetal2 down to the TopMetal1 level bar, and the two
+    # joined above the last row
     foreach net {GND VREC N1 N2} {
         lassign [dict get $spine $net] s1 s2
-        rect metal3 $s1 [bus_y $net low] $s2 $y
+        lassign [top_spine $net] t1 t2
+        rect metal3 $s1 [bus_y $net low] $s2 [expr {$y + 10.0}]
         stack [expr {$s1 + 0.5}] [expr {[bus_y $net low] + 0.5}] [expr {$s2 - 0.5}] [expr {[bus_y $net high] - 0.5}] 3 4
+        rect metal7 $t1 [top_bar_y $net low] $t2 [expr {$y + 10.0}]
+        stack $t1 [top_bar_y $net low] $t2 [top_bar_y $net high] 6 7
+        stack $s1 $y $s2 [expr {$y + 10.0}] 3 7
     }
-    return [list $coilx $y [dict get $spine GND] [dict get $spine N2]]
+
+    # coil spine in TopMetal2 over the rows, joined to the Metal3 below
+    # and above them; the port label goes above the upper join
+    rect metal7 [expr {$coilx - 2.0}] [expr {$bottom + 2.0}] [expr {$coilx + 12.0}] [expr {$y + 10.0}]
+    stack $coilx $y [expr {$coilx + 10.0}] [expr {$y + 10.0}] 3 7
+    stack $coilx [expr {$bottom + 2.0}] [expr {$coilx + 10.0}] [expr {$bottom + 10.5}] 3 7
+    return [list $coilx [expr {$y + 20.0}] [dict get $spine GND] [dict get $spine N2]]
 }
 
 proc spine_x {net} {
@@ -399,11 +488,16 @@ proc spine_x {net} {
     return [dict get $spine $net]
 }
 
-# Level buses below both halves (Metal4), low and high y
+# Level buses below both halves, low and high y: Metal4 with the port
+# labels, and TopMetal1 15 um wide over it (225 mA at 15 mA/um)
 proc bus_y {net edge} {
     set index [lsearch {GND VREC N1 N2} $net]
-    set high [expr {-4.0 - 10.0 * $index}]
+    set high [expr {-7.5 - 18.0 * $index}]
     return [expr {$edge eq "low" ? $high - 8.0 : $high}]
+}
+
+proc top_bar_y {net edge} {
+    return [expr {$edge eq "low" ? [bus_y $net low] - 3.5 : [bus_y $net high] + 3.5}]
 }
 
 # Schottky clamp: 20 x 20 kit units, right edge at xright, top at ytop.
@@ -485,6 +579,7 @@ set top [expr {max($top, $top2)}]
 # level buses joining the halves
 foreach net {GND VREC N1 N2} {
     rect metal4 $left [bus_y $net low] $right [bus_y $net high]
+    rect metal6 $left [top_bar_y $net low] [expr {$right + 3.5}] [top_bar_y $net high]
 }
 
 # clamps under each coil spine
