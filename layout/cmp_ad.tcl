@@ -1,16 +1,7 @@
-# Active-diode comparator cmp_ad: PMOS row over NMOS row around one channel
+# Active-diode comparator cmp_ad layout
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp_ad.tcl
 # writes build/layout/cmp_ad.gds, which layout/rhigh_layers.py completes.
-#
-# Every device has one finger. The PMOS row has its gates up and the NMOS
-# row, turned over, has its gates down, so that the diffusion columns of
-# both rows meet in the middle channel and Y, YB and their neighbours stay
-# short: Y alone adds about 3.3 ns of turn-off delay for every 50 fF. The
-# rows are offset by half a pitch so that no column of one row lines up
-# with a column of the other. Columns and gates on a rail run in Metal1 to
-# their row's tap ring. Metal4 straps join a net's tracks in different
-# channels, and the capacitors and the delay resistor sit outside.
 
 set out build/layout
 file mkdir $out
@@ -71,6 +62,11 @@ proc place {def x y {orientation 0}} {
 }
 
 # Floorplan
+#
+# The NMOS row is turned over, so that the diffusion columns of both rows
+# meet in the middle channel and Y stays short. Every 50 fF on Y adds about
+# 3.3 ns to the turn-off. The rows are offset by half a pitch, so that no
+# column of one row lines up with a column of the other.
 
 set pitch 3.6
 set track_pitch 1.2
@@ -82,7 +78,7 @@ set channels {
     lower  {Y IB D YB EN OUT}
 }
 
-# Middle tracks from y = 0 up; the rows and the outer channels follow
+# Middle tracks from y = 0 up, then the rows and the outer channels
 set middle_top [expr {([llength [dict get $channels middle]] - 1) * $track_pitch}]
 set nmos_ring_top -1.0
 set nmos_base [expr {$nmos_ring_top - 2.6}]
@@ -166,7 +162,7 @@ proc to_track {channel net x y} {
 
 # One device. "side" is 1 for the PMOS row (gate up, columns down) and -1
 # for the NMOS row, which is turned over. A column leaves through Metal1 to
-# a via 1 um past the channel's end; a gate leaves through Metal1 kept
+# a via 1 um past the channel's end. A gate leaves through Metal1 kept
 # 0.25 um inside the columns, whose contacts widen on narrow devices.
 proc device {row slot d} {
     global pmos_base nmos_base pmos_ring_bottom pmos_ring_top nmos_ring_top nmos_ring_bottom rails
@@ -231,7 +227,7 @@ proc ring {x1 y1 x2 y2 net} {
 }
 
 # Metal1 tab out of a ring's left side, at height y, with a stack to
-# Metal4 at its outer end; returns the x span of the stack
+# Metal4 at its outer end, which it returns as an x span
 proc ring_tab {x1 y} {
     rect metal1 [expr {$x1 - 2.2}] [expr {$y - 0.5}] [expr {$x1 + 0.45}] [expr {$y + 0.5}]
     stack [expr {$x1 - 2.2}] [expr {$y - 0.5}] [expr {$x1 - 0.6}] [expr {$y + 0.5}] 1 4

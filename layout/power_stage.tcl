@@ -340,8 +340,8 @@ proc row_count {nf} {
     return [expr {max(int(ceil($nf / 125.0)), 2)}]
 }
 
-# Columns and bars of one switch row; returns the x span of each bar and
-# the y span of the drain and the source bar
+# Columns and bars of one switch row, which returns the x span of each bar
+# and the y span of the drain and the source bar
 proc row_combs {d} {
     set nf [dict get $d nf]
     set yb [dict get $d yb]

@@ -1,25 +1,40 @@
-Power stage layout (first cut)
-==============================
+Drawn blocks: power stage and cmp_ad
+====================================
+
+Power stage
+-----------
 
 The power stage is drawn as two halves side by side, one for each coil
 terminal. Each half is a column of switch rows with the ACP (or ACN) spine on
-its right and four level spines (GND, VREC, N1, N2, Metal3, 6 um wide) on its
-left. Every switch finger is 20 um wide, and a switch is split into rows of at
-most 125 fingers: Mn1 takes one row, Mp1 three, the NMOS and PMOS legs of Mp3
-two each, and S6 six. The same holds for Mn2, Mp2, S5 and S7 on the ACN side.
-Each row has its own contacted tap ring (p+ on GND for NMOS rows, n+ in an
-n-well on VREC for PMOS rows). The drains leave the row downwards into a
-Metal2 bar that runs right to the coil spine, the sources into a second
-Metal2 bar that runs left to their level spine, and the gates upwards to a
-Metal2 bus that runs left to the switch's gate strap.
+its right and four level spines (GND, VREC, N1, N2) on its left. Every switch
+finger is 20 um wide. A switch is split into rows of at most 125 fingers, and
+into two rows at least, so that no row carries more than half of the coil
+current. Mn1 takes two rows, Mp1 three, the NMOS and PMOS legs of Mp3 two each,
+and S6 six. The same holds for Mn2, Mp2, S5 and S7 on the ACN side. Each row
+has its own contacted tap ring (p+ on GND for NMOS rows, n+ in an n-well on
+VREC for PMOS rows).
+
+Below its fingers a row has a drain bar and, 1.7 um further down, a source
+bar. Each bar is a stack of Metal2 to TopMetal1, 10 um high on NMOS rows and
+6.8 um on PMOS rows, with the vias of each level repeated every 8 um along it.
+Every finger column drops in Metal1 to its bar and meets it through a column of
+Via1. The source bar runs left in TopMetal1 to its level spine and the drain
+bar right to the coil spine, and TopVia2 joins each bar to the TopMetal2 of
+its spine. The gates leave upwards to a Metal2 bus that runs left to the
+switch's gate strap.
+
+The level spines and the coil spine are TopMetal2 over the original Metal3
+spines, which still take the drivers' rails and the ring ties. The two are
+joined above the last row (and the coil spine also below the first). Four
+level bars under both halves join the spines. Each is Metal4, which holds the
+port label, with TopMetal1 over it, and each TopMetal2 spine drops onto its
+own TopMetal1 bar through TopVia2.
 
 The gate drivers sit left of the spines, one inverter chain per driver, level
 with the switch it drives. Each inverter is an NMOS and a PMOS side by side,
 each in its own tap ring, with the GND rail on Metal3 and the VREC rail on
 Metal4 below them. The two chains on ON_MP3 (and on ON_S5) share one input,
-tied by a Metal3 line at the left edge. Four Metal4 bars under both halves
-join the level spines, and the port labels of VREC, N1, N2 and GND are on
-those bars.
+tied by a Metal3 line at the left edge.
 
 The four clamps sit under the coil spines. Each is a 20 by 20 array of the
 kit's ``schottky_nbl1`` cell, read from the kit's GDS library and spaced
@@ -28,9 +43,61 @@ row by row. The clamp to VREC feeds its anodes straight into the coil spine
 and reaches the VREC bar through a Metal5 riser, and the clamp from GND does
 the reverse.
 
-The block measures 555.3 by 867.6 um (0.482 mm2). The clamp region under the
-coil spines takes about 37% of that and is the obvious place to save area in
-the next cut.
+The block measures 629.3 by 1118.2 um (0.704 mm2), against 555.3 by 867.6 um
+in the first cut. The taller rows and the wider spines take the difference.
+
+Current density
+---------------
+
+The sizes follow the maximum current densities of the SG13G2 Process
+Specification (Rev. 1.2, section 2.15, 11 years at 105 C). They are average
+currents, and we hold the 200 mA peak of the coil current to them as if it
+were DC, which leaves a margin of about three for a half-sine.
+
+=========================  =============================  ============
+Layer                      Limit                          Use
+=========================  =============================  ============
+Metal1                     1 mA/um (0.36 mA up to         finger
+                           0.36 um wide)                  columns
+Metal2 to Metal5           2 mA/um                        row bars
+TopMetal1                  15 mA/um                       row bars,
+                                                          level bars
+TopMetal2                  16 mA/um                       spines
+Via1 to Via4               0.4 mA a cut                   row bars
+TopVia1                    1.4 mA a cut                   row bars
+TopVia2                    10 mA a cut                    spine joins
+=========================  =============================  ============
+
+Each path below carries at most the current in the last column. A row carries
+half of its switch's current at most, even for the Mp3 and S5 legs, where the
+NMOS leg takes most of it in 3X. The cut counts were read from the GDS for the
+first Mn1 row, which is the densest row (2 mA a finger, 2.4 mA for every
+micron of row).
+
+======================================  =====================  ==========  ========
+Path                                    Drawn                  Capacity    Current
+======================================  =====================  ==========  ========
+Coil spine                              TopMetal2, 14 um       224 mA      200 mA
+Level spine                             TopMetal2, 13 um       208 mA      200 mA
+Level bar                               TopMetal1, 15 um       225 mA      200 mA
+Row bar                                 TopMetal1, 10 um       150 mA      100 mA
+                                        (NMOS), 6.8 um (PMOS)  102 mA      100 mA
+Mn1 drain bar, Via2 to Via4             336 cuts a level       134 mA      100 mA
+Mn1 drain bar, TopVia1                  132 cuts               185 mA      100 mA
+Mn1 drain bar to the coil spine         35 TopVia2             350 mA      100 mA
+Mn1 source bar to the GND spine         30 TopVia2             300 mA      100 mA
+Spine onto its level bar                TopVia2, 13 by 15 um   over 400    200 mA
+                                                               mA
+Mn1 finger column into its bar          23 Via1                9.2 mA      4 mA
+Mn1 finger column                       Metal1, 0.26 um        0.36 mA     4 mA
+======================================  =====================  ==========  ========
+
+Everything from the row bars up meets the limits. The finger columns do not.
+A column is shared by two fingers, so in Mn1 it carries up to 4 mA at the
+foot of the fingers, eleven times the Metal1 limit. Mp3 and S5 reach 2.3 mA,
+Mp1 1.1 mA and S6 0.6 mA a column. Meeting it needs straps of Metal2 and above
+along every finger, which the 0.83 um finger pitch and Magic's rule that two
+via types cannot share a place leave no room for in this cut.
 
 Ports
 -----
@@ -43,98 +110,190 @@ VREC, N1, N2, GND          Metal4       left end of the level bars
 ON_MN1 ... ON_S7           Metal2       input pad at the left end of each chain
 =========================  ===========  ==========================================
 
+The coil terminals and the levels are meant to be met from above on TopMetal2
+and TopMetal1, which are joined to the labelled metal inside the block.
+
+LVS schematic
+-------------
+
+netgen flattens a subcircuit instance with its default parameters, so the
+drivers of ``ip/power_stage.spice`` are written as five chains with literal
+widths (``drv_mn``, ``drv_mp``, ``drv_n1n``, ``drv_n1p``, ``drv_n2``), the
+same devices, sizes and finger counts that the parameter expressions gave.
+``bench/switches.sp`` at tt printed the same 15 figures before and after, to
+all seven digits (for example ``path_3x_ohm`` = 1.445604 and
+``switch_cap_1x_pf`` = 67.74383).
+
+cmp_ad
+------
+
+The comparator is one PMOS row over one NMOS row, with a wiring channel
+between them. Every device has one finger. The PMOS row has its gates up and
+the NMOS row is turned over, so that the diffusion columns of both rows drop
+or rise into the middle channel and the gates leave outwards to a channel of
+their own. The rows are offset by half a pitch (1.8 um), so that no column of
+one row meets a column of the other. Columns and gates on a rail run in
+Metal1 straight to their row's tap ring. Metal4 straps in the gap between the
+two n-wells join the tracks of Y, YB, VG, IB, EN and OUT in different
+channels.
+
+The input pair (the reference PMOS and the sensing PMOS, 4 um units) and the
+sink mirror (the 4 um reference sink as 2 by 2 um, the 4.72 um sensing sink
+as 2 by 2.36 um) are each placed in the order A B B A with a dummy at both
+ends. A dummy has all its terminals on its rail (VREC or GND). The VREC
+PMOS sit in one n-well ring, the three output PMOS on VDDA in a second, and
+the NMOS in one p+ ring on GND.
+
+CVG sits above the upper channel and CD below the lower one, each a single
+8 by 8 um ``cap_cmim``. The delay resistor is two straight 42 um ``rhigh``
+legs in series under the lower channel. The schematic's resistor is one
+device with one bend (``b=1``), and the sign-off LVS merges series resistors
+and does not compare resistor bodies. Magic writes rhigh without nSD and
+EXTBlock, so ``layout/rhigh_layers.py`` copies the resistor's pSD onto both
+layers in the GDS.
+
+Y is the node that sets the turn-off. It is pulled down by the 19 uA sensing
+sink, so every 50 fF on it adds about 3.3 ns (schematic bench at tt with a
+capacitor added, 1.0 ns for YB). The track order keeps Y and YB away from each
+other. Y runs next to VG, which CVG holds, and next to IN, which falls with
+it. The extracted netlist has 17.0 fF of wiring on Y and 14.1 fF on YB.
+
+=========================  ===========  ==========================================
+Port                       Layer        Where
+=========================  ===========  ==========================================
+VDDA, VREC                 Metal1       tab out of the left side of their n-well
+                                        ring
+GND                        Metal1       tab out of the left side of the p+ ring
+IN, OUT                    Metal3       left end of their middle track
+IB, EN                     Metal3       left end of their lower track
+=========================  ===========  ==========================================
+
+The block measures 52.4 by 72.6 um.
+
 Commands
 --------
 
-All commands run from the checkout and write only under ``build/layout``.
+All commands run from the checkout and write only under ``build/``. The
+sign-off configurations ``signoff/power_stage.toml`` and
+``signoff/cmp_ad.toml`` are left out of ``make signoff`` (and so out of CI),
+because their views take minutes to build.
 
-==============  ==========================================================================
-Step            Command
-==============  ==========================================================================
-GDS             ``magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/power_stage.tcl``
-DRC             ``$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/power_stage.gds --topcell=power_stage --mp=1 --run_dir=build/layout/drc --no_density``
-LVS netlist     ``magic ... layout/extract.tcl power_stage lvs`` (same options as for the GDS), then ``$PYTHON_EXE layout/schottky_terminals.py build/layout/power_stage.gds power_stage build/layout/power_stage_lvs.spice``
-LVS             ``netgen -batch lvs "build/layout/power_stage_lvs.spice power_stage" "ip/power_stage.spice power_stage" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/layout/power_stage_lvs.out``
-Capacitance     ``magic ... layout/extract.tcl power_stage c``
-Picture         ``$PYTHON_EXE scripts/layout_png.py build/layout/power_stage.gds build/layout/power_stage.png 700``
-==============  ==========================================================================
+==================  ==========================================================================
+Step                Command
+==================  ==========================================================================
+GDS                 ``make layout`` (power stage), ``make layout-cmp-ad``
+DRC                 ``make drc-power-stage``, ``make drc-cmp-ad`` (the kit's KLayout deck, one thread, density left out)
+LVS with netgen     ``make lvs-power-stage``
+Extracted netlist   ``make pex-power-stage``: Magic's capacitance extraction with the Schottky clamps added
+Sign-off            ``make signoff-power-stage``, ``make signoff-cmp-ad``
+Pictures            ``make layout-png``
+==================  ==========================================================================
 
-Magic takes about 30 s for the GDS, 20 s for the LVS netlist and 3 minutes
-for the capacitance, and the DRC about 90 s on one thread. The picture is ``doc/power_stage_layout.png``.
+Magic takes about 20 s for the power stage's GDS, 25 s for its LVS netlist
+and 4 minutes for its capacitance extraction, and the DRC about 2 minutes on
+one thread. The kit's DRC script prints "Number of DRC errors ... 0" even
+when a rule fails, so the line to read is "Violated rules". The cmp_ad flow
+takes seconds. The pictures are ``doc/power_stage_layout.png`` and
+``doc/cmp_ad_layout.png``.
+
+The two sign-off benches run through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, which ngspice expands in ``.include``.
+``bench/power_stage_ron.sp`` holds one power stage for each switch of the 3X
+paths, each on at its node voltages with 10 mA through it, and prints the
+worst path (``path_3x_ohm``, the project's 1.8 Ohm). ``bench/cmp_ad_toff.sp``
+applies one pulse with 1 V/ns edges after enable through 20 Ohm and 10 pF and
+prints the delays from the terminal crossing VREC to OUT at half VDDA. Its row
+holds ``t_off_ns`` to 3 ns, because the turn-off offset gives OUT a lead of
+3.5 ns (ss_cold) to 5 ns (tt) on a 2 mA/ns ramp and a longer delay would eat
+most of it.
 
 Results
 -------
 
-================================  ==================================================
-Check                             Result
-================================  ==================================================
-DRC (kit deck, maximal set,       0 violations
-density left out)
-LVS topology                      Circuits match uniquely: 38 NMOS, 40 PMOS and
-                                  4 Schottky devices after merging, 48 nets each
-LVS sizes                         All switch widths and every L agree. The 66
-                                  driver devices are reported with the default
-                                  width of ``drv_inv``, see below.
-================================  ==================================================
+=====================================  ==================================================
+Check and run                          Result
+=====================================  ==================================================
+Power stage DRC (kit deck, maximal     no violated rule
+set, density left out)
+Power stage LVS (make                  Circuits match uniquely: 82 devices and 48 nets
+lvs-power-stage)                       each, with every width
+Power stage, signoff run               DRC pass, pex pass, spec pass, LVS fail on the
+signoff/power_stage.toml               Schottky clamps (below), area 0.7037 mm2
+switch_path_3x on the extracted        1.4456 Ohm at tt, 1.7909 Ohm at ss_cold,
+netlist, signoff run                   1.4548 Ohm at ff_hot, limit 1.8
+cmp_ad DRC (kit deck)                  no violated rule
+cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS, pex and spec
+signoff/cmp_ad.toml
+cmp_ad_turn_off on the extracted       2.3087 ns at tt, 2.3342 ns at ss_cold, 2.3297 ns
+netlist, signoff run                   at ff_hot (schematic 1.59 ns at tt), limit 3 ns
+=====================================  ==================================================
 
-The driver width errors come from netgen, which flattens ``drv_inv`` with its
-default ``wn`` and ``wp`` instead of the values passed down from ``drv_n`` and
-``drv_p``. Each of the 66 reported layout widths was checked against the
-expression in the netlist (for example 0.2 um for the first NMOS of the Mn1
-driver, 40 um / 200) and all agree within 1%. A flattened reference netlist
-with the evaluated widths would clear these errors.
+The extracted netlist has capacitances only, so the on-resistance is that of
+the schematic (1.79 Ohm at ss_cold in the switch bench). It sits 9 mOhm under
+its limit at ss_cold, and the resistance of the new bars is not in it.
 
-Magic extracts no device from the kit's Schottky cell. The script
-``layout/schottky_terminals.py`` finds every placed unit in the GDS, probes
-the metal under its PLUS, MINUS and tie pins with KLayout's net extraction,
-and adds one ``schottky_nbl1`` line (Nx=20, Ny=20) for each set of 400 units
-on the same three nets. The tie ring has no metal path to GND, so its net is
-taken as GND, which is the substrate. All four clamps come out on the nets of
-the schematic.
+The sign-off tool extracts the power stage with the kit's KLayout LVS deck,
+because of the Schottky clamps, and then reports::
+
+    fail power_stage: only in the layout: D$3451 (gnd acp gnd) schottky_nbl1 m=400,
+    D$3471 (gnd acn gnd) schottky_nbl1 m=400, D$4251 (acp vrec gnd) schottky_nbl1
+    m=400 and 1 more; only in the schematic: XDPH (acp vrec gnd) schottky_nbl1 m=20,
+    XDNH (acn vrec gnd) schottky_nbl1 m=20, XDPL (gnd acp gnd) schottky_nbl1 m=20
+    and 1 more
+
+The tool sizes a Schottky device by its m times its Nx and leaves out Ny, so
+the schematic's one 20 by 20 array (``Nx=20 Ny=20``) counts as 20 while the
+deck finds 400 units. The nets agree and every MOS matches. Writing the
+schematic as ``Nx=400 Ny=1`` would satisfy the tool but change the model's
+substrate parasitics (its ``ls`` and ``ws`` and the input capacitance), so the
+schematic was kept. netgen through ``make lvs-power-stage`` matches the
+clamps, 20 by 20 each, and stands in for the tool's LVS until the tool
+counts Ny.
 
 Capacitance
 -----------
 
-Magic's extraction of the drawn block (C only, no resistance, the GDS above)
-gives the wiring capacitance of each node, to the substrate and to the other
-nodes. Gate, junction and Schottky capacitances are not in it, because the
-device models carry them.
+Magic's extraction of the final layout (C only, no resistance, the netlist
+that the sign-off row simulates) gives the wiring capacitance of each node,
+to the substrate and to the other nodes. Gate, junction and Schottky
+capacitances are not in it, because the device models carry them. The first
+cut's totals are given for comparison. The TopMetal bars and the row straps
+add 1.1 pF to each coil node and 1.7 pF to VREC.
 
-====================  ========  ===============================================
-Node                  Total     Largest parts
-====================  ========  ===============================================
-VREC                  6.48 pF   ACP 1.01 pF, ACN 1.00 pF
-GND                   4.75 pF   ACP 1.11 pF, ACN 1.12 pF
-ACP                   4.42 pF   GND 1.11 pF, N2 1.05 pF, VREC 1.01 pF, N1 0.66 pF
-ACN                   4.41 pF   GND 1.12 pF, N2 1.04 pF, VREC 1.00 pF, N1 0.66 pF
-N2                    3.10 pF   ACP 1.05 pF, ACN 1.04 pF, VREC 0.31 pF
-N1                    2.05 pF   ACP 0.66 pF, ACN 0.66 pF
-g_s6, g_s7            1.20 pF   0.25 pF each to N2 and to the coil terminal
-g_mp1, g_mp2          0.69 pF
-g_mp3p, g_s5p         0.47 pF
-g_mp3n, g_s5n         0.37 pF
-g_mn1, g_mn2          0.21 pF
-====================  ========  ===============================================
+====================  ========  ==========  ==========================================
+Node                  Total     First cut   Largest parts
+====================  ========  ==========  ==========================================
+VREC                  8.17 pF   6.48 pF     GND 1.37 pF, ACP 1.35 pF, ACN 1.34 pF
+GND                   6.26 pF   4.75 pF     VREC 1.37 pF, ACP 1.29 pF, ACN 1.29 pF
+ACP                   5.53 pF   4.42 pF     VREC 1.35 pF, N2 1.35 pF, GND 1.29 pF,
+                                            N1 0.90 pF
+ACN                   5.50 pF   4.41 pF     VREC 1.34 pF, N2 1.34 pF, GND 1.29 pF,
+                                            N1 0.89 pF
+N2                    4.46 pF   3.10 pF     ACP 1.35 pF, ACN 1.34 pF, VREC 0.72 pF
+N1                    3.15 pF   2.05 pF     ACP 0.90 pF, ACN 0.89 pF, GND 0.51 pF
+g_s6, g_s7            1.25 pF   1.20 pF     VREC 0.61 pF
+g_mp1, g_mp2          0.72 pF   0.69 pF     VREC 0.50 pF
+g_mp3p, g_s5p         0.48 pF   0.47 pF
+g_mp3n, g_s5n         0.39 pF   0.37 pF
+g_mn1, g_mn2          0.24 pF   0.21 pF
+====================  ========  ==========  ==========================================
 
-Each coil node couples to the source nets of its own switches, whose source
-and drain combs interleave along every row. The gate nodes keep the names of the device cells in the
-extracted netlist (the S6 and S7 rows are the cells of 108 and 109 fingers,
-Mp1 and Mp2 have three rows of 125, the PMOS legs of Mp3 and S5 two).
+The gate nodes keep the names of the device cells in the extracted netlist.
 
 What is not done
 ----------------
 
+* The Metal1 finger columns of the switches carry up to eleven times their
+  limit at 200 mA (see Current density). The clamps' Metal3 and Metal4
+  straps and the Metal3 coil spine below the rows were not sized either. They
+  carry the clamp current, which reaches 79 mA at ss_cold while the held side
+  of the coil lags, where 10 um of Metal3 takes 20 mA.
+* The power stage's sign-off LVS fails on the Schottky count, as above.
 * The density rules were not run, because fill belongs to the level above.
   Antenna rules were not run either.
-* Metal widths were chosen for DRC and for a short first cut, not checked
-  against the kit's current density rules. The coil spines are 10 um of
-  Metal3, the level spines 6 um of Metal3 and the level bars 8 um of Metal4.
-  A row's source and drain bars are 2.4 um of Metal2, and each finger reaches
-  them through its own 0.26 um Metal1 column. For 200 mA peak these widths are
-  too small, and the next cut needs wide TopMetal1 over the rows.
 * The gate buses are 0.8 um of Metal2 and the gates are contacted at the top
   only.
-* No extracted netlist was simulated.
+* No receiver bench was run on an extracted netlist. cmp_n1 is not drawn.
 
 Failures met
 ------------
@@ -143,8 +302,8 @@ Failures met
 Cause                                         Fix
 ============================================  ==============================================================
 The generator's guard ring is closed in       Devices are generated without the ring, and each gets its own
-Metal1, so nothing leaves the device in       contacted tap ring 2.6 um out, which the source, drain and gate
-Metal1. Without bottom gate contacts the      wiring crosses in Metal2.
+Metal1, so nothing leaves the device in       contacted tap ring, which the source, drain and gate wiring
+Metal1. Without bottom gate contacts the      crosses in Metal2.
 ring also sits 0.22 um from the gate ends
 (pSD.j, pSD.i), and its uncontacted sides
 fail LU.d.
@@ -171,4 +330,38 @@ Magic's own Schottky cell fails nmosi.d,      The kit's GDS cell is used, 1 um a
 and abutting kit cells leave ThickGateOx
 slivers (TGO.e, TGO.f) and n-well and
 buried-layer spacing errors.
+netgen flattened ``drv_inv`` with its         The driver chains are written out with literal widths.
+default widths and reported 66 driver
+widths as wrong.
+Magic's capacitance extraction wrote the      ``layout/extract.tcl`` sets ``subcircuit top on`` and
+top cell without a subcircuit and every       ``merge conservative`` for it (78 devices instead of 3450).
+finger as its own device.
+Magic cuts TopVia1 0.1 um inside its area,    The stack keeps TopVia1 0.35 um inside its part.
+short of the 0.42 um that TopMetal1 must
+enclose (TV1.d).
+TopVia2 areas of 1.4 um gave no cut at all,   TopVia2 takes an area of 1.9 um or more, since Magic keeps its
+so the spines' TopMetal2 floated and LVS      cuts 0.5 um inside.
+found N2 apart from its switches.
+Row bars 20.7 um deep put the foot of the     The bars were cut to 6.8 um on PMOS rows, which brings the ring
+PMOS fingers 20.1 um from the nearest well    to 17.5 um below the fingers.
+tie (LU.a).
+PMOS rows 42 um apart left 0.16 um between    The PMOS row pitch is 43 um.
+their n-wells (NW.b).
+The first via pattern of the row bars gave    Each 8 um holds wider parts for Via2 to Via4 and TopVia1, and
+the Mn1 drain bar 168 cuts of Via4, 67 mA     NMOS bars are 10 um high: 336 cuts (134 mA) a level.
+against 100 mA, because the cut grid drops
+a line from a 1.6 um part.
+Magic's rhigh of two legs (``nx 2 snake       Two straight 42 um legs in series, joined by Metal2 at one end.
+1``) fails Rhi.a, Rhi.f and Sal.e at its
+foot.
+The first cmp_ad layout (one row, tracks      The two-row layout with short tracks: 2.31 to 2.33 ns.
+across the whole block) gave a turn-off of
+6.0 to 6.5 ns extracted, against 1.6 ns in
+the schematic, with 51 fF of wiring on Y.
+The same layout with Y next to YB on a        Y and YB are kept apart in every channel and their straps are
+1.2 um pitch gave 2.81 to 2.87 ns (21 fF on   1.6 um apart with VG between them.
+Y, 5.8 fF of it to YB).
+A track that ended 0.15 um past a wider via   Tracks run 0.7 um past the last via.
+left a notch (M3.b), which the kit deck
+found in the sign-off run.
 ============================================  ==============================================================

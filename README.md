@@ -27,8 +27,9 @@ and 4, reworked for a series-tuned coil.
 
 ## Results
 
-Figures come from the schematic netlists with the kit's models; the power
-stage is drawn (`doc/notes/layout.rst`) but not yet simulated extracted. Each
+Figures come from the schematic netlists with the kit's models. The power
+stage and cmp_ad are drawn (`doc/notes/layout.rst`), and only their own
+sign-off benches run on their extracted netlists. Each
 line names its row, bench, corner and run. The rows that are not met, and the
 parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -57,9 +58,10 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image and the device-voltage monitors, runs the project's tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image and the device-voltage monitors, runs the project's tests, then `signoff run` on every configuration in `signoff/` except those of the drawn blocks |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
 | `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
+| `make signoff-power-stage`, `make signoff-cmp-ad` | A drawn block's GDS (and for the power stage its extraction with the Schottky clamps), then `signoff run` on its own configuration, outside CI |
 
 Tools: ngspice 45 with the IHP OSDI models, Icarus Verilog 13 (its `ivlng`
 library for `d_cosim`), tclsh 8.6, and `signoff`, the project's sign-off
@@ -79,9 +81,9 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 |---|---|
 | `ip/` | One SPICE subcircuit a block; `rectifier.spice` is the top level, `controller.spice` the co-simulated controller |
 | `rtl/` | The state controller in SystemVerilog and its `d_cosim` wrapper |
-| `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, and one block bench a block (`tb_*.sp`) |
-| `layout/` | One Magic Tcl script a drawn block (the power stage so far) and its extraction script; the Schottky terminals for LVS are found with KLayout, scripted in Python because KLayout has no Tcl binding |
+| `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, one block bench a block (`tb_*.sp`), and the sign-off benches of the drawn blocks (`power_stage_ron.sp`, `cmp_ad_toff.sp`) |
+| `layout/` | One Magic Tcl script a drawn block (the power stage and cmp_ad so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding |
 | `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits (a copy) and the pending list |
+| `signoff/` | The sign-off configurations (the macro's and one for each drawn block), the locked limits (a copy) and the pending list |
 | `doc/` | Design review, datasheet, design notes |
