@@ -4,13 +4,13 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # drawn blocks: their views take minutes to build, so they run by hand
-DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml
+DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml
 CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
 BUILD := build
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
   lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
-  signoff-cmp-ad clean
+  signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 clean
 
 all: build
 
@@ -142,9 +142,26 @@ drc-cmp-ad: layout-cmp-ad
 signoff-cmp-ad: layout-cmp-ad
 	signoff run signoff/cmp_ad.toml
 
-layout-png: layout layout-cmp-ad
+# active-diode comparator against N1, drawn; outside CI
+layout-cmp-n1: $(BUILD)/layout/cmp_n1.gds
+
+$(BUILD)/layout/cmp_n1.gds: layout/cmp_n1.tcl layout/rhigh_layers.py
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/cmp_n1.tcl
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+drc-cmp-n1: layout-cmp-n1
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(BUILD)/layout/cmp_n1.gds --topcell=cmp_n1 --mp=1 \
+	  --run_dir=$(BUILD)/layout/drc_cmp_n1 --no_density
+
+signoff-cmp-n1: layout-cmp-n1
+	signoff run signoff/cmp_n1.toml
+
+layout-png: layout layout-cmp-ad layout-cmp-n1
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/power_stage.gds doc/power_stage_layout.png 700
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_ad.gds doc/cmp_ad_layout.png 500
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_n1.gds doc/cmp_n1_layout.png 500
 
 clean:
 	rm -rf $(BUILD)

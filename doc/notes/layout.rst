@@ -1,5 +1,5 @@
-Drawn blocks: power stage and cmp_ad
-====================================
+Drawn blocks: power stage, cmp_ad and cmp_n1
+============================================
 
 Power stage
 -----------
@@ -170,31 +170,75 @@ IB, EN                     Metal3       left end of their lower track
 
 The block measures 52.4 by 72.6 um.
 
+cmp_n1
+------
+
+cmp_n1 is laid out like cmp_ad, one PMOS row over one turned-over NMOS row
+around a middle channel. All PMOS sit in one n-well ring on VDDA. The PMOS
+mirror (2 um each, as 2 by 1 um) is placed A B B A with a dummy at each end.
+The two input pairs share one NMOS array with a dummy at each end, each pair
+in the order A B B A, and the offset switch between them. The reference
+devices are 2 by 2.02 um (4.04 um against the schematic's 4.03 um), because
+2.015 um puts the device's edges off the grid. The sign-off LVS takes the
+0.25% as a match.
+
+The three dividers and the delay resistor are straight legs under the lower
+channel, one leg a row: five 50 um legs in series for each divider (two from
+its top to its tap, three on to its input) and two 42 um legs for the delay
+resistor, joined by Metal2 at alternate ends. The dividers are shifted 5 um
+from each other, so that each end rises in Metal4 to its track at an x of
+its own. CXBT and CXBB sit above the upper channel and CD under the
+resistors, whose GND comes from a tab on the right side of the NMOS ring.
+
+O is the node that sets the turn-off. Every 20 fF on it adds about 2 ns at
+tt (0.45 ns on Z, 1.45 ns on XP, schematic bench with a capacitor added), so
+the straps of O, M, Z and OUT sit beside their devices. The extraction still
+gives O 13.8 fF, Z 15.8 fF, XP 6.5 fF and M 17.5 fF of wiring. Added to the
+schematic as single capacitors they give 6.68 ns at tt against 3.87 ns, of
+which O takes 1.58 ns, Z and XP 0.52 ns each and M 0.26 ns. Its row,
+``cmp_n1_turn_off``, holds the extracted turn-off to 5.2 ns, a fifth above
+the schematic's worst corner in the same bench (4.35 ns at ss_cold), and
+fails (see Results). The wiring left on O is mostly the span between the two
+rows, which the mirror, the pair and MCS need, so the cure is in the circuit
+(more tail current, or a smaller MCS) rather than in the layout.
+
+=========================  ===========  ==========================================
+Port                       Layer        Where
+=========================  ===========  ==========================================
+VDDA                       Metal1       tab out of the left side of the n-well
+                                        ring
+GND                        Metal1       tab out of the left side of the p+ ring
+N1, ACP, ACN, SEL, IB, EN  Metal3       left end of their lower track
+OUT                        Metal3       left end of its middle track
+=========================  ===========  ==========================================
+
+The block measures 88.3 by 143.9 um.
+
 Commands
 --------
 
 All commands run from the checkout and write only under ``build/``. The
-sign-off configurations ``signoff/power_stage.toml`` and
-``signoff/cmp_ad.toml`` are left out of ``make signoff`` (and so out of CI),
-because their views take minutes to build.
+sign-off configurations ``signoff/power_stage.toml``, ``signoff/cmp_ad.toml``
+and ``signoff/cmp_n1.toml`` are left out of ``make signoff`` (and so out of
+CI), because their views take minutes to build.
 
 ==================  ==========================================================================
 Step                Command
 ==================  ==========================================================================
-GDS                 ``make layout`` (power stage), ``make layout-cmp-ad``
-DRC                 ``make drc-power-stage``, ``make drc-cmp-ad`` (the kit's KLayout deck, one thread, density left out)
+GDS                 ``make layout`` (power stage), ``make layout-cmp-ad``, ``make layout-cmp-n1``
+DRC                 ``make drc-power-stage``, ``make drc-cmp-ad``, ``make drc-cmp-n1`` (the kit's KLayout deck, one thread, density left out)
 LVS with netgen     ``make lvs-power-stage``
 Extracted netlist   ``make pex-power-stage``: Magic's capacitance extraction with the Schottky clamps added
-Sign-off            ``make signoff-power-stage``, ``make signoff-cmp-ad``
+Sign-off            ``make signoff-power-stage``, ``make signoff-cmp-ad``, ``make signoff-cmp-n1``
 Pictures            ``make layout-png``
 ==================  ==========================================================================
 
 Magic takes about 20 s for the power stage's GDS, 25 s for its LVS netlist
 and 4 minutes for its capacitance extraction, and the DRC about 2 minutes on
 one thread. The kit's DRC script prints "Number of DRC errors ... 0" even
-when a rule fails, so the line to read is "Violated rules". The cmp_ad flow
-takes seconds. The pictures are ``doc/power_stage_layout.png`` and
-``doc/cmp_ad_layout.png``.
+when a rule fails, so the line to read is "Violated rules". The comparator
+flows take seconds. The pictures are ``doc/power_stage_layout.png``,
+``doc/cmp_ad_layout.png`` and ``doc/cmp_n1_layout.png``.
 
 The two sign-off benches run through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, which ngspice expands in ``.include``.
@@ -205,7 +249,8 @@ applies one pulse with 1 V/ns edges after enable through 20 Ohm and 10 pF and
 prints the delays from the terminal crossing VREC to OUT at half VDDA. Its row
 holds ``t_off_ns`` to 3 ns, because the turn-off offset gives OUT a lead of
 3.5 ns (ss_cold) to 5 ns (tt) on a 2 mA/ns ramp and a longer delay would eat
-most of it.
+most of it. ``bench/cmp_n1_toff.sp`` does the same for cmp_n1 on ACP, with
+N1 at 1.0 V, SEL high and ACN held low.
 
 Results
 -------
@@ -226,6 +271,12 @@ cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS, pex and spec
 signoff/cmp_ad.toml
 cmp_ad_turn_off on the extracted       2.3087 ns at tt, 2.3342 ns at ss_cold, 2.3297 ns
 netlist, signoff run                   at ff_hot (schematic 1.59 ns at tt), limit 3 ns
+cmp_n1 DRC (kit deck)                  no violated rule
+cmp_n1, signoff run                    DRC, LVS and pex pass, spec fails: SIGNOFF FAIL
+signoff/cmp_n1.toml
+cmp_n1_turn_off on the extracted       6.736 ns at tt, 7.6555 ns at ss_cold, 5.954 ns
+netlist, signoff run                   at ff_hot (schematic 3.87, 4.35 and 3.45 ns in
+                                       the same bench), limit 5.2 ns, not met
 =====================================  ==================================================
 
 The extracted netlist has capacitances only, so the on-resistance is that of
@@ -293,7 +344,12 @@ What is not done
   Antenna rules were not run either.
 * The gate buses are 0.8 um of Metal2 and the gates are contacted at the top
   only.
-* No receiver bench was run on an extracted netlist. cmp_n1 is not drawn.
+* cmp_n1's extracted turn-off misses its row by 0.8 to 2.5 ns. Its
+  ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on the extracted
+  netlist, but at ss_cold the schematic's 2.6 ns lead is smaller than the
+  3.3 ns that the wiring adds at 1 V/ns.
+* No receiver bench was run on an extracted netlist. cmp_n2 and the level
+  shifter are not drawn.
 
 Failures met
 ------------
@@ -364,4 +420,8 @@ Y, 5.8 fF of it to YB).
 A track that ended 0.15 um past a wider via   Tracks run 0.7 um past the last via.
 left a notch (M3.b), which the kit deck
 found in the sign-off run.
+The first cmp_n1 layout, with every strap     O, M, Z and OUT got straps beside their devices, the offset
+right of the PMOS ring and the two input      switch moved between the two pairs and the reference divider
+pairs apart, turned off in 7.1 to 8.9 ns      went last: 5.95 to 7.66 ns. The rest is the circuit's (see
+extracted.                                    cmp_n1).
 ============================================  ==============================================================
