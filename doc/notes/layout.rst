@@ -52,7 +52,8 @@ Current density
 The sizes follow the maximum current densities of the SG13G2 Process
 Specification (Rev. 1.2, section 2.15, 11 years at 105 C). They are average
 currents, and we hold the 200 mA peak of the coil current to them as if it
-were DC, which leaves a margin of about three for a half-sine.
+were DC, which leaves a margin of about three for a switch that conducts one
+half-sine a cycle.
 
 =========================  =============================  ============
 Layer                      Limit                          Use
