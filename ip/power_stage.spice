@@ -1,10 +1,10 @@
 * Power stage: eight switches, Schottky clamps and gate drivers
 
 * Gate drivers on VREC, one inverter chain a switch, with the widths written
-* out so that LVS compares every device. Each stage is the last one divided by
-* 7, 40 and 200 (a taper of about 6), and the last stage sets the gate edge
-* (2 ns into the switch). Four stages give a gate in phase with ON, three an
-* inverted one.
+* out so that LVS compares every device. The earlier stages are the last one
+* divided by 7, 40 and, in a four-stage chain, 200 (a taper of about 6), and
+* the last stage sets the gate edge (2 ns into the switch). Four stages give a
+* gate in phase with ON, three an inverted one.
 
 * Mn1 and Mn2
 .subckt drv_mn on gate vrec gnd
