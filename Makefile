@@ -3,10 +3,14 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# drawn blocks: their views take minutes to build, so they run by hand
+DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml
+CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
 BUILD := build
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
-  lvs-power-stage pex-power-stage layout-png clean
+  lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
+  signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 clean
 
 all: build
 
@@ -90,7 +94,7 @@ sweep-vcr: build
 	{ echo "Made by: $(SWEEP) --at amp=1.2,1.4,1.8 --at iload=3m,10m --at tmode=3 --at boost_3x=20n,25n,30n"; echo; \
 	  cat build/signoff/rectifier.sim.forced/spec/table.md; } > doc/sweep/vcr_boost_3x.md
 
-# power stage, drawn; outside CI until its LVS is clean (doc/notes/layout.rst)
+# power stage, drawn (doc/notes/layout.rst); outside CI
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(BUILD)/layout/power_stage.gds
 
@@ -110,11 +114,54 @@ lvs-power-stage: layout
 	netgen -batch lvs "$(BUILD)/layout/power_stage_lvs.spice power_stage" "ip/power_stage.spice power_stage" \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl $(BUILD)/layout/power_stage_lvs.out
 
-pex-power-stage: layout
-	$(MAGIC) layout/extract.tcl power_stage c
+# the extracted netlist that signoff/power_stage.toml simulates: Magic's
+# capacitance extraction with the Schottky clamps added
+pex-power-stage: $(BUILD)/layout/power_stage_pex.spice
 
-layout-png: layout
+$(BUILD)/layout/power_stage_pex.spice: $(BUILD)/layout/power_stage.gds layout/extract.tcl layout/schottky_terminals.py
+	$(MAGIC) layout/extract.tcl power_stage c
+	cp $(BUILD)/layout/power_stage_c.spice $@
+	$(PYTHON_EXE) layout/schottky_terminals.py $(BUILD)/layout/power_stage.gds power_stage $@
+
+signoff-power-stage: pex-power-stage
+	signoff run signoff/power_stage.toml
+
+# active-diode comparator against VREC, drawn; outside CI
+layout-cmp-ad: $(BUILD)/layout/cmp_ad.gds
+
+$(BUILD)/layout/cmp_ad.gds: layout/cmp_ad.tcl layout/rhigh_layers.py
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/cmp_ad.tcl
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+drc-cmp-ad: layout-cmp-ad
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(BUILD)/layout/cmp_ad.gds --topcell=cmp_ad --mp=1 \
+	  --run_dir=$(BUILD)/layout/drc_cmp_ad --no_density
+
+signoff-cmp-ad: layout-cmp-ad
+	signoff run signoff/cmp_ad.toml
+
+# active-diode comparator against N1, drawn; outside CI
+layout-cmp-n1: $(BUILD)/layout/cmp_n1.gds
+
+$(BUILD)/layout/cmp_n1.gds: layout/cmp_n1.tcl layout/rhigh_layers.py
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/cmp_n1.tcl
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+drc-cmp-n1: layout-cmp-n1
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(BUILD)/layout/cmp_n1.gds --topcell=cmp_n1 --mp=1 \
+	  --run_dir=$(BUILD)/layout/drc_cmp_n1 --no_density
+
+signoff-cmp-n1: layout-cmp-n1
+	signoff run signoff/cmp_n1.toml
+
+layout-png: layout layout-cmp-ad layout-cmp-n1
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/power_stage.gds doc/power_stage_layout.png 700
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_ad.gds doc/cmp_ad_layout.png 500
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_n1.gds doc/cmp_n1_layout.png 500
 
 clean:
 	rm -rf $(BUILD)
