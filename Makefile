@@ -1,12 +1,13 @@
 # spoke-tripler: build, tests and sign-off
 
 SHELL := /bin/bash
+BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# drawn blocks: their views take minutes to build, so they run by hand
+# drawn blocks, each with the view its configuration reads
 DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml
+VIEWS := $(BUILD)/layout/power_stage_pex.spice $(BUILD)/layout/cmp_ad.gds $(BUILD)/layout/cmp_n1.gds
 CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
-BUILD := build
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
   lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
@@ -61,12 +62,27 @@ $(BUILD)/monitor/cmp_n2_vdev.spice: scripts/vdev_monitor.tcl ip/cmp_n2.spice
 test: build
 	tclsh tests/run_all.tcl
 
-signoff: build
-	@status=0; for config in $(CONFIGS); do \
+# The drawn blocks take a core each for a few minutes, so they run beside
+# the receiver and their logs are printed after it.
+signoff: build $(VIEWS)
+	@status=0; \
+	for config in $(DRAWN); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j 1 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
+	done; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	  tclsh scripts/bench_times.tcl build/signoff || true; \
-	done; exit $$status
+	done; \
+	wait; \
+	for config in $(DRAWN); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  cat $(BUILD)/signoff-$$name.log; \
+	  [ "$$(cat $(BUILD)/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 

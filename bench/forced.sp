@@ -24,7 +24,9 @@
 
 ILOAD VREC 0 {iload}
 
-.tran 1n {tstop}
+* Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
+* too small" where a switch lets go into a clamp
+.tran 1n {tstop} 0 0.5n
 .save v(VREC) v(N1) v(N2) v(pcoil) i(VCORE) i(VCOIL) v(xdut.clk)
 
 * Power into the macro at the coil terminals

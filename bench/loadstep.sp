@@ -16,7 +16,9 @@
 
 ILOAD VREC 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {iload_step})
 
-.tran 1n {tstop}
+* Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
+* too small" where a switch lets go into a clamp
+.tran 1n {tstop} 0 0.5n
 .save v(VREC) v(xdut.clk)
 
 .include ../build/monitor/rectifier_vdev.spice

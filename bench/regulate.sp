@@ -19,7 +19,9 @@
 
 ILOAD VREC 0 {iload}
 
-.tran 1n {tstop}
+* Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
+* too small" where a switch lets go into a clamp
+.tran 1n {tstop} 0 0.5n
 .save v(VREC) i(VIQ) v(xdut.clk)
 
 .meas tran iq avg i(VIQ) from={tsettle} to={tstop}
