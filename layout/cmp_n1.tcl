@@ -90,15 +90,17 @@ set pmos_base [expr {$pmos_ring_bottom + 3.0}]
 # Each matched pair is split into two units in the order A B B A, with a
 # dummy at each end of the array that has all its terminals on the rail.
 # The two input pairs share one array, with the offset switch between
-# them to keep O short. The reference units are 2.02 um (4.04 um against 4.03 um), because 2.015
-# um puts the device's edges off the grid.
+# them to keep O short. The reference units are 2.02 um (4.04 um against
+# 4.03 um), because 2.015 um puts the device's edges off the grid. The 6 um
+# tail is two 3 um units, so that no device is wider than the enable switch
+# and the NMOS row keeps its height.
 set pmos_row {
-    0  {pmos 1    0.5  VDDA VDDA VDDA}
-    1  {pmos 1    0.5  M    M    VDDA}
-    2  {pmos 1    0.5  M    O    VDDA}
-    3  {pmos 1    0.5  M    O    VDDA}
-    4  {pmos 1    0.5  M    M    VDDA}
-    5  {pmos 1    0.5  VDDA VDDA VDDA}
+    0  {pmos 2    0.5  VDDA VDDA VDDA}
+    1  {pmos 2    0.5  M    M    VDDA}
+    2  {pmos 2    0.5  M    O    VDDA}
+    3  {pmos 2    0.5  M    O    VDDA}
+    4  {pmos 2    0.5  M    M    VDDA}
+    5  {pmos 2    0.5  VDDA VDDA VDDA}
     6  {pmos 4    0.5  O    Z    VDDA}
     7  {pmos 2    0.4  Z    OUT  VDDA}
     8  {pmos 0.5  0.4  EN   Z    VDDA}
@@ -124,12 +126,13 @@ set nmos_row {
     12 {nmos 1    0.45 Z    OUT  GND}
     13 {nmos 2    0.45 SEL  TP   TT}
     14 {nmos 2    0.45 SELB TN   TT}
-    15 {nmos 2    0.5  IB   TT   S}
-    16 {nmos 0.5  0.5  IB   IB   S}
-    17 {nmos 0.3  1.8  IB   OFF  S}
-    18 {nmos 4    0.45 EN   S    GND}
-    19 {nmos 0.5  0.45 EN   ENB  GND}
-    20 {nmos 0.5  0.45 SEL  SELB GND}
+    15 {nmos 3    0.5  IB   TT   S}
+    16 {nmos 3    0.5  IB   TT   S}
+    17 {nmos 0.5  0.5  IB   IB   S}
+    18 {nmos 1    0.5  IB   OFF  S}
+    19 {nmos 4    0.45 EN   S    GND}
+    20 {nmos 0.5  0.45 EN   ENB  GND}
+    21 {nmos 0.5  0.45 SEL  SELB GND}
 }
 set rails {GND VDDA}
 
@@ -249,7 +252,7 @@ foreach {slot d} $nmos_row {device nmos $slot $d}
 set pmos_left [expr {[slot_x pmos 0] - 2.6}]
 ring $pmos_left $pmos_ring_bottom [expr {[slot_x pmos 13] + 2.6}] $pmos_ring_top VDDA
 set nmos_left [expr {[slot_x nmos 0] - 2.6}]
-set nmos_right [expr {[slot_x nmos 20] + 2.6}]
+set nmos_right [expr {[slot_x nmos 21] + 2.6}]
 ring $nmos_left $nmos_ring_bottom $nmos_right $nmos_ring_top GND
 
 # Straps between channels. Those of O, M, Z and OUT sit beside their
