@@ -10,7 +10,7 @@ BUILD := build
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
   lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
-  signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 clean
+  signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 layout-cmp-n2 drc-cmp-n2 signoff-cmp-n2 clean
 
 all: build
 
@@ -158,10 +158,27 @@ drc-cmp-n1: layout-cmp-n1
 signoff-cmp-n1: layout-cmp-n1
 	signoff run signoff/cmp_n1.toml
 
-layout-png: layout layout-cmp-ad layout-cmp-n1
+# active-diode comparator against N2, drawn; outside CI
+layout-cmp-n2: $(BUILD)/layout/cmp_n2.gds
+
+$(BUILD)/layout/cmp_n2.gds: layout/cmp_n2.tcl layout/rhigh_layers.py
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/cmp_n2.tcl
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+drc-cmp-n2: layout-cmp-n2
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(BUILD)/layout/cmp_n2.gds --topcell=cmp_n2 --mp=1 \
+	  --run_dir=$(BUILD)/layout/drc_cmp_n2 --no_density
+
+signoff-cmp-n2: layout-cmp-n2
+	signoff run signoff/cmp_n2.toml
+
+layout-png: layout layout-cmp-ad layout-cmp-n1 layout-cmp-n2
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/power_stage.gds doc/power_stage_layout.png 700
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_ad.gds doc/cmp_ad_layout.png 500
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_n1.gds doc/cmp_n1_layout.png 500
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cmp_n2.gds doc/cmp_n2_layout.png 500
 
 clean:
 	rm -rf $(BUILD)

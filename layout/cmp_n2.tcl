@@ -1,0 +1,440 @@
+# Active-diode comparator cmp_n2 layout
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp_n2.tcl
+# writes build/layout/cmp_n2.gds, which layout/rhigh_layers.py completes.
+
+set out build/layout
+file mkdir $out
+cd $out
+file delete -force cmp_n2.mag
+load cmp_n2
+tech unlock *
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Via stack from metal "from" to metal "to", one level beside the next
+# along the longer side, because Magic cannot stack two via types
+proc stack {x1 y1 x2 y2 from to} {
+    set levels [expr {$to - $from}]
+    set xl [expr {min($x1, $x2)}]; set xh [expr {max($x1, $x2)}]
+    set yl [expr {min($y1, $y2)}]; set yh [expr {max($y1, $y2)}]
+    set horizontal [expr {($xh - $xl) >= ($yh - $yl)}]
+    set span [expr {$horizontal ? ($xh - $xl) : ($yh - $yl)}]
+    set step [expr {$span / $levels}]
+    for {set m $from} {$m <= $to} {incr m} {rect metal$m $xl $yl $xh $yh}
+    for {set k 0} {$k < $levels} {incr k} {
+        set a [expr {$k * $step + ($k > 0 ? 0.1 : 0)}]
+        set b [expr {($k + 1) * $step - ($k < $levels - 1 ? 0.1 : 0)}]
+        set via via[expr {$from + $k}]
+        if {$horizontal} {
+            rect $via [expr {$xl + $a}] $yl [expr {$xl + $b}] $yh
+        } else {
+            rect $via $xl [expr {$yl + $a}] $xh [expr {$yl + $b}]
+        }
+    }
+}
+
+# Each size is generated once and placed by its origin, because a second
+# gencell of a size that exists fails
+set generated {}
+proc generate {key generator args} {
+    global generated
+    if {![dict exists $generated $key]} {
+        set name g[dict size $generated]
+        box values 0 0 0 0
+        magic::gencell $generator $name {*}$args
+        select cell $name
+        dict set generated $key [instance list celldef]
+        delete
+    }
+    return [dict get $generated $key]
+}
+
+proc place {def x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $def $orientation child 0 0 parent ${x}um ${y}um
+    select clear
+}
+
+# Floorplan
+#
+# As in cmp_ad, the NMOS row is turned over, so that the diffusion columns
+# of both rows meet in the middle channel and O, M and Z stay short. The
+# rows are offset by half a pitch, so that no column of one row lines up
+# with a column of the other.
+
+set pitch 3.6
+set track_pitch 1.2
+# O and M have only quiet neighbours. The lower channel also takes the
+# dividers' and the delay resistor's ends, below the gate nets, so that a
+# resistor riser from below never crosses a gate drop from above.
+set channels {
+    upper  {O EN M SEL Z ENB VR XB N2}
+    middle {O IB M TT TP TN S OFF OUT Z ENB SELB VR VP VN}
+    lower  {XP XB XN SEL SELB IB D EN Z OUT VR VP VN N2 ACP ACN}
+}
+
+# Middle tracks from y = 0 up, then the rows and the outer channels
+set middle_top [expr {([llength [dict get $channels middle]] - 1) * $track_pitch}]
+set nmos_ring_top -1.0
+set nmos_base [expr {$nmos_ring_top - 2.6}]
+set pmos_ring_bottom [expr {$middle_top + 1.4}]
+set pmos_base [expr {$pmos_ring_bottom + 3.0}]
+
+# Devices by slot: type, width, length, gate, left and right column.
+# Each matched pair is split into two units in the order A B B A, with a
+# dummy at each end of the array that has all its terminals on the rail.
+# The two input pairs share one array, with the offset switch between
+# them to keep O short. The reference units are 2.02 um (4.04 um against
+# 4.03 um), because 2.015 um puts the device's edges off the grid. The 6 um
+# tail is two 3 um units, so that no device is wider than the enable switch
+# and the NMOS row keeps its height.
+set pmos_row {
+    0  {pmos 2    0.5  VDDA VDDA VDDA}
+    1  {pmos 2    0.5  M    M    VDDA}
+    2  {pmos 2    0.5  M    O    VDDA}
+    3  {pmos 2    0.5  M    O    VDDA}
+    4  {pmos 2    0.5  M    M    VDDA}
+    5  {pmos 2    0.5  VDDA VDDA VDDA}
+    6  {pmos 4    0.5  O    Z    VDDA}
+    7  {pmos 2    0.4  Z    OUT  VDDA}
+    8  {pmos 0.5  0.4  EN   Z    VDDA}
+    9  {pmos 0.5  0.4  EN   ENB  VDDA}
+    10 {pmos 0.5  0.4  SEL  SELB VDDA}
+    11 {pmos 2    0.4  ENB  VR   VDDA}
+    12 {pmos 2    0.4  ENB  VP   VDDA}
+    13 {pmos 2    0.4  ENB  VN   VDDA}
+}
+set nmos_row {
+    0  {nmos 2    0.5  GND  GND  GND}
+    1  {nmos 2    0.5  XP   M    TP}
+    2  {nmos 2.02 0.5  XB   O    TP}
+    3  {nmos 2.02 0.5  XB   O    TP}
+    4  {nmos 2    0.5  XP   M    TP}
+    5  {nmos 1    0.45 D    O    OFF}
+    6  {nmos 2    0.5  XN   M    TN}
+    7  {nmos 2.02 0.5  XB   O    TN}
+    8  {nmos 2.02 0.5  XB   O    TN}
+    9  {nmos 2    0.5  XN   M    TN}
+    10 {nmos 2    0.5  GND  GND  GND}
+    11 {nmos 1.5  0.5  IB   Z    S}
+    12 {nmos 1    0.45 Z    OUT  GND}
+    13 {nmos 2    0.45 SEL  TP   TT}
+    14 {nmos 2    0.45 SELB TN   TT}
+    15 {nmos 3    0.5  IB   TT   S}
+    16 {nmos 3    0.5  IB   TT   S}
+    17 {nmos 0.5  0.5  IB   IB   S}
+    18 {nmos 1    0.5  IB   OFF  S}
+    19 {nmos 4    0.45 EN   S    GND}
+    20 {nmos 0.5  0.45 EN   ENB  GND}
+    21 {nmos 0.5  0.45 SEL  SELB GND}
+}
+set rails {GND VDDA}
+
+proc slot_x {row slot} {
+    global pitch
+    return [expr {3.0 + $slot * $pitch + ($row eq "nmos" ? $pitch / 2.0 : 0)}]
+}
+
+proc widest {row} {
+    set most 0
+    foreach {slot d} $row {set most [expr {max($most, [lindex $d 1])}]}
+    return $most
+}
+
+set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 2.6}]
+set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 2.6}]
+
+proc track_y {channel net} {
+    global channels track_pitch middle_top pmos_ring_top nmos_ring_bottom
+    set index [lsearch [dict get $channels $channel] $net]
+    if {$index < 0} {error "no track for $net in the $channel channel"}
+    switch $channel {
+        middle {return [expr {$index * $track_pitch}]}
+        upper {return [expr {$pmos_ring_top + 1.5 + $index * $track_pitch}]}
+        lower {return [expr {$nmos_ring_bottom - 1.5 - $index * $track_pitch}]}
+    }
+}
+
+# Each track runs from the first to the last x that reaches it, and 0.7 um
+# on, so that a via wider than the track leaves no notch (M3.b)
+set reach {}
+proc reach {channel net x} {
+    global reach
+    dict lappend reach "$channel $net" $x
+}
+
+# Metal2 from y to the track of a net, with its via
+proc to_track {channel net x y} {
+    set track [track_y $channel $net]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track
+    rect metal2 [expr {$x - 0.13}] [expr {$track - 0.2}] [expr {$x + 0.13}] [expr {$track + 0.2}]
+    rect via2 [expr {$x - 0.13}] [expr {$track - 0.2}] [expr {$x + 0.13}] [expr {$track + 0.2}]
+    reach $channel $net $x
+}
+
+# Rows
+
+# One device. "side" is 1 for the PMOS row (gate up, columns down) and -1
+# for the NMOS row, which is turned over. A column leaves through Metal1 to
+# a via 1 um past the channel's end. A gate leaves through Metal1 kept
+# 0.25 um inside the columns, whose contacts widen on narrow devices.
+proc device {row slot d} {
+    global pmos_base nmos_base pmos_ring_bottom pmos_ring_top nmos_ring_top nmos_ring_bottom rails
+    lassign $d type w l gate left right
+    set x [slot_x $row $slot]
+    if {$row eq "pmos"} {
+        set side 1; set base $pmos_base; set orientation 0
+        set near $pmos_ring_bottom; set far $pmos_ring_top
+        set gate_channel upper
+    } else {
+        set side -1; set base $nmos_base; set orientation 180
+        set near $nmos_ring_top; set far $nmos_ring_bottom
+        set gate_channel lower
+    }
+    set def [generate "$type $w $l" sg13g2::sg13_hv_$type w $w nf 1 l $l \
+        guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    place $def $x [expr {$base + $side * $w / 2.0}] $orientation
+
+    set half [expr {($l + 0.38) / 2.0}]
+    foreach column [list [expr {$x - $half}] [expr {$x + $half}]] net [list $left $right] {
+        set start [expr {$base - $side * 0.025}]
+        if {[lsearch $rails $net] >= 0} {
+            rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] [expr {$near + $side * 0.15}]
+        } else {
+            set via [expr {$base - $side * 1.0}]
+            set end [expr {$base - $side * 1.8}]
+            rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] $end
+            rect via1 [expr {$column - 0.13}] $via [expr {$column + 0.13}] $end
+            to_track middle $net $column $via
+        }
+    }
+
+    set top [expr {$base + $side * $w}]
+    set x0 [expr {$x - $half + 0.25}]
+    set x1 [expr {$x + $half - 0.25}]
+    if {[lsearch $rails $gate] >= 0} {
+        rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$far - $side * 0.15}]
+    } else {
+        rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$top + $side * 1.7}]
+        rect via1 [expr {$x0 + 0.03}] [expr {$top + $side * 0.8}] [expr {$x1 - 0.03}] [expr {$top + $side * 1.6}]
+        to_track $gate_channel $gate $x [expr {$top + $side * 0.8}]
+    }
+}
+
+# Contacted tap ring, 0.6 um wide
+proc ring {x1 y1 x2 y2 net} {
+    if {$net eq "GND"} {
+        set diffusion hvpsd; set tap hvpsc
+    } else {
+        set diffusion hvnsd; set tap hvnsc
+        rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
+    }
+    foreach {layer inset} [list $diffusion 0 $tap 0.15] {
+        set a [expr {$x1 + $inset}]; set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]; set e [expr {$y2 - $inset}]
+        set t [expr {0.6 - 2 * $inset}]
+        rect $layer $a $b $c [expr {$b + $t}]
+        rect $layer $a [expr {$e - $t}] $c $e
+        rect $layer $a $b [expr {$a + $t}] $e
+        rect $layer [expr {$c - $t}] $b $c $e
+    }
+}
+
+foreach {slot d} $pmos_row {device pmos $slot $d}
+foreach {slot d} $nmos_row {device nmos $slot $d}
+
+set pmos_left [expr {[slot_x pmos 0] - 2.6}]
+ring $pmos_left $pmos_ring_bottom [expr {[slot_x pmos 13] + 2.6}] $pmos_ring_top VDDA
+set nmos_left [expr {[slot_x nmos 0] - 2.6}]
+set nmos_right [expr {[slot_x nmos 21] + 2.6}]
+ring $nmos_left $nmos_ring_bottom $nmos_right $nmos_ring_top GND
+
+# Straps between channels. Those of O, M, Z and OUT sit beside their
+# devices, because every 20 fF on O adds about 2 ns to the turn-off (0.4 ns
+# on Z), and the others right of the PMOS ring.
+proc strap {net x list} {
+    set ys {}
+    foreach channel $list {
+        set y [track_y $channel $net]
+        lappend ys $y
+        rect via3 $x [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+        reach $channel $net [expr {$x + 0.25}]
+    }
+    rect metal4 $x [expr {min([tcl::mathfunc::min {*}$ys]) - 0.2}] \
+        [expr {$x + 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+strap M 19.6 {upper middle}
+strap O 21.0 {upper middle}
+strap OUT 36.0 {middle lower}
+strap Z 46.2 {upper middle lower}
+set x 64.0
+foreach {net list} {
+    IB   {middle lower}
+    SEL  {upper lower}
+    EN   {upper lower}
+    ENB  {upper middle}
+    SELB {middle lower}
+    VR   {upper middle lower}
+    VP   {middle lower}
+    VN   {middle lower}
+    XB   {upper lower}
+    N2   {upper lower}
+} {
+    strap $net $x $list
+    set x [expr {$x + 1.6}]
+}
+
+# Metal4 from y down or up to a track, with its via
+proc m4_to_track {channel net x1 x2 y} {
+    set track [track_y $channel $net]
+    rect metal4 $x1 $y $x2 [expr {$track - 0.2}]
+    rect metal4 $x1 [expr {$track - 0.2}] $x2 [expr {$track + 0.2}]
+    rect via3 $x1 [expr {$track - 0.2}] $x2 [expr {$track + 0.2}]
+    reach $channel $net $x1
+    reach $channel $net $x2
+}
+
+# Capacitors: the bottom plate (Metal5) leaves through a tab on the side
+# that faces the block, the top plate (TopMetal1) to the right, and each
+# drops in Metal4 to its track
+proc capacitor {size x y facing channel top bottom} {
+    set def [generate "cap $size" sg13g2::cap_cmim w $size l $size]
+    place $def $x $y
+    set plate [expr {$size / 2.0 + 0.6}]
+    set edge [expr {$y + $facing * $plate}]
+    set tab [expr {$edge + $facing * 2.0}]
+    rect metal5 [expr {$x - 0.5}] $edge [expr {$x + 0.5}] $tab
+    stack [expr {$x - 0.5}] $tab [expr {$x + 0.5}] [expr {$tab - $facing * 1.0}] 4 5
+    m4_to_track $channel $bottom [expr {$x - 0.5}] [expr {$x + 0.5}] $tab
+    set side [expr {$x + $plate + 1.9}]
+    rect metal6 [expr {$x + $size / 2.0 - 1.0}] [expr {$y - 2.5}] [expr {$side + 3.0}] [expr {$y + 2.5}]
+    stack $side [expr {$y - 2.0}] [expr {$side + 2.5}] [expr {$y + 2.0}] 4 6
+    m4_to_track $channel $top $side [expr {$side + 1.2}] [expr {$y + $facing * 2.0}]
+}
+
+# CXBT (VR over XB) and CXBB (XB over N2) above the upper channel
+set top_track [track_y upper [lindex [dict get $channels upper] end]]
+capacitor 18.3 12.0 [expr {$top_track + 12.75}] -1 upper VR XB
+capacitor 18.3 40.0 [expr {$top_track + 12.75}] -1 upper XB N2
+
+# Dividers and delay resistor below the lower channel, one straight leg a
+# row, since the generator's bent form fails Rhi.a and Rhi.f at its foot.
+# A divider is four 50 um legs in series, two from its top (VR, VP, VN)
+# to its tap (XB, XP, XN) and two on to its input (N2, ACP, ACN). Legs
+# are joined by Metal2 at alternate ends, so all three ends of a divider
+# are on its left. The three dividers are shifted 6 um from each other,
+# so that each end rises in Metal4 at an x of its own, clear of the
+# stacks of the dividers above. The reference divider goes last, since
+# its tap is held by 1 pF while XP and XN are not.
+set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
+set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
+set bottom_track [track_y lower [lindex [dict get $channels lower] end]]
+set first_row [expr {$bottom_track - 2.5}]
+set pad -2.0
+
+# One end's Metal2 tab, its stack to Metal4 and the riser to its track
+proc rise_end {x y length net} {
+    set end [expr {$x + $length}]
+    rect metal2 [expr {min($x, $end)}] [expr {$y - 0.18}] [expr {max($x, $end)}] [expr {$y + 0.18}]
+    set inner [expr {$end - ($length > 0 ? 1.6 : -1.6)}]
+    stack $inner [expr {$y - 0.3}] $end [expr {$y + 0.3}] 2 4
+    set outer [expr {$end - ($length > 0 ? 0.6 : -0.6)}]
+    m4_to_track lower $net [expr {min($outer, $end)}] [expr {max($outer, $end)}] [expr {$y + 0.3}]
+}
+
+proc join_ends {x y1 y2} {
+    rect metal2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.18}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.18}]
+}
+
+set row 0
+foreach {shift top tap input} {6 VP XP ACP 12 VN XN ACN 0 VR XB N2} {
+    set left [expr {$pad + $shift}]
+    set right [expr {$left + 50.56}]
+    set ys {}
+    for {set k 0} {$k < 4} {incr k} {
+        set y [expr {$first_row - ($row + $k) * 2.0}]
+        place $leg [expr {$left + 25.28}] $y 90
+        lappend ys $y
+    }
+    lassign $ys y0 y1 y2 y3
+    rise_end $left $y0 -2.4 $top
+    join_ends $right $y0 $y1
+    join_ends $left $y1 $y2
+    rise_end $left $y1 -4.0 $tap
+    join_ends $right $y2 $y3
+    rise_end $left $y3 -5.6 $input
+    incr row 4
+}
+
+# RD: two 42 um legs, OUT and D at their left ends, right of the stacks of
+# the VN divider
+set left [expr {$pad + 18.0}]
+set y0 [expr {$first_row - $row * 2.0}]
+set y1 [expr {$y0 - 2.0}]
+place $short_leg [expr {$left + 21.28}] $y0 90
+place $short_leg [expr {$left + 21.28}] $y1 90
+rise_end $left $y0 -2.4 OUT
+rise_end $left $y1 -4.0 D
+join_ends [expr {$left + 42.56}] $y0 $y1
+
+# CD below the resistors: D from its top plate, GND from a tab on the
+# right side of the NMOS ring, down past the straps and under CD
+set cd_x [expr {[slot_x nmos 7] + 1.8}]
+set cd_y [expr {$y1 - 9.0}]
+place [generate "cap 8" sg13g2::cap_cmim w 8 l 8] $cd_x $cd_y
+set tab [expr {$cd_y - 6.6}]
+rect metal5 [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$cd_y - 4.6}]
+stack [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$tab + 1.0}] 4 5
+set y [expr {$nmos_ring_bottom + 1.5}]
+rect metal1 [expr {$nmos_right - 0.45}] [expr {$y - 0.5}] [expr {$nmos_right + 2.2}] [expr {$y + 0.5}]
+stack [expr {$nmos_right + 0.6}] [expr {$y - 0.5}] [expr {$nmos_right + 2.2}] [expr {$y + 0.5}] 1 4
+rect metal4 [expr {$nmos_right + 0.6}] [expr {$tab - 1.0}] [expr {$nmos_right + 2.2}] [expr {$y + 0.5}]
+rect metal4 [expr {$cd_x - 0.5}] [expr {$tab - 1.0}] [expr {$nmos_right + 2.2}] $tab
+set side [expr {$cd_x + 6.5}]
+rect metal6 [expr {$cd_x + 3.0}] [expr {$cd_y - 2.5}] [expr {$side + 3.0}] [expr {$cd_y + 2.5}]
+stack $side [expr {$cd_y - 2.0}] [expr {$side + 2.5}] [expr {$cd_y + 2.0}] 4 6
+m4_to_track lower D $side [expr {$side + 1.2}] [expr {$cd_y + 2.0}]
+
+# Tracks
+
+dict for {key xs} $reach {
+    lassign $key channel net
+    set y [track_y $channel $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.7}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.7}]
+    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Ports, in the order of the schematic: rails on a Metal1 tab out of their
+# ring, signals at the left end of a track
+
+proc port_on {net layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+set y [expr {$pmos_ring_bottom + 1.5}]
+port_on VDDA metal1 [expr {$pmos_left - 1.5}] [expr {$y - 0.5}] [expr {$pmos_left + 0.45}] [expr {$y + 0.5}] 1
+set y [expr {$nmos_ring_top - 1.5}]
+port_on GND metal1 [expr {$nmos_left - 1.5}] [expr {$y - 0.5}] [expr {$nmos_left + 0.45}] [expr {$y + 0.5}] 2
+set index 3
+foreach {net channel} {N2 lower ACP lower ACN lower SEL lower IB lower EN lower OUT middle} {
+    set y [track_y $channel $net]
+    set x [expr {[tcl::mathfunc::min {*}[dict get $reach "$channel $net"]] - 0.7}]
+    port_on $net metal3 [expr {$x - 1.0}] [expr {$y - 0.2}] $x [expr {$y + 0.2}] $index
+    incr index
+}
+
+select top cell
+puts "cmp_n2 bounding box: [box values]"
+gds write cmp_n2.gds
+quit -noprompt
