@@ -256,8 +256,8 @@ set nmos_right [expr {[slot_x nmos 21] + 2.6}]
 ring $nmos_left $nmos_ring_bottom $nmos_right $nmos_ring_top GND
 
 # Straps between channels. Those of O, M, Z and OUT sit beside their
-# devices, because every 20 fF on O adds about 2 ns to the turn-off (0.4 ns
-# on Z), and the others right of the PMOS ring.
+# devices, because every 20 fF on O adds about 1.2 ns to the turn-off at
+# ss_cold (0.4 ns on Z), and the others right of the PMOS ring.
 proc strap {net x list} {
     set ys {}
     foreach channel $list {
@@ -331,7 +331,7 @@ capacitor 16.3 40.0 [expr {$top_track + 11.75}] -1 upper XB N1
 # are joined by Metal2 at alternate ends. The three dividers are shifted
 # 5 um from each other, so that each end rises in Metal4 at an x of its
 # own. The reference divider goes last, since its tap is held by 1 pF
-# while XP (70 ps/fF) and XN are not.
+# while XP (75 ps/fF at ss_cold) and XN are not.
 set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
 set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
 set bottom_track [track_y lower [lindex [dict get $channels lower] end]]

@@ -256,8 +256,8 @@ set nmos_right [expr {[slot_x nmos 21] + 2.6}]
 ring $nmos_left $nmos_ring_bottom $nmos_right $nmos_ring_top GND
 
 # Straps between channels. Those of O, M, Z and OUT sit beside their
-# devices, because every 20 fF on O adds about 2 ns to the turn-off (0.4 ns
-# on Z), and the others right of the PMOS ring.
+# devices, because every 20 fF on O adds about 1.2 ns to the turn-off at
+# ss_cold (0.4 ns on Z), and the others right of the PMOS ring.
 proc strap {net x list} {
     set ys {}
     foreach channel $list {

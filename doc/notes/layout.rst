@@ -1,5 +1,5 @@
-Drawn blocks: power stage, cmp_ad and cmp_n1
-============================================
+Drawn blocks: power stage, cmp_ad, cmp_n1 and cmp_n2
+=====================================================
 
 Power stage
 -----------
@@ -176,12 +176,14 @@ cmp_n1
 
 cmp_n1 is laid out like cmp_ad, one PMOS row over one turned-over NMOS row
 around a middle channel. All PMOS sit in one n-well ring on VDDA. The PMOS
-mirror (2 um each, as 2 by 1 um) is placed A B B A with a dummy at each end.
+mirror (4 um each, as 2 by 2 um) is placed A B B A with a dummy at each end.
 The two input pairs share one NMOS array with a dummy at each end, each pair
 in the order A B B A, and the offset switch between them. The reference
 devices are 2 by 2.02 um (4.04 um against the schematic's 4.03 um), because
 2.015 um puts the device's edges off the grid. The sign-off LVS takes the
-0.25% as a match.
+0.25% as a match. The 6 um tail is two 3 um units side by side, so that no
+NMOS is wider than the 4 um enable switch and the row keeps its height. The
+offset sink (1 by 0.5 um) sits next to the bias diode it mirrors.
 
 The three dividers and the delay resistor are straight legs under the lower
 channel, one leg a row: five 50 um legs in series for each divider (two from
@@ -191,17 +193,36 @@ from each other, so that each end rises in Metal4 to its track at an x of
 its own. CXBT and CXBB sit above the upper channel and CD under the
 resistors, whose GND comes from a tab on the right side of the NMOS ring.
 
-O is the node that sets the turn-off. Every 20 fF on it adds about 2 ns at
-tt (0.45 ns on Z, 1.45 ns on XP, schematic bench with a capacitor added), so
-the straps of O, M, Z and OUT sit beside their devices. The extraction still
-gives O 13.8 fF, Z 15.8 fF, XP 6.5 fF and M 17.5 fF of wiring. Added to the
-schematic as single capacitors they give 6.68 ns at tt against 3.87 ns, of
-which O takes 1.58 ns, Z and XP 0.52 ns each and M 0.26 ns. Its row,
-``cmp_n1_turn_off``, holds the extracted turn-off to 5.2 ns, a fifth above
-the schematic's worst corner in the same bench (4.35 ns at ss_cold), and
-fails (see Results). The wiring left on O is mostly the span between the two
-rows, which the mirror, the pair and MCS need, so the cure is in the circuit
-(more tail current, or a smaller MCS) rather than in the layout.
+The layout was first drawn from the schematic with an 8 uA tail, a 2 um
+mirror and a 0.3 by 1.8 um offset sink, and has been brought to the
+schematic with the 24 uA tail. The placement, the tracks and the straps are
+unchanged. The block grew by the second tail unit, from 88.3 to 91.9 um
+wide.
+
+O is the node that sets the turn-off. The extraction gives O 14.0 fF, Z
+15.8 fF, M 17.8 fF and XP 6.5 fF of wiring, about as before. We added each
+of them to the schematic as a single capacitor to ground and ran
+``bench/cmp_n1_toff.sp`` at ss_cold, where the schematic gives 3.31 ns.
+
+====================================  ==========
+Added to the schematic                t_off_ns
+====================================  ==========
+nothing                               3.312
+O 14 fF                               4.130
+Z 15.8 fF                             3.610
+XP 6.5 fF                             3.806
+M 17.8 fF                             3.394
+TP 10.9 fF and TN 9.4 fF              3.329
+all six, OFF 7.3 fF and S 11.7 fF     5.191
+====================================  ==========
+
+With the 24 uA tail, 20 fF on O costs about 1.2 ns at ss_cold instead of
+2 ns. XP still costs 75 ps/fF, because it is the tap of a divider of some
+150 kOhm. The extracted netlist gives 5.71 ns at the same corner, so the
+wiring adds about 2.4 ns, of which O takes a third and XP a fifth. The row,
+``cmp_n1_turn_off``, is now 4.0 ns, a fifth above the schematic's worst
+corner in this bench (3.31 ns at ss_cold), and the drawn block misses it
+(see Results).
 
 =========================  ===========  ==========================================
 Port                       Layer        Where
@@ -213,24 +234,59 @@ N1, ACP, ACN, SEL, IB, EN  Metal3       left end of their lower track
 OUT                        Metal3       left end of its middle track
 =========================  ===========  ==========================================
 
-The block measures 88.3 by 143.9 um.
+The block measures 91.9 by 143.9 um.
+
+cmp_n2
+------
+
+cmp_n2 is drawn with the same script structure, floorplan, tracks and
+straps as cmp_n1, and has the same devices apart from its divider and its
+capacitors. Its dividers lift the inputs halfway to VDDA, so each is four
+50 um legs, two from its top to its tap and two on to its input. With an
+even number of legs all three ends of a divider are on its left, so the
+input rises in Metal4 at a third x, 5.6 um left of the divider. The dividers
+are shifted 6 um from each other (5 um in cmp_n1), so that the risers of a
+lower divider clear the via stacks of the one above, and the delay resistor
+moves 3 um to the right, clear of the stacks of the VN divider. CXBT and
+CXBB are both 18.3 by 18.3 um, at the places of cmp_n1's two capacitors.
+
+The extraction gives O 14.0 fF, Z 15.8 fF, M 17.8 fF and XP 6.7 fF of
+wiring, the same as in cmp_n1 to a tenth of a femtofarad. Its row,
+``cmp_n2_turn_off``, is 3.3 ns, a fifth above the schematic's worst corner
+(2.78 ns at ss_cold) in ``bench/cmp_n2_toff.sp``, and the drawn block
+misses it (see Results).
+
+=========================  ===========  ==========================================
+Port                       Layer        Where
+=========================  ===========  ==========================================
+VDDA                       Metal1       tab out of the left side of the n-well
+                                        ring
+GND                        Metal1       tab out of the left side of the p+ ring
+N2, ACP, ACN, SEL, IB, EN  Metal3       left end of their lower track
+OUT                        Metal3       left end of its middle track
+=========================  ===========  ==========================================
+
+The block measures 94.5 by 136.2 um.
 
 Commands
 --------
 
 All commands run from the checkout and write only under ``build/``. The
-sign-off configurations ``signoff/power_stage.toml``, ``signoff/cmp_ad.toml``
-and ``signoff/cmp_n1.toml`` are left out of ``make signoff`` (and so out of
-CI), because their views take minutes to build.
+sign-off configurations ``signoff/power_stage.toml``, ``signoff/cmp_ad.toml``,
+``signoff/cmp_n1.toml`` and ``signoff/cmp_n2.toml`` are meant to stay out of
+``make signoff`` (and so out of CI), because their views take minutes to
+build. The list of drawn blocks in the Makefile does not name
+``signoff/cmp_n2.toml`` yet, so ``make signoff`` would pick it up until
+that list is extended.
 
 ==================  ==========================================================================
 Step                Command
 ==================  ==========================================================================
-GDS                 ``make layout`` (power stage), ``make layout-cmp-ad``, ``make layout-cmp-n1``
-DRC                 ``make drc-power-stage``, ``make drc-cmp-ad``, ``make drc-cmp-n1`` (the kit's KLayout deck, one thread, density left out)
+GDS                 ``make layout`` (power stage), ``make layout-cmp-ad``, ``make layout-cmp-n1``, ``make layout-cmp-n2``
+DRC                 ``make drc-power-stage``, ``make drc-cmp-ad``, ``make drc-cmp-n1``, ``make drc-cmp-n2`` (the kit's KLayout deck, one thread, density left out)
 LVS with netgen     ``make lvs-power-stage``
 Extracted netlist   ``make pex-power-stage``: Magic's capacitance extraction with the Schottky clamps added
-Sign-off            ``make signoff-power-stage``, ``make signoff-cmp-ad``, ``make signoff-cmp-n1``
+Sign-off            ``make signoff-power-stage``, ``make signoff-cmp-ad``, ``make signoff-cmp-n1``, ``make signoff-cmp-n2``
 Pictures            ``make layout-png``
 ==================  ==========================================================================
 
@@ -239,7 +295,8 @@ and 4 minutes for its capacitance extraction, and the DRC about 2 minutes on
 one thread. The kit's DRC script prints "Number of DRC errors ... 0" even
 when a rule fails, so the line to read is "Violated rules". The comparator
 flows take seconds. The pictures are ``doc/power_stage_layout.png``,
-``doc/cmp_ad_layout.png`` and ``doc/cmp_n1_layout.png``.
+``doc/cmp_ad_layout.png``, ``doc/cmp_n1_layout.png`` and
+``doc/cmp_n2_layout.png``.
 
 The two sign-off benches run through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, which ngspice expands in ``.include``.
@@ -251,7 +308,9 @@ prints the delays from the terminal crossing VREC to OUT at half VDDA. Its row
 holds ``t_off_ns`` to 3 ns, because the turn-off offset gives OUT a lead of
 3.5 ns (ss_cold) to 5 ns (tt) on a 2 mA/ns ramp and a longer delay would eat
 most of it. ``bench/cmp_n1_toff.sp`` does the same for cmp_n1 on ACP, with
-N1 at 1.0 V, SEL high and ACN held low.
+N1 at 1.0 V, SEL high and ACN held low. ``bench/cmp_n2_toff.sp`` does it for
+cmp_n2 with N2 at 2.0 V, and ACP pulsed from 1.0 V (N1) while ACN is held
+there.
 
 Results
 -------
@@ -273,12 +332,29 @@ signoff/cmp_ad.toml
 cmp_ad_turn_off on the extracted       2.3087 ns at tt, 2.3342 ns at ss_cold, 2.3297 ns
 netlist, signoff run                   at ff_hot (schematic 1.59 ns at tt), limit 3 ns
 cmp_n1 DRC (kit deck)                  no violated rule
-cmp_n1, signoff run                    DRC, LVS and pex pass, spec fails: SIGNOFF FAIL
-signoff/cmp_n1.toml
-cmp_n1_turn_off on the extracted       6.736 ns at tt, 7.6555 ns at ss_cold, 5.954 ns
-netlist, signoff run                   at ff_hot (schematic 3.87, 4.35 and 3.45 ns in
-                                       the same bench), limit 5.2 ns, not met
+cmp_n1, signoff run                    DRC, LVS (35 devices and 9 ports match) and pex
+signoff/cmp_n1.toml                    pass, spec fails: SIGNOFF FAIL, area 13224 um2
+cmp_n1_turn_off on the schematic,      2.8457 ns at tt, 3.312 ns at ss_cold, 2.4339 ns
+signoff sim signoff/cmp_n1.toml toff   at ff_hot
+--schematic
+cmp_n1_turn_off on the extracted       4.7836 ns at tt, 5.7122 ns at ss_cold, 3.9577 ns
+netlist, signoff run                   at ff_hot, limit 4.0 ns, not met
+cmp_n2 DRC (kit deck)                  no violated rule
+cmp_n2 LVS, signoff extract            netgen: circuits match uniquely, 44 devices and
+signoff/cmp_n2.toml                    26 nets each
+cmp_n2_turn_off on the schematic,      2.4423 ns at tt, 2.7848 ns at ss_cold, 2.1392 ns
+signoff sim signoff/cmp_n2.toml toff   at ff_hot
+--schematic
+cmp_n2_turn_off on the extracted       3.5396 ns at tt, 4.0705 ns at ss_cold, 3.099 ns
+netlist, signoff sim                   at ff_hot, limit 3.3 ns, not met
+signoff/cmp_n2.toml toff
 =====================================  ==================================================
+
+``signoff run signoff/cmp_n2.toml`` was not run. Its DRC, LVS and row were
+run one by one with the commands above, which use the same kit deck, match
+and extracted netlist. The earlier cmp_n1 run, on the layout of the 8 uA
+schematic, gave 6.736 ns at tt, 7.6555 ns at ss_cold and 5.954 ns at ff_hot
+against a row of 5.2 ns.
 
 The extracted netlist has capacitances only, so the on-resistance is that of
 the schematic (1.79 Ohm at ss_cold in the switch bench). It sits 9 mOhm under
@@ -345,12 +421,21 @@ What is not done
   Antenna rules were not run either.
 * The gate buses are 0.8 um of Metal2 and the gates are contacted at the top
   only.
-* cmp_n1's extracted turn-off misses its row by 0.8 to 2.5 ns. Its
-  ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on the extracted
-  netlist, but at ss_cold the schematic's 2.6 ns lead is smaller than the
-  3.3 ns that the wiring adds at 1 V/ns.
-* No receiver bench was run on an extracted netlist. cmp_n2 and the level
-  shifter are not drawn.
+* The extracted turn-off of cmp_n1 misses its row at tt and ss_cold (by up
+  to 1.7 ns), and that of cmp_n2 at tt and ss_cold (by up to 0.77 ns). The
+  wiring adds 1.3 ns (cmp_n2) to 2.4 ns (cmp_n1) at ss_cold, against rows
+  that allow a fifth of the schematic's figure, about 0.55 to 0.65 ns.
+  Meeting them would take most of the wiring off O, Z and XP, which this
+  floorplan of two rows and three channels does not allow. Another
+  floorplan was not tried. A change in the circuit (a lower divider
+  impedance at XP, or more current in the second stage) or a looser rule
+  are the other ways.
+* ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on either
+  extracted netlist.
+* No receiver bench was run on an extracted netlist. The level shifter is
+  not drawn.
+* Device voltages (``scripts/vdev_monitor.tcl``) and mismatch were not run
+  on the drawn comparators.
 
 Failures met
 ------------
@@ -425,4 +510,7 @@ The first cmp_n1 layout, with every strap     O, M, Z and OUT got straps beside 
 right of the PMOS ring and the two input      switch moved between the two pairs and the reference divider
 pairs apart, turned off in 7.1 to 8.9 ns      went last: 5.95 to 7.66 ns. The rest is the circuit's (see
 extracted.                                    cmp_n1).
+cmp_n1 was drawn from the schematic with the  The mirror units became 2 um, the tail two 3 um units and the
+8 uA tail, so its mirror, tail and offset     offset sink 1 by 0.5 um, with the placement and wiring kept.
+sink no longer matched its schematic.
 ============================================  ==============================================================
