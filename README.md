@@ -28,7 +28,7 @@ and 4, reworked for a series-tuned coil.
 ## Results
 
 Figures come from the schematic netlists with the kit's models. The power
-stage, cmp_ad and cmp_n1 are drawn (`doc/notes/layout.rst`), and only their
+stage, cmp_ad, cmp_n1 and cmp_n2 are drawn (`doc/notes/layout.rst`), and only their
 own sign-off benches run on their extracted netlists. Each
 line names its row, bench, corner and run. The rows that are not met, and the
 parts not built yet, are listed in `signoff/pending`, which CI prints.
@@ -81,8 +81,8 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 |---|---|
 | `ip/` | One SPICE subcircuit a block; `rectifier.spice` is the top level, `controller.spice` the co-simulated controller |
 | `rtl/` | The state controller in SystemVerilog and its `d_cosim` wrapper |
-| `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, one block bench a block (`tb_*.sp`), and the sign-off benches of the drawn blocks (`power_stage_ron.sp`, `cmp_ad_toff.sp`, `cmp_n1_toff.sp`) |
-| `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad and cmp_n1 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding |
+| `bench/` | Whole-receiver benches (`regulate`, `startup`, `forced`, `loadstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, one block bench a block (`tb_*.sp`), and the sign-off benches of the drawn blocks (`power_stage_ron.sp`, `cmp_ad_toff.sp`, `cmp_n1_toff.sp`, `cmp_n2_toff.sp`) |
+| `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad, cmp_n1 and cmp_n2 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding |
 | `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
 | `signoff/` | The sign-off configurations (the macro's and one for each drawn block), the locked limits (a copy) and the pending list |
