@@ -5,8 +5,9 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # drawn blocks, each with the view its configuration reads
-DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml
-VIEWS := $(BUILD)/layout/power_stage_pex.spice $(BUILD)/layout/cmp_ad.gds $(BUILD)/layout/cmp_n1.gds
+DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml signoff/cmp_n2.toml
+VIEWS := $(BUILD)/layout/power_stage_pex.spice $(BUILD)/layout/cmp_ad.gds $(BUILD)/layout/cmp_n1.gds \
+  $(BUILD)/layout/cmp_n2.gds
 CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
 
 .PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \

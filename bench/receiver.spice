@@ -37,9 +37,9 @@ BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*time))*fad
 * node, device-internal ones too, gets 5 fF to ground: the kit's Schottky
 * model has a substrate PNP whose internal collector node has no capacitance,
 * and without it the clamps stopped every closed-loop run within 0.2 to 0.8 us.
-* 1 GOhm on every node lets the operating point converge at ss_cold, where
-* gmin and source stepping both failed with 1 TOhm; it draws about 3 nA a node.
-.option klu method=gear reltol=1e-3 rshunt=1e9 cshunt=5e-15 gmin=1e-11 itl1=1000 itl6=1000
+* 10 GOhm on every node: the operating point converged at tt with it and not
+* with 1 TOhm or 1 GOhm; it draws 0.3 nA a node at 3 V.
+.option klu method=gear reltol=1e-3 rshunt=1e10 cshunt=5e-15 gmin=1e-11 itl1=1000 itl6=1000
 
 * VDDA tied to VREC, through a probe for its current
 VIQ VREC VDDA 0

@@ -4,7 +4,6 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
-.temp 27
 .include ../ip/clk_cmp.spice
 .option method=gear reltol=1e-4
 

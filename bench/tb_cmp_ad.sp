@@ -3,7 +3,6 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .param vrec=3.0
 .include ../ip/cmp_ad.spice
 .option method=gear reltol=1e-4
@@ -94,11 +93,12 @@ meas tran to_ramp when v(out)=vmid fall=1 from=$&t2 to=$&tp
 let t_ramp = to_ramp - tx_ramp
 
 * three cycles and the fast pulse must give exactly four rising edges
-let rise4 = 0
-let rise5 = 0
-meas tran rise4 when v(out)=vmid rise=4 from=0.9u to=1.6u
-meas tran rise5 when v(out)=vmid rise=5 from=0.9u to=1.6u
-let rises = 3 + (rise4 gt 0) + (rise5 gt 0)
+let nt = length(time)
+let above = v(out) gt vmid
+let after = time ge 0.9e-6
+let before = time le 1.6e-6
+let up = (above[1,nt-1] gt above[0,nt-2]) * after[1,nt-1] * before[1,nt-1]
+let rises = floor(mean(up)*(nt-1) + 0.5)
 
 * offsets on the slow triangle
 meas tran tos_on when v(out)=vmid rise=1 from=2.2u to=4.0u

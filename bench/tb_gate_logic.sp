@@ -6,7 +6,6 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .lib cornerRES.lib res_typ
-.temp 27
 .option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
 
 .param vdd=1.2 vrec=3.0

@@ -131,8 +131,9 @@ Measured figures
 ----------------
 
 All figures are from the schematic netlists at the corner named, from the
-sign-off benches run one at a time (``signoff sim``, 2026-12-21) or the hand
-runs named in the design notes. The power stage is drawn but not yet
+sign-off benches run one at a time (``signoff sim``, 2026-12-21) or hand
+runs of the decks that ``signoff sim`` wrote, named in the design notes. The
+power stage and the comparators are drawn, but the whole receiver is not yet
 simulated extracted. What is not met is listed, with its reason, in
 ``signoff/pending``.
 
@@ -145,23 +146,23 @@ simulated extracted. What is not met is listed, with its reason, in
      - Limit
    * - PCE, forced 1X
      - 3.0 V amplitude, 6 mA, tt
-     - 82.3% (VREC 2.31 V)
+     - 82.2% (VREC 2.31 V)
      - at least 72%
    * - Largest device voltage, forced 1X
      - 3.0 V, 6 mA, tt
      - 2.73 V
      - 3.6 V
    * - Mean VREC
-     - 2.2 V, 3 mA, tt
-     - no figure yet: the run stops at 2.65 us
+     - 2.2 V, 3 mA, tt, 32 cycles
+     - 2.977 V (2.960 to 2.995 V, ripple 35 mV)
      - 2.85 to 3.15 V
    * - Quiescent VDDA current
-     - 2.2 V, 3 mA, tt, 1.5 us hand runs
-     - 144 to 171 uA
+     - 2.2 V, 3 mA, tt, 32 cycles
+     - 186 uA
      - 500 uA
    * - Largest device voltage while regulating
-     - 2.2 V, 3 mA, 1.5 us hand runs
-     - 3.55 V (tt), 3.70 V (ss_cold), missed
+     - 2.2 V, tt, 32 cycles
+     - 3.38 V at 3 mA; 4.15 V at 10 mA, missed
      - 3.6 V
    * - Worst 3X switch path
      - held low side plus active high side, ss_cold

@@ -172,7 +172,9 @@ the run that shows it. The hand runs named there are listed in
        3500u/5000u, S6/S7 13000u.
      - ``switches`` bench, ss_cold hand run: worst 3X path 1.79 Ohm, 1X
        switching capacitance 64 pF (over the 50 pF budget); row
-       ``switch_path_3x``
+       ``switch_path_3x``. The bench now also switches one 3X rotation:
+       46.6 pF a cycle in 3X and 67.7 pF in 1X at tt (hand run), against
+       80 and 50 pF
    * - R3-4, C3
      - serious
      - 1600-unit clamps leak 111 uA at tt; 51 to 82 units drop up to 0.99 V.
@@ -184,7 +186,10 @@ the run that shows it. The hand runs named there are listed in
      - ``iq`` was 654 uA at tt, and missed the sense legs.
      - Sense legs on VDDA; no net named like a port (``run`` against
        ``RUN`` was 380 uA of the 654 uA); gate logic 18.5 uA.
-     - Regulate hand runs at tt: 144 to 171 uA; row ``iq`` in CI
+     - Regulate hand runs at tt: 144 to 171 uA over 1.5 us; 193 uA over
+       the whole 32-cycle window of the regulate deck (2.2 V, 3 mA, hand
+       run with 0.5 ns steps, after the comparator repair of W5, which adds
+       about 20 uA); row ``iq`` in CI
    * - R3-6
      - serious
      - clk_cmp's timer node swung to -1.66 V.
@@ -208,7 +213,9 @@ the run that shows it. The hand runs named there are listed in
      - serious
      - 225 s of CPU a simulated microsecond.
      - Budget 60 s/us, goal 30; KLU, ``xtrtol=7``, fewer MOS.
-     - ``make speed``: 78.9 s/us, still over the budget (pending)
+     - ``make speed``: 78.9 s/us with 1 ns steps; with the 0.5 ns steps
+       that the closed loop needs, 117 s/us (hand run of the regulate deck),
+       still over the budget (pending)
    * - C2
      - serious
      - A boost in the braking mode makes the burst larger.
@@ -280,3 +287,42 @@ These came from whole-receiver hand runs, not from a review.
      - ``tb_clk_cmp`` case of three half-cycle ends in a row; the receiver
        at tt gave 2.0 edges a cycle (``doc/notes/clk_cmp.rst``). Open at
        ss_cold (pending ``clock-path``)
+   * - W5
+     - serious
+     - In 2X the N1 comparator let its switch go about 12 ns after zero
+       current, so up to 50 mA of reverse current built up and the terminal
+       hit its clamp with 60 to 70 mA (regulate at tt, 2.2 V, 3 mA).
+     - cmp_n1 and cmp_n2 with three times the tail current and a turn-off
+       offset of about 34 mV; wider timer devices in the clock latch.
+     - Hand run over 0.84 us: every clamp under 7 mA. The regulate deck
+       then ran to its end at tt, 2.2 V, 3 mA with steps of at most 0.5 ns:
+       mean VREC 2.977 V, ripple 36 mV, ``iq`` 193 uA, ``vdev_max`` 3.38 V
+       (``doc/notes/convergence.rst``)
+   * - W6
+     - serious
+     - The operating point of the pre-charged decks fails at ss_cold (and
+       at tt for some netlists and mismatch samples) after gmin stepping,
+       source stepping and the transient operating point.
+     - 1 GOhm on every node cured the forced deck at 3.0 V until the power
+       stage netlist was reordered; no option or nodeset tried cures every
+       case. The fixture keeps the ``gmin`` and ``rshunt`` under which the
+       typical regulate and forced runs converge.
+     - ``doc/notes/convergence.rst``; open (pending ``convergence``)
+   * - W7
+     - serious
+     - The passive doubler rises only about 0.045 V a microsecond near
+       1 V at 1.8 V, 1 mA, tt, because S5 has about 1 V of gate drive and
+       drops 0.64 V at 30 mA. From 1.45 V, State 2 raised VREC at about
+       0.07 V a microsecond, with every N1 and N2 path weakly driven.
+     - Not repaired. The hand-over point and the drive of the N1 switches
+       (C4) set the start-up time.
+     - Hand runs ``s1`` (0 to 16 us) and ``s2`` (from 1.45 V, to 12.2 us);
+       open (pending ``startup_time``)
+   * - W8
+     - serious
+     - At tt, 2.2 V, 10 mA VREC rose by 161 mV over the 32-cycle window and
+       a device saw 4.15 V.
+     - Not repaired yet.
+     - Hand run of the regulate deck with 0.25 ns steps; open (pending
+       ``vrec_max``, ``stress_regulate``)
+

@@ -80,7 +80,10 @@ operating point then converged in dynamic gmin stepping. 1 GOhm draws about
 3 nA from a node at 3 V, which is far below any current the benches report.
 With 0.1 TOhm (``gmin`` 1e-10 instead) it still failed.
 
-The regulate deck at ss_cold still fails its operating point. Hand runs of
+The forced deck later failed its operating point at ss_cold again, once the
+driver chains of the power stage had been written out with literal widths
+for LVS (the same devices in another order). The regulate deck at ss_cold
+still fails its operating point. Hand runs of
 the regulate deck at 2.2 V, 3 mA, ss_cold, each stopped after 5 ns, all ended
 with "Transient op failed" at the high-side clamp of ACP: ``rshunt`` 0.1 GOhm,
 ``gminsteps`` and ``srcsteps`` of 50, ``noopiter``, VREC held at 2.6 V instead
@@ -122,3 +125,77 @@ wrote, run by hand with one change.
      - ran to its end at 5.22 us: mean VREC 2.976 V, 2.959 to 2.995 V,
        ripple 36 mV, drift -17.7 mV over 32 cycles, ``iq`` 193 uA,
        ``vdev_max`` 3.38 V, 699 s of CPU (134 s a simulated microsecond)
+
+The operating point hangs on the order of the netlist
+------------------------------------------------------
+
+After the driver chains were written out, the regulate deck at tt, 2.2 V,
+3 mA failed its operating point too, where the same deck had converged
+before. The solution itself is plain: the controller's outputs are low at
+time zero, so the stage sits in the passive doubler with S5 on, ACN on N1 and
+ACP 0.4 V above it (printed by a run that converged). Newton from zero, gmin
+stepping and source stepping reach it or not depending on small changes.
+Hand runs of the deck's operating point (5 ns each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt regulate
+     - ss_cold regulate
+     - tt forced 3X, sample 2
+     - ss_cold forced 3X, sample 1
+   * - none
+     - fails
+     - fails
+     - fails
+     - fails
+   * - ``gmin=1e-12``
+     - converges
+     - fails
+     - fails
+     - fails
+   * - no KLU
+     - converges
+     - fails
+     - converges
+     - fails
+   * - ``rshunt=1e10``
+     - converges
+     - fails
+     - fails
+     - fails
+   * - ``itl1=5000``
+     - fails
+     -
+     -
+     -
+   * - ``.nodeset`` of terminals, levels, clock latch and gates
+     -
+     - fails
+     - fails
+     - fails
+   * - ``optran 1 1 1 1n 2u 0`` or ``1 1 1 10n 5u 0``
+     -
+     - fails
+     - fails
+     - fails
+
+The transient operating point, which ngspice tries last, integrates the
+circuit with the fixture's own time-dependent sources, so the EMF runs and
+the pre-charge holds let go after 20 ns; it then stops at a clamp like any
+other run. A copy of the fixture whose EMF, fades and tank phase came from independent
+sources (which the transient operating point holds at their values at time
+zero) was tried on the three failing cases at ss_cold and in the mismatch
+sample, and all three still failed, the transient operating point included.
+In every failing case ngspice first reports a singular matrix at internal
+nodes of the rhigh dividers of cmp_n1 and cmp_n2 (for example
+``xdut.xcmp4.xrd.nr1#i2`` and ``xdut.xcmp4.vr``), which sit between a
+disabled top switch and a level node. Those dividers are where to look next.
+
+The fixture now sets ``rshunt`` to 10 GOhm. With it, the regulate deck at tt,
+2.2 V, 3 mA ran to its end (mean VREC 2.977 V, ``iq`` 186 uA) and the forced
+deck at 3.0 V, 6 mA ran at tt (PCE 82.2%) and ff_hot, while the ss_cold
+cases above still fail. With ``gmin`` at 1e-12 instead the same runs gave
+2.976 V, 193 uA and 81.9%.
+

@@ -91,3 +91,14 @@ prints the wall time of every run after each ``signoff run`` in the CI log.
 At 79 s/us the runs of the sign-off configuration add up to about ten
 CPU-hours, so CI on eight cores takes well over the 30-minute aim, and a
 2-core machine would need the goal of 30 s/us.
+
+Steps of at most 0.5 ns
+-----------------------
+
+The closed loop stopped with "timestep too small" at a clamp with the default
+largest step of 1 ns (``doc/notes/convergence.rst``). The regulate, forced and
+load-step decks now cap the step at 0.5 ns (``.tran 1n tstop 0 0.5n``). The
+regulate deck at tt, 2.2 V, 3 mA then ran to its end in 611 s of CPU for
+5.22 us, 117 s a simulated microsecond, with three other ngspice runs on the
+machine. With 0.25 ns steps it took 699 s (134 s/us). Both are above the
+budget of 60 s/us, and ``make speed`` now measures the deck with the cap.

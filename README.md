@@ -29,21 +29,26 @@ and 4, reworked for a series-tuned coil.
 
 Figures come from the schematic netlists with the kit's models. The power
 stage, cmp_ad, cmp_n1 and cmp_n2 are drawn (`doc/notes/layout.rst`), and only their
-own sign-off benches run on their extracted netlists. Each
+own sign-off benches run on their extracted netlists; no whole-receiver bench
+runs on the extracted core yet. Each
 line names its row, bench, corner and run. The rows that are not met, and the
 parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 | Figure (specification's limit) | Result | Row, bench and run |
 |---|---|---|
-| PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.3% at tt, VCR 0.77 (met, schematic) | `pce_1x`, `forced`, `signoff sim` 2026-12-21 |
-| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.73 V at tt | `stress_forced_1x`, `forced`, `signoff sim` 2026-12-21 |
-| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | no figure: the run stopped at 2.65 us with "timestep too small" at a clamp | `function_typical`, `regulate`, `signoff sim` 2026-12-21 |
-| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 144 to 171 uA over 1.5 us hand runs; the sign-off run stops before its window | `iq`, `regulate` |
-| Largest device voltage while regulating (3.6 V) | 3.55 V at tt, 3.70 V at ss_cold (1.5 us hand runs) | `stress_regulate`, `regulate` |
-| Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt | `switch_path_3x`, `switches`, `signoff sim` 2026-12-21 |
+| PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.2% at tt, VCR 0.77 (met, schematic) | `pce_1x`, `forced`, hand run of the sign-off deck with the final fixture, 2026-12-21 |
+| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.73 V at tt, 2.66 V at ff_hot; the ss_cold run fails its operating point | `stress_forced_1x`, `forced`, hand runs of the sign-off decks, 2026-12-21 |
+| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 2.977 V at tt, 2.960 to 2.995 V, ripple 35 mV (met, schematic) | `function_typical`, `regulate`, hand run of the sign-off deck with the final fixture, 2026-12-21 |
+| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 186 uA at tt (met) | `iq`, `regulate`, the same run |
+| Largest device voltage while regulating (3.6 V) | 3.38 V at tt, 2.2 V, 3 mA; 4.15 V at tt, 2.2 V, 10 mA (hand run with 0.25 ns steps) | `stress_regulate`, `regulate` |
+| VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | 2.30 in the first mismatch sample at ff_hot; operating point fails in two of four samples at tt and all four at ss_cold | `vcr_3x`, `forced`, `signoff sim` 2026-12-21 |
+| Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` and `signoff/power_stage.toml`, 2026-12-21 |
+| Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 67.7 pF in 1X, 46.6 pF in 3X at tt | `switches`, hand run 2026-12-21 |
 | Clamp drop at 20 mA (0.45 V, own row) | 0.44 V at ss_cold, 0.41 V at tt | `clamp_drop`, `switches`, `signoff sim` 2026-12-21 |
+| Blocks of 2X at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 3.6 ns late (missed) | `low_supply_*`, block benches, `signoff sim` 2026-12-21 |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
-| Simulation speed (60 s a simulated us) | 78.9 s/us, 595 MOS | `make speed`, 2026-12-21 |
+| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad (signed off), cmp_n1 and cmp_n2 (turn-off rows missed on the extracted netlists) | `signoff/*.toml` of each block, `doc/notes/layout.rst` |
+| Simulation speed (60 s a simulated us) | 117 s/us with the 0.5 ns steps the closed loop needs (78.9 s/us with 1 ns steps, `make speed` before the change) | hand run of the regulate deck, 2026-12-21 |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
@@ -58,13 +63,14 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image and the device-voltage monitors, runs the project's tests, then `signoff run` on every configuration in `signoff/` except those of the drawn blocks |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the receiver's |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
 | `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
-| `make signoff-power-stage`, `make signoff-cmp-ad`, `make signoff-cmp-n1` | A drawn block's GDS (and for the power stage its extraction with the Schottky clamps), then `signoff run` on its own configuration, outside CI |
+| `make signoff-power-stage`, `make signoff-cmp-ad`, `make signoff-cmp-n1`, `make signoff-cmp-n2` | A drawn block's GDS (and for the power stage its extraction with the Schottky clamps), then `signoff run` on its own configuration |
 
 Tools: ngspice 45 with the IHP OSDI models, Icarus Verilog 13 (its `ivlng`
-library for `d_cosim`), tclsh 8.6, and `signoff`, the project's sign-off
+library for `d_cosim`), tclsh 8.6, Magic and netgen with the kit's setup, a
+Python named by `PYTHON_EXE` with the `klayout` module, and `signoff`, the project's sign-off
 command, which this project needs and does not contain. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
