@@ -131,8 +131,9 @@ Measured figures
 ----------------
 
 All figures are from the schematic netlists at the corner named, from the
-sign-off benches run one at a time (``signoff sim``, 2026-12-21) or hand
-runs of the decks that ``signoff sim`` wrote, named in the design notes. The
+sign-off benches run one at a time (``signoff sim``, 2026-12-21), the CI run
+of 2026-12-21 (mean VREC, ``iq`` and PCE), or hand runs of the decks that
+``signoff sim`` wrote, named in the design notes. The
 power stage and the comparators are drawn, but the whole receiver is not yet
 simulated extracted. What is not met is listed, with its reason, in
 ``signoff/pending``.

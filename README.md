@@ -36,16 +36,18 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 | Figure (specification's limit) | Result | Row, bench and run |
 |---|---|---|
-| PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.2% at tt, VCR 0.77 (met, schematic) | `pce_1x`, `forced`, hand run of the sign-off deck with the final fixture, 2026-12-21 |
-| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.73 V at tt, 2.66 V at ff_hot; the ss_cold run fails its operating point | `stress_forced_1x`, `forced`, hand runs of the sign-off decks, 2026-12-21 |
-| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 2.977 V at tt, 2.960 to 2.995 V, ripple 35 mV (met, schematic) | `function_typical`, `regulate`, hand run of the sign-off deck with the final fixture, 2026-12-21 |
-| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 186 uA at tt (met) | `iq`, `regulate`, the same run |
-| Largest device voltage while regulating (3.6 V) | 3.38 V at tt, 2.2 V, 3 mA; 4.15 V at tt, 2.2 V, 10 mA (hand run with 0.25 ns steps) | `stress_regulate`, `regulate` |
-| VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | 2.30 in the first mismatch sample at ff_hot; operating point fails in two of four samples at tt and all four at ss_cold | `vcr_3x`, `forced`, `signoff sim` 2026-12-21 |
+| PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.2% at tt, VCR 0.77 (met, schematic) | `pce_1x`, `forced`, CI run 2026-12-21 |
+| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.73 V at tt, 2.66 V at ff_hot; the ss_cold run fails its operating point | `stress_forced_1x`, `forced`, CI run 2026-12-21 |
+| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 2.977 V at tt, 2.960 to 2.995 V, ripple 35 mV (met, schematic); 2.978 V at ff_hot; the ss_cold run fails its operating point | `function_typical`, `function_corners`, `regulate`, CI run 2026-12-21 |
+| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 186 uA at tt (met) | `iq`, `regulate`, CI run 2026-12-21 |
+| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.971 to 3.023 V at tt, 3 and 10 mA | `vrec_min_handover`, `vrec_max_handover`, CI run 2026-12-21 |
+| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 97 mV at tt; the ss_cold run fails its operating point, the ff_hot run stops at 6.56 us | `undershoot`, `loadstep`, CI run 2026-12-21 |
+| Largest device voltage (3.6 V) | 3.38 V at tt, 2.2 V, 3 mA; up to 3.89 V in other regulate runs and 4.13 V in the load step (missed) | `stress_regulate`, `stress_loadstep`, CI run 2026-12-21 |
+| VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | 2.295 and 2.301 in two ff_hot samples (missed); eight of twelve samples give no figure | `vcr_3x`, `forced`, CI run 2026-12-21 |
 | Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` and `signoff/power_stage.toml`, 2026-12-21 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 67.7 pF in 1X, 46.6 pF in 3X at tt | `switches`, hand run 2026-12-21 |
 | Clamp drop at 20 mA (0.45 V, own row) | 0.44 V at ss_cold, 0.41 V at tt | `clamp_drop`, `switches`, `signoff sim` 2026-12-21 |
-| Blocks of 2X at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 3.6 ns late (missed) | `low_supply_*`, block benches, `signoff sim` 2026-12-21 |
+| Blocks of 2X at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 3.6 ns late (missed) | `low_supply_*`, block benches, CI run 2026-12-21 |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
 | Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad (signed off), cmp_n1 and cmp_n2 (turn-off rows missed on the extracted netlists) | `signoff/*.toml` of each block, `doc/notes/layout.rst` |
 | Simulation speed (60 s a simulated us) | 117 s/us with the 0.5 ns steps the closed loop needs (78.9 s/us with 1 ns steps, `make speed` before the change) | hand run of the regulate deck, 2026-12-21 |
