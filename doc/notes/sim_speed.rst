@@ -102,3 +102,15 @@ regulate deck at tt, 2.2 V, 3 mA then ran to its end in 611 s of CPU for
 5.22 us, 117 s a simulated microsecond, with three other ngspice runs on the
 machine. With 0.25 ns steps it took 699 s (134 s/us). Both are above the
 budget of 60 s/us, and ``make speed`` now measures the deck with the cap.
+
+CI with the 0.5 ns cap
+----------------------
+
+``.ci/run`` on a clean clone of this landing (2026-12-21, eight cores, the
+four drawn blocks beside the receiver) took 3,467 s, of which the receiver's
+``signoff run`` took 2,972 s. The wall times that ``scripts/bench_times.tcl``
+printed add up to 46,000 s. The longest were the three start-ups, stopped by
+their 20-minute guard, the load step at tt (1,142 s) and the regulate runs
+(up to 1,033 s). Twenty runs ended within seconds at a failed operating point,
+so a receiver whose runs all converge would take longer than this.
+
