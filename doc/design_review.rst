@@ -214,8 +214,9 @@ the run that shows it. The hand runs named there are listed in
      - 225 s of CPU a simulated microsecond.
      - Budget 60 s/us, goal 30; KLU, ``xtrtol=7``, fewer MOS.
      - ``make speed``: 78.9 s/us with 1 ns steps; with the 0.5 ns steps
-       that the closed loop needs, 117 s/us (hand run of the regulate deck),
-       still over the budget (pending)
+       that the closed loop needs, 117 s/us (hand run of the regulate deck)
+       and 123.3 s/us (``make speed`` afterwards), still over the budget
+       (pending)
    * - C2
      - serious
      - A boost in the braking mode makes the burst larger.

@@ -72,7 +72,7 @@ XMDNK DETECT_N DETECT_BIAS GND GND sg13_hv_nmos w=0.5u l=8u
 * whose junction to the substrate the model leaves out.
 XMRRISE RISE CLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u
 XMSRISE RISE IB GND GND sg13_hv_nmos w=1u l=2u
-* 3.15u with the wider latch devices: 42 ns at tt and 56 ns at ss_cold on the bias block's 1.66 uA, inside the 73.7 ns half-cycle
+* 3.15u with the wider latch devices: 42 to 46 ns at tt in the block bench, inside the 73.7 ns half-cycle
 XMCRISE RISE VDDA RISE RISE sg13_hv_pmos w=4u l=3.15u
 XMRFALL FALL CLK GND GND sg13_hv_nmos w=0.5u l=0.45u
 XMSFALL FALL PB VDDA VDDA sg13_hv_pmos w=1u l=2u

@@ -54,7 +54,7 @@ XMMO O M VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 * after OUT rises and leaves some 35 ns after it falls.
 XRD OUT D GND rhigh w=0.5u l=42u b=1
 XCD D GND cap_cmim w=8u l=8u
-* 1u by 0.5u: about +27 mV
+* 1u by 0.5u: +35 mV in the block bench (tt, 3.0 V)
 XMKOFF OFF IB S GND sg13_hv_nmos w=1u l=0.5u
 XMKSW O D OFF GND sg13_hv_nmos w=1u l=0.45u
 

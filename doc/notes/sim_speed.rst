@@ -54,6 +54,12 @@ Steps so far
      - 78.9
      - 3,005 / 1,085
      - 4.2
+   * - ``make speed`` after the comparator repairs, with steps of at most
+       0.5 ns (2026-12-21, the machine otherwise idle)
+     - 595
+     - 123.3
+     - 4,655 / 1,478
+     - 3.8
 
 The first three rows are of the first cut, whose loop never ran: its gate
 logic held the stage in the passive doubler (``doc/notes/convergence.rst``),

@@ -50,7 +50,7 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | Blocks of 2X at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 3.6 ns late (missed) | `low_supply_*`, block benches, CI run 2026-12-21 |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
 | Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad (signed off), cmp_n1 and cmp_n2 (turn-off rows missed on the extracted netlists) | `signoff/*.toml` of each block, `doc/notes/layout.rst` |
-| Simulation speed (60 s a simulated us) | 117 s/us with the 0.5 ns steps the closed loop needs (78.9 s/us with 1 ns steps, `make speed` before the change) | hand run of the regulate deck, 2026-12-21 |
+| Simulation speed (60 s a simulated us) | 123.3 s/us with the 0.5 ns steps the closed loop needs, 595 MOS (78.9 s/us with 1 ns steps before the comparator repairs) | `make speed`, 2026-12-21 |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
