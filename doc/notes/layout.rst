@@ -171,6 +171,13 @@ IB, EN                     Metal3       left end of their lower track
 
 The block measures 52.4 by 72.6 um.
 
+The sign-off configuration of cmp_ad carries a planted layout fault,
+``cmp_ad_yb_strap`` (``tests/faults/cmp_ad_yb_strap.patch``), which stops the
+Metal4 strap of YB at the middle channel and leaves the gate of the output
+NMOS open, while the drawing still passes DRC. LVS of cmp_ad then finds 15
+nets in the layout against 14 in the schematic, and ``signoff run
+signoff/cmp_ad.toml`` reports the fault as caught by ``lvs:cmp_ad``.
+
 cmp_n1
 ------
 
