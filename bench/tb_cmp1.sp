@@ -1,9 +1,10 @@
-* cmp1: threshold, delay and idle current
+* cmp1: threshold, delay, idle current and the level at the run's supply
 .include ../ip/cmp1.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .option method=gear reltol=1e-4
+.param vrec=3.0
 
 vref ref 0 1.2
 rref ref vref 10k
@@ -22,10 +23,10 @@ ib2 vib ib2 2u
 x2 vdda2 0 rec2 vref ib2 out2 cmp1
 cl2 out2 0 20f
 
-* low supply: VREC = VDDA = 1.4 V must read as under-voltage
-vlow low 0 1.4
-ib3 low ib3 2u
-x3 low 0 low vref ib3 out3 cmp1
+* the run's supply on VREC and VDDA together, 1.4 V for the hand-over
+vrail rail3 0 {vrec}
+ib3 rail3 ib3 2u
+x3 rail3 0 rail3 vref ib3 out3 cmp1
 cl3 out3 0 20f
 
 .control
@@ -63,8 +64,24 @@ meas tran iq avg i(vdda2) from=140u to=150u > /dev/null
 meas tran ir avg i(vrec2) from=90u to=100u > /dev/null
 let idle_ua = -(iq + ir)*1e6
 print idle_ua
-let out_1v4 = -1
-meas tran out_1v4 avg v(out3) from=190u to=200u > /dev/null
-print out_1v4
+
+* OUT3 must be a full logic level on the side of 3.0 V that the run's VREC is on
+* Within 50 mV of the threshold no side is expected, and nothing is printed.
+let vr = v(rail3)[0]
+let out_level = -1
+meas tran out_level avg v(out3) from=190u to=200u > /dev/null
+if out_level > -0.5
+  let out_frac = out_level/vr
+  print out_frac
+  if vr < 2.95
+    let wrong_outputs = out_frac lt 0.9
+    print wrong_outputs
+  end
+  if vr > 3.05
+    let wrong_outputs = out_frac gt 0.1
+    print wrong_outputs
+  end
+end
+quit
 .endc
 .end

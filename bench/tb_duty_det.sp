@@ -4,10 +4,10 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .option method=gear reltol=1e-4
-.param vd=3.0
+.param vrec=3.0
 
-vdda vdda 0 {vd}
-vib vib 0 {vd}
+vdda vdda 0 {vrec}
+vib vib 0 {vrec}
 ib vib ib 2u
 xdut vdda 0 ib dither rst pup pdown duty_det
 cup pup 0 20f
@@ -17,18 +17,18 @@ cdn pdown 0 20f
 * A always high, B always low, C alternate cycles, D low in the last cycle only,
 * E low for a quarter cycle only. Reads are 1 ns before the next RST.
 vdither dith 0 pwl(
-+ 0n {vd} 2433.75n {vd} 2434.25n {0} 4867.5n {0} 4868n {vd} 5088.75n {vd}
-+ 5089.25n {0} 5236.25n {0} 5236.75n {vd} 5383.75n {vd} 5384.25n {0} 5531.25n {0}
-+ 5531.75n {vd} 5678.75n {vd} 5679.25n {0} 5826.25n {0} 5826.75n {vd} 5973.75n {vd}
-+ 5974.25n {0} 6121.25n {0} 6121.75n {vd} 6268.75n {vd} 6269.25n {0} 6416.25n {0}
-+ 6416.75n {vd} 6563.75n {vd} 6564.25n {0} 6711.25n {0} 6711.75n {vd} 6858.75n {vd}
-+ 6859.25n {0} 7006.25n {0} 7006.75n {vd} 7153.75n {vd} 7154.25n {0} 7301.25n {0}
-+ 7301.75n {vd} 9587.5n {vd} 9588n {0} 9735n {0} 9735.5n {vd} 10988.75n {vd}
-+ 10989.25n {0} 11025.625n {0} 11026.125n {vd} 12168.75n {vd})
++ 0n {vrec} 2433.75n {vrec} 2434.25n {0} 4867.5n {0} 4868n {vrec} 5088.75n {vrec}
++ 5089.25n {0} 5236.25n {0} 5236.75n {vrec} 5383.75n {vrec} 5384.25n {0} 5531.25n {0}
++ 5531.75n {vrec} 5678.75n {vrec} 5679.25n {0} 5826.25n {0} 5826.75n {vrec} 5973.75n {vrec}
++ 5974.25n {0} 6121.25n {0} 6121.75n {vrec} 6268.75n {vrec} 6269.25n {0} 6416.25n {0}
++ 6416.75n {vrec} 6563.75n {vrec} 6564.25n {0} 6711.25n {0} 6711.75n {vrec} 6858.75n {vrec}
++ 6859.25n {0} 7006.25n {0} 7006.75n {vrec} 7153.75n {vrec} 7154.25n {0} 7301.25n {0}
++ 7301.75n {vrec} 9587.5n {vrec} 9588n {0} 9735n {0} 9735.5n {vrec} 10988.75n {vrec}
++ 10989.25n {0} 11025.625n {0} 11026.125n {vrec} 12168.75n {vrec})
 vrst rstsrc 0 pwl(
-+ 0n {vd} 73.75n {vd} 74.25n {0} 2433.75n {0} 2434.25n {vd} 2507.5n {vd}
-+ 2508n {0} 4867.5n {0} 4868n {vd} 4941.25n {vd} 4941.75n {0} 7301.25n {0}
-+ 7301.75n {vd} 7375n {vd} 7375.5n {0} 9735n {0} 9735.5n {vd} 9808.75n {vd}
++ 0n {vrec} 73.75n {vrec} 74.25n {0} 2433.75n {0} 2434.25n {vrec} 2507.5n {vrec}
++ 2508n {0} 4867.5n {0} 4868n {vrec} 4941.25n {vrec} 4941.75n {0} 7301.25n {0}
++ 7301.75n {vrec} 7375n {vrec} 7375.5n {0} 9735n {0} 9735.5n {vrec} 9808.75n {vrec}
 + 9809.25n {0} 12168.75n {0})
 rdith dith dither 1k
 rrst rstsrc rst 1k
@@ -65,12 +65,7 @@ while k < 5
   let b = -1
   meas tran a find pu at=$&tk > /dev/null
   meas tran b find pd at=$&tk > /dev/null
-  if a < 0
-    let wrong_reads = wrong_reads + 1
-  end
-  if b < 0
-    let wrong_reads = wrong_reads + 1
-  end
+  * A failed measure leaves -1, which the level test counts as wrong.
   if abs(a - wantup[k]) > 0.2
     let wrong_reads = wrong_reads + 1
   end
@@ -114,5 +109,6 @@ let iq = -1
 meas tran iq avg i(vdda) from=3000n to=4800n > /dev/null
 let idle_ua = -iq*1e6
 print idle_ua
+quit
 .endc
 .end

@@ -36,5 +36,6 @@ let iq = -1
 meas tran iq avg i(vsup) from=290u to=310u > /dev/null
 let idle_ua = -iq*1e6
 print idle_ua
+quit
 .endc
 .end

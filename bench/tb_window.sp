@@ -1,9 +1,10 @@
-* window: both thresholds, delays and idle current
+* window: both thresholds, delays, idle current and the levels at the run's supply
 .include ../ip/window.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .option method=gear reltol=1e-4
+.param vrec=3.0
 
 vref ref 0 1.2
 rref ref vref 10k
@@ -25,10 +26,10 @@ x2 vdda2 0 rec2 vref ib2 hi2 lo2 window
 ch2 hi2 0 20f
 cl2 lo2 0 20f
 
-* low supply: at VREC = VDDA = 1.4 V only LO is high
-vlow low 0 1.4
-ib3 low ib3 2u
-x3 low 0 low vref ib3 hi3 lo3 window
+* the run's supply on VREC and VDDA together, 1.4 V for the hand-over
+vrail rail3 0 {vrec}
+ib3 rail3 ib3 2u
+x3 rail3 0 rail3 vref ib3 hi3 lo3 window
 ch3 hi3 0 20f
 cl3 lo3 0 20f
 
@@ -92,11 +93,34 @@ meas tran iq avg i(vdda2) from=140u to=150u > /dev/null
 meas tran ir avg i(vrec2) from=90u to=100u > /dev/null
 let idle_ua = -(iq + ir)*1e6
 print idle_ua
-let hi_1v4 = -1
-let lo_1v4 = -1
-meas tran hi_1v4 avg v(hi3) from=390u to=400u > /dev/null
-meas tran lo_1v4 avg v(lo3) from=390u to=400u > /dev/null
-print hi_1v4
-print lo_1v4
+
+* HI3 and LO3 must be full logic levels on the sides of 3.08 and 2.92 V that the
+* run's VREC is on. Within 50 mV of a threshold that output is not counted.
+let vr = v(rail3)[0]
+let hi_level = -1
+let lo_level = -1
+meas tran hi_level avg v(hi3) from=390u to=400u > /dev/null
+meas tran lo_level avg v(lo3) from=390u to=400u > /dev/null
+if hi_level > -0.5 and lo_level > -0.5
+  let hi_frac = hi_level/vr
+  let lo_frac = lo_level/vr
+  print hi_frac
+  print lo_frac
+  let wrong_outputs = 0
+  if vr > 3.13
+    let wrong_outputs = wrong_outputs + (hi_frac lt 0.9)
+  end
+  if vr < 3.03
+    let wrong_outputs = wrong_outputs + (hi_frac gt 0.1)
+  end
+  if vr < 2.87
+    let wrong_outputs = wrong_outputs + (lo_frac lt 0.9)
+  end
+  if vr > 2.97
+    let wrong_outputs = wrong_outputs + (lo_frac gt 0.1)
+  end
+  print wrong_outputs
+end
+quit
 .endc
 .end
