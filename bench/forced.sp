@@ -17,16 +17,16 @@
 .param n20={2*vrec0/3}
 
 * Window of 24 cycles
-.param tsettle=0.5u
+.param tsettle={tpower+0.5u}
 .param twindow={24/6.78e6}
-.param tstop={tsettle+twindow} tstart=0.1u
+.param tstop={tsettle+twindow} tstart={tpower+0.1u}
 .param drift_bound=30m
 
 ILOAD VREC 0 {iload}
 
 * Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
 * too small" where a switch lets go into a clamp
-.tran 1n {tstop} 0 0.5n
+.tran 1n {tstop} 0 0.5n uic
 .save v(VREC) v(N1) v(N2) v(pcoil) i(VCORE) i(VCOIL) v(xdut.clk)
 
 * Power into the macro at the coil terminals
@@ -51,11 +51,13 @@ meas tran p_coil_w avg v(pcoil) from=$&tsettle_cs to=$&tstop_cs
 meas tran i_core_a avg i(VCORE) from=$&tsettle_cs to=$&tstop_cs
 meas tran vrec_window avg v(VREC) from=$&tsettle_cs to=$&tstop_cs
 meas tran vrec_start find v(VREC) at=$&tsettle_cs
-meas tran vrec_end find v(VREC) at=$&tstop_cs
 meas tran n1_start find v(N1) at=$&tsettle_cs
-meas tran n1_end find v(N1) at=$&tstop_cs
 meas tran n2_start find v(N2) at=$&tsettle_cs
-meas tran n2_end find v(N2) at=$&tstop_cs
+* ends at the last time point, which rounding can leave a few fs short of tstop
+let last_point = length(time) - 1
+let vrec_end = v(VREC)[last_point]
+let n1_end = v(N1)[last_point]
+let n2_end = v(N2)[last_point]
 meas tran first_half avg v(VREC) from=$&tsettle_cs to=$&tmid_cs
 meas tran second_half avg v(VREC) from=$&tmid_cs to=$&tstop_cs
 let vrec_drift_mv = 1000*(second_half - first_half)

@@ -10,15 +10,15 @@
 .param vrec0=3.0 n10=1.5 n20=2.0
 
 * Two detector windows of 3 mA before the step, two after
-.param tsettle=0.3u
+.param tsettle={tpower+0.3u}
 .param tstep={tsettle+16/6.78e6}
-.param tstop={tstep+32/6.78e6} tstart=0.1u
+.param tstop={tstep+32/6.78e6} tstart={tpower+0.1u}
 
 ILOAD VREC 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {iload_step})
 
 * Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
 * too small" where a switch lets go into a clamp
-.tran 1n {tstop} 0 0.5n
+.tran 1n {tstop} 0 0.5n uic
 .save v(VREC) v(xdut.clk)
 
 .include ../build/monitor/rectifier_vdev.spice

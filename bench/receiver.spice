@@ -3,7 +3,7 @@
 * Series-tuned coil, EMF of peak amp between its ends, Q of 30
 * A ramp bench moves the peak from amp to amp_end over tramp.
 .param ramp_on=0 ramp_span=0 tramp0=0 tramp=1
-BEMF emf0 ACN V='(amp + ramp_on*ramp_span*min(max((time-tramp0)/tramp,0),1)) * sin(2*pi*6.78e6*time)'
+BEMF emf0 ACN V='(amp + ramp_on*ramp_span*min(max((time-tramp0)/tramp,0),1)) * sin(2*pi*6.78e6*max(time-tpower,0))'
 VCOIL emf0 emf 0
 RCOIL emf c1 1.42
 LCOIL c1 c2 1u
@@ -18,18 +18,24 @@ CF2 N2 xf2 100n
 RCF2 xf2 N1 20m
 
 * Steady start
-* VREC, N1, N2 and the tuning capacitor are held at their steady levels
-* through 50 mOhm that fades out around tpre, so the start does not depend on
-* the operating point converging. The tank starts at the zero crossing of its
-* current, with the tuning capacitor at its peak, from the tank law: the EMF
-* supplies the output power plus the coil loss, at pq of control current.
-.param tpre=20n gpre=20 pq=0.4m
+* The run starts from 0 V on every node but the core rail and the reference
+* (the decks' uic), and the macro powers up over tpower, two periods, while
+* the holds below pull VREC, N1, N2 and the tuning capacitor to their levels
+* within some 10 ns and the EMF is off. The operating point of the whole
+* macro failed at random (doc/notes/convergence.rst), so it is reached this
+* way instead. The holds then fade out around tpre through 50 mOhm. The tank
+* starts at the zero crossing of its current, with the tuning capacitor at
+* its peak, from the tank law: the EMF supplies the output power plus the
+* coil loss, at pq of control current. Decks count their times from tpower.
+.param tpower={2/6.78e6}
+.param tpre={tpower+20n} gpre=20 pq=0.4m
 .func itank0() {(amp - sqrt(max(amp*amp - 8*1.42*vrec0*(iload+pq), 0)))/(2*1.42)}
 .func fade() {gpre*0.5*(1-tanh((time-tpre)/2n))}
 BPREC VREC 0 I='(v(VREC)-vrec0)*fade()'
 BPRN1 N1 0 I='(v(N1)-n10)*fade()'
 BPRN2 N2 0 I='(v(N2)-n20)*fade()'
-BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*time))*fade()'
+BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*max(time-tpower,0)))*fade()'
+.ic v(VDD)={vdd} v(VREF)=1.2
 
 * Solver
 * Gear, because the trapezoidal method rang the coil loop into "timestep too

@@ -12,16 +12,16 @@
 * Window of 32 cycles, two detector windows
 * The controller starts in its reset state, which pairs 1X and 2X. Below
 * 1.8 V its first detector window steps it up, so the window starts later.
-.param tsettle={amp < 1.8 ? 3u : 0.5u}
+.param tsettle={tpower + (amp < 1.8 ? 3u : 0.5u)}
 .param twindow={32/6.78e6}
-.param tstop={tsettle+twindow} tstart=0.1u
+.param tstop={tsettle+twindow} tstart={tpower+0.1u}
 .param drift_bound=20m
 
 ILOAD VREC 0 {iload}
 
 * Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
 * too small" where a switch lets go into a clamp
-.tran 1n {tstop} 0 0.5n
+.tran 1n {tstop} 0 0.5n uic
 .save v(VREC) i(VIQ) v(xdut.clk)
 
 .meas tran iq avg i(VIQ) from={tsettle} to={tstop}

@@ -8,6 +8,8 @@
 .param vdd=1.2 amp=1.8 iload=1m
 .param tm_en=0 tmode=0
 .param vrec0=0 n10=0 n20=0
+* from 0 V, so the EMF starts at once
+.param tpower=0
 .param tstart=0.2u tlimit=62u thold=2u tcheck=0.5u
 
 ILOAD VREC 0 {iload}

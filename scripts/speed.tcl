@@ -95,11 +95,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set deck [read_text $folder/regulate.sp]
-    if {![regexp {\.param tsettle=\{amp < 1.8 \? 3u : ([0-9.]+)u\}} $deck -> settle]} {
+    if {![regexp {\.param tsettle=\{tpower \+ \(amp < 1.8 \? 3u : ([0-9.]+)u\)\}} $deck -> settle]} {
         puts stderr "speed: cannot read the settling time of the regulate deck"
         exit 1
     }
-    set simulated [expr {$settle + [string map {u ""} $window]}]
+    set fixture [read_text $root/bench/receiver.spice]
+    if {![regexp {\.param tpower=\{([0-9.]+)/6.78e6\}} $fixture -> periods]} {
+        puts stderr "speed: cannot read the power-up time of the fixture"
+        exit 1
+    }
+    set simulated [expr {$periods / 6.78 + $settle + [string map {u ""} $window]}]
     if {[catch {usage_figures [read_text $folder/run.log] $simulated} lines]} {
         puts stderr "speed: $lines in $folder/run.log"
         exit 1

@@ -199,3 +199,74 @@ deck at 3.0 V, 6 mA ran at tt (PCE 82.2%) and ff_hot, while the ss_cold
 cases above still fail. With ``gmin`` at 1e-12 instead the same runs gave
 2.976 V, 193 uA and 81.9%.
 
+
+The operating point converged at random
+---------------------------------------
+
+Cause: the operating point of the whole macro hangs on rounding, not on the
+circuit. Each of the 47 closed-loop run folders of the CI run of 2026-12-21
+(regulate, forced, load step and ramp, as ``signoff`` wrote them) was run
+once more for its operating point alone (``.tran 1n 2n``), with one change
+each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Operating points that failed
+   * - none (KLU, ``rshunt`` 10 GOhm)
+     - 20 of 47
+   * - Sparse 1.3 in place of KLU
+     - 18 of 47, and only 11 of them the same cases as with KLU
+   * - ``rshunt`` 0.1 GOhm
+     - 14 of 47
+   * - ``rshunt`` 1 GOhm
+     - 22 of 47
+   * - ``rshunt`` 10 MOhm
+     - 19 of 47
+   * - 1 MOhm from the common source of each comparator to ground
+     - 21 of 47
+   * - the rhigh resistors of cmp_n1 replaced by ideal ones (a test only)
+     - 21 of 47
+
+No change cures it, and each one moves the failures to other cases. The
+singular nodes that ngspice names are the symptom (internal nodes of rhigh
+resistors and MOS), since replacing those resistors changed nothing. Sparse
+1.3 also costs 37% more CPU (``make speed`` gave 169.1 s a simulated
+microsecond against 123.3 with KLU), and the one ss_cold case it solved,
+regulate at 2.2 V, 3 mA, then ran to its end: 2.979 to 2.997 V, drift
+-7.7 mV, ripple 17.3 mV, ``iq`` 163 uA, ``vdev_max`` 3.43 V.
+
+Fix: the closed-loop decks no longer ask for an operating point. They start
+with ``uic`` from 0 V on every node but the core rail and the reference, and
+the macro powers up over two periods (``tpower``, 295 ns) while the holds pull
+VREC, N1, N2 and the tuning capacitor to their levels and the EMF is off;
+the decks count their times from there. A first try that also set VREC, N1
+and N2 at time zero stopped at its first step ("trouble with node emf0"),
+because every high-side switch, its gate still at 0 V, then shorted VREC to
+the coil terminals.
+
+With the power-up start, ``signoff sim`` of three cases (2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before (CI run of 2026-12-21)
+     - Power-up start
+   * - regulate, tt, 2.2 V, 3 mA
+     - 2.977 V, ``iq`` 186 uA
+     - 2.9778 V (2.960 to 2.996 V), drift -17.6 mV, ripple 36.0 mV,
+       ``iq`` 186.4 uA, ``vdev_max`` 3.38 V
+   * - regulate, ss_cold, 2.2 V, 3 mA
+     - operating point failed
+     - stopped at 2.535 us with "timestep too small" at the high-side
+       clamp of ACP, as cmp_ad let MP1 go with 4.7 mA in the coil
+   * - forced 1X, ss_cold, 3.0 V, 6 mA
+     - operating point failed
+     - ran to its end: VREC 2.409 V over the window, drift -27.9 mV,
+       ``vdev_max`` 3.03 V
+
+The forced deck read the capacitors' end voltages with ``find ... at=tstop``,
+which failed once the stop time was no longer a round number (the run's last
+point fell 2 fs short of it), so it now reads them at the last time point.
