@@ -415,6 +415,159 @@ g_mn1, g_mn2          0.24 pF   0.21 pF
 
 The gate nodes keep the names of the device cells in the extracted netlist.
 
+Whole receiver on the extracted power stage
+-------------------------------------------
+
+``signoff/rectifier.toml`` gives the power stage its GDS and its extraction
+in a ``[[cell]]`` entry, so every bench of that configuration that
+instantiates the power stage now simulates ``power_stage_pex.spice``. These
+are the whole-receiver benches and the switch and gate-logic benches. The
+configuration is of kind models, which has no DRC, LVS or pex check, so it
+gains no drawn check and no pending row. Before the first bench runs, the
+tool extracts the GDS with Magic, matches our extraction against the
+schematic with netgen ("Circuits match uniquely") and checks that it holds
+at least half of Magic's wiring capacitance.
+
+We ran the three points that the layout is expected to move, each once on
+the schematic and once on the extraction as built, from the same build on
+2026-12-21.
+Every run is at tt (27 C, VDD 1.2 V) on one thread, with
+``signoff sim signoff/rectifier.toml BENCH --corner tt --samples 0 --at ...``
+and ``--schematic`` for the schematic. The 3X point ran without mismatch,
+and its first two mismatch samples ran on the extraction alone
+(``--samples 2``).
+
+============================  ==============================  ==============================
+Bench and point               Schematic                       Extracted
+============================  ==============================  ==============================
+forced, 3.0 V, 6 mA, 1X       pce_pct 82.16 %, VREC 2.310 V,  stopped with "timestep too
+(``pce_1x``)                  drift -26.4 mV, vdev_max        small" at 2.74 us of 4.04 us
+                              2.73 V
+regulate, 2.2 V, 3 mA         vrec_mean 2.977 V (2.960 to     operating point failed, then
+                              2.995 V), iq 186.4 uA, ripple   "timestep too small" at the
+                              35.4 mV, drift -17.4 mV         first time point
+forced, 1.2 V, 3 mA, 3X       no figure, VREC 2.810 V (2.34   no figure, VREC 2.722 V (2.27
+(``vcr_3x``), no mismatch     times the amplitude) drifts by  times the amplitude) drifts by
+                              +45.3 mV, 35.2 mW from the      -41.7 mV, 75.1 mW from the
+                              coil                            coil
+forced 3X, mismatch sample 1  not run here                    operating point failed, then
+                                                              "timestep too small" at the
+                                                              first time point
+forced 3X, mismatch sample 2  not run here                    the same as sample 1
+============================  ==============================  ==============================
+
+The schematic figures agree with the last CI run (82.2 %, 2.977 V and
+186 uA), in which two of the four mismatch samples of the 3X point at tt
+failed their operating point and two drifted by 42 and 63 mV. Every stop on
+the extraction names the same device, the clamp from ACN to VREC, for
+example in the 1X run::
+
+    doAnalyses: TRAN:  Timestep too small; time = 2.74042e-06, timestep = 6.25e-22:
+    trouble with dmain_mod-instance d.xdut.xps.xd0.dmain
+
+and where the operating point fails (regulate)::
+
+    Warning: source stepping failed
+    Error: Transient op failed, timestep too small
+    doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with
+    dmain_mod-instance d.xdut.xps.xd0.dmain
+
+Even the 3X run that ended gives the tool no figure, because the
+device-voltage monitor fails on the extraction (below). The figures of that
+run were read from its log.
+
+Three faults stand between the extraction and a whole-receiver figure.
+
+Junction areas
+~~~~~~~~~~~~~~
+
+Magic writes part of a node's diffusion as areas per finger and puts the rest
+of it, the node's whole area and perimeter, on one device. ngspice multiplies
+those by the device's m, and the kit's model takes given areas as they are,
+so three nodes are simulated with many times their drawn diffusion.
+
+======  ================  =====================  =========
+Node    Drawn diffusion   Simulated              Factor
+======  ================  =====================  =========
+ACP     6416 um2          1.605 mm2              250
+ACN     6405 um2          0.643 mm2              100
+N1      2621 um2          0.655 mm2              250
+======  ================  =====================  =========
+
+We measured the small-signal capacitance of ACP at 6.78 MHz with the power
+stage alone (ACP at 1.5 V, VREC 3 V, N1 1 V, N2 2 V, every ON input low, tt,
+hand runs in ``build/run/pex/cap``).
+
+==============================================  ==========
+Netlist                                         ACP
+==============================================  ==========
+schematic                                       10.8 pF
+extraction as built                             1266 pF
+extraction, lumped areas divided by m           21.3 pF
+extraction, areas left to the model             20.6 pF
+==============================================  ==========
+
+For the same load, the extracted 3X run draws 40 mW more from the coil than
+the schematic, and the likely cause is the tank current that moves this
+1.27 nF (and the smaller excess on ACN and N1) every cycle. The extraction
+must give the model per-finger areas, or none, so that the model computes
+them.
+
+Convergence at the ACN clamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see whether the areas alone stop the runs, we ran the decks that the tool
+wrote once more by hand, with only the power stage changed, each in its own
+folder under ``build/run/pex``.
+
+=====================================  ==========================================
+Run                                    Result
+=====================================  ==========================================
+1X, areas left to the model            operating point failed, stopped at the
+                                       first time point at the ACN clamp
+regulate, areas left to the model      the same
+3X, areas left to the model            stopped with "timestep too small" at
+                                       0.359 us at the ACN clamp
+3X, lumped areas divided by m          operating point failed, stopped at the
+                                       first time point at the ACN clamp
+3X, areas left to the model, no        ran to the end, VREC 2.807 V drifts by
+wiring capacitance                     +42.2 mV, 36.3 mW from the coil
+3X, areas left to the model, only the  ran to the end, VREC 2.806 V drifts by
+14 capacitors among the six power      +42.5 mV, 37.3 mW from the coil
+nets
+3X, areas left to the model, only the  ran to the end, VREC 2.805 V drifts by
+152 capacitors on the gate and driver  +41.0 mV, 36.3 mW from the coil
+nets
+1X, areas left to the model, only the  ran to the end, VREC 2.296 V drifts by
+14 capacitors among the power nets     -37.6 mV (bound 30 mV), so no pce_pct
+1X, areas left to the model, only the  operating point failed, stopped at the
+152 capacitors on the other nets       first time point at the ACN clamp
+=====================================  ==========================================
+
+So the clamp from ACN to VREC stops the extracted runs with sound areas too,
+but no part of the wiring capacitance is to blame by itself. With either half
+the 3X run ends, and with both it stops at 0.359 us. We take this as the
+clamp trouble that the schematic also shows at other points, where a small
+change in the circuit moves the stop. With sound areas, the 3X figures that
+do end are within 5 mV and 2 mW of the schematic's. The 1X run that ended
+has VREC 14 mV under the schematic's. Its window would give 83.3 % by the
+bench's formula, but the bench refuses a window that drifts this
+much, because the stored energy then weighs on the result.
+
+Device-voltage monitor
+~~~~~~~~~~~~~~~~~~~~~~
+
+The monitor of the whole-receiver benches is written from the schematic and
+probes the power stage's gates and driver nets by their schematic names
+(``xdut.xps.g_mn1``, ``xdut.xps.xdmn1.a`` and so on). The extraction names
+these nets after Magic's device cells (``sg13_hv_pmos_JU99S5_2/G``), so 118
+of its 1251 pairs fail with "vector ... is not available", and the tool
+voids the run even when the transient ended. The gate-logic bench probes the
+gates (``xps.g_mn1``) in the same way and will fail for the same reason. It
+was not run. The monitor must read the extracted nets, or the layout must
+label the gate and driver nets with the schematic's names, before any
+whole-receiver bench gives a figure on the extracted core.
+
 What is not done
 ----------------
 
@@ -439,7 +592,8 @@ What is not done
   are the other ways.
 * ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on either
   extracted netlist.
-* No receiver bench was run on an extracted netlist. The level shifter is
+* No whole-receiver bench gives a figure on the extracted power stage yet
+  (see Whole receiver on the extracted power stage). The level shifter is
   not drawn.
 * Device voltages (``scripts/vdev_monitor.tcl``) and mismatch were not run
   on the drawn comparators.
