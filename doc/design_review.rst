@@ -308,7 +308,15 @@ These came from whole-receiver hand runs, not from a review.
        stage netlist was reordered; no option or nodeset tried cures every
        case. The fixture keeps the ``gmin`` and ``rshunt`` under which the
        typical regulate and forced runs converge.
-     - ``doc/notes/convergence.rst``; open (pending ``convergence``)
+     - ``doc/notes/convergence.rst``. Later runs showed the failures to
+       be a matter of rounding: over the 47 closed-loop cases of a CI run,
+       20 failed with KLU, 18 with Sparse 1.3 (only 11 the same), and 14 to
+       22 with other node shunts. The closed-loop decks now start with
+       ``uic`` and power the macro up over two periods with the EMF off, so
+       they ask for no operating point (``signoff sim`` of regulate at tt
+       gave the same figures as before, and two ss_cold cases passed their
+       start). Stops with "timestep too small" at a clamp remain (pending
+       ``convergence``).
    * - W7
      - serious
      - The passive doubler rises only about 0.045 V a microsecond near

@@ -270,3 +270,16 @@ With the power-up start, ``signoff sim`` of three cases (2026-12-21):
 The forced deck read the capacitors' end voltages with ``find ... at=tstop``,
 which failed once the stop time was no longer a round number (the run's last
 point fell 2 fs short of it), so it now reads them at the last time point.
+
+The stop at the clamp follows the kit's substrate PNP
+-----------------------------------------------------
+
+A hand copy of the ss_cold regulate deck above (power-up start, 2.2 V,
+3 mA), whose four clamps used the kit's Schottky subcircuit without its
+substrate PNP ``Q1`` (a test only), ran past 2.535 us, where the deck with
+the kit's subcircuit stopped, to the end of that copy at 2.536 us. The same
+finding as in the first cut, where a run with the clamps taken out went past
+its first stop: the clamp's PNP, whose base is the clamp's cathode and whose
+collector reaches the substrate only through 420 kOhm, is where Newton fails
+as a clamp takes over the coil current. The kit's model is used as it is, so
+these stops stay open under ``convergence`` in ``signoff/pending``.
