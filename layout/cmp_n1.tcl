@@ -107,10 +107,10 @@ set pmos_row {
     7  {pmos 2    0.5  M    O    VDDA}
     8  {pmos 2    0.5  M    M    VDDA}
     9  {pmos 2    0.5  VDDA VDDA VDDA}
-    10 {pmos 4    0.5  O    Z    VDDA flip}
+    10 {pmos 4    0.5  O    VDDA Z    flip}
     11 {pmos 2    0.4  Z    OUT  VDDA}
     12 {pmos 0.5  0.4  EN   Z    VDDA}
-    15 {pmos 2    0.4  ENB  VN   VDDA}
+    16 {pmos 2    0.4  ENB  VN   VDDA}
     22 {pmos 0.5  0.4  EN   ENB  VDDA}
     24 {pmos 0.5  0.4  SEL  SELB VDDA}
 }
@@ -127,9 +127,9 @@ set nmos_row {
     9  {nmos 2    0.5  XN   M    TN}
     10 {nmos 2.02 0.5  XB   O    TN}
     11 {nmos 2    0.5  GND  GND  GND}
-    12 {nmos 2    0.45 SELB TN   TT}
-    13 {nmos 1.5  0.5  IB   Z    S}
-    14 {nmos 1    0.45 Z    OUT  GND  flip}
+    12 {nmos 1.5  0.5  IB   Z    S}
+    13 {nmos 1    0.45 Z    OUT  GND  flip}
+    14 {nmos 2    0.45 SELB TN   TT}
     15 {nmos 2    0.5  IB   TT   S}
     16 {nmos 2    0.5  IB   TT   S}
     17 {nmos 2    0.5  IB   TT   S}
@@ -279,8 +279,8 @@ proc device {row slot d} {
         if {[lsearch $rails $net] >= 0} {
             rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] [expr {$near + $side * 0.15}]
         } else {
-            set via [expr {$base - $side * 1.0}]
-            set end [expr {$base - $side * 1.8}]
+            set via [expr {$base - $side * 0.45}]
+            set end [expr {$base - $side * 1.05}]
             rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] $end
             rect via1 [expr {$column - 0.13}] $via [expr {$column + 0.13}] $end
             to_track $column_channel $net $column $via
@@ -397,7 +397,7 @@ set body {
     # Straps, each beside the devices it joins. XB and VR pass left of the
     # block, clear of the pairs, and N1 right of the drops of CXBB.
     set out_x [expr {[slot_x pmos 11] - 0.05}]
-    set vn_x [expr {[slot_x pmos 15] + 1.6}]
+    set vn_x [expr {[slot_x pmos 16] + 1.6}]
     foreach {net x list} [list \
         XB   -3.5 {upper lower} \
         VR   -2.0 {upper middle lower} \

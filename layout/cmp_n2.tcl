@@ -11,7 +11,13 @@ load cmp_n2
 tech unlock *
 snap internal
 
+# The drawing runs twice. The first pass only collects the x span of every
+# track, from which the tracks are packed into as few levels as possible,
+# and the second pass draws.
+set dry 1
+
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
@@ -44,6 +50,7 @@ proc stack {x1 y1 x2 y2 from to} {
 set generated {}
 proc generate {key generator args} {
     global generated
+    if {$::dry} {return $key}
     if {![dict exists $generated $key]} {
         set name g[dict size $generated]
         box values 0 0 0 0
@@ -56,6 +63,7 @@ proc generate {key generator args} {
 }
 
 proc place {def x y {orientation 0}} {
+    if {$::dry} return
     box values 0 0 0 0
     getcell $def $orientation child 0 0 parent ${x}um ${y}um
     select clear
@@ -63,76 +71,74 @@ proc place {def x y {orientation 0}} {
 
 # Floorplan
 #
-# As in cmp_ad, the NMOS row is turned over, so that the diffusion columns
-# of both rows meet in the middle channel and O, M and Z stay short. The
-# rows are offset by half a pitch, so that no column of one row lines up
-# with a column of the other.
+# The mirror sits over the two input pairs, and the offset switch in the
+# middle of the pair array, so that O stays within 25 um. The middle
+# channel only takes the tracks that overlap there, because every PMOS
+# drain on O or M crosses it. The second-stage PMOS on O is turned over, so
+# that its gate meets O in the middle channel and O needs no strap. Each
+# divider has its tap right under the gates it drives.
 
-set pitch 3.6
+set pitch 3.0
 set track_pitch 1.2
-# O and M have only quiet neighbours. The lower channel also takes the
-# dividers' and the delay resistor's ends, below the gate nets, so that a
-# resistor riser from below never crosses a gate drop from above.
-set channels {
-    upper  {O EN M SEL Z ENB VR XB N2}
-    middle {O IB M TT TP TN S OFF OUT Z ENB SELB VR VP VN}
-    lower  {XP XB XN SEL SELB IB D EN Z OUT VR VP VN N2 ACP ACN}
+
+# Tracks in the order they take a level, from the row side of the channel.
+# In the middle channel "near" counts from the NMOS row and "far" from the
+# PMOS row.
+set order {
+    upper  {near {M Z EN SEL ENB VR XB N2} far {}}
+    middle {near {O TP TN OFF TT S IB SELB ENB VP VR VN} far {M Z OUT}}
+    lower  {near {XP XN XB D SEL OUT VN VP VR SELB IB EN N2 ACP ACN} far {}}
 }
 
-# Middle tracks from y = 0 up, then the rows and the outer channels
-set middle_top [expr {([llength [dict get $channels middle]] - 1) * $track_pitch}]
-set nmos_ring_top -1.0
-set nmos_base [expr {$nmos_ring_top - 2.6}]
-set pmos_ring_bottom [expr {$middle_top + 1.4}]
-set pmos_base [expr {$pmos_ring_bottom + 3.0}]
-
-# Devices by slot: type, width, length, gate, left and right column.
+# Devices by slot: type, width, length, gate, left and right column, and
+# "flip" for a device turned over in its row.
 # Each matched pair is split into two units in the order A B B A, with a
 # dummy at each end of the array that has all its terminals on the rail.
-# The two input pairs share one array, with the offset switch between
-# them to keep O short. The reference units are 2.02 um (4.04 um against
-# 4.03 um), because 2.015 um puts the device's edges off the grid. The 6 um
-# tail is two 3 um units, so that no device is wider than the enable switch
-# and the NMOS row keeps its height.
+# The reference units are 2.02 um (4.04 um against 4.03 um), because
+# 2.015 um puts the device's edges off the grid. The 6 um tail and the 4 um
+# enable switch are 2 um units, so that the NMOS row is only as tall as
+# the pairs and their gates reach the lower channel in 2.6 um.
 set pmos_row {
-    0  {pmos 2    0.5  VDDA VDDA VDDA}
-    1  {pmos 2    0.5  M    M    VDDA}
-    2  {pmos 2    0.5  M    O    VDDA}
-    3  {pmos 2    0.5  M    O    VDDA}
-    4  {pmos 2    0.5  M    M    VDDA}
-    5  {pmos 2    0.5  VDDA VDDA VDDA}
-    6  {pmos 4    0.5  O    Z    VDDA}
-    7  {pmos 2    0.4  Z    OUT  VDDA}
-    8  {pmos 0.5  0.4  EN   Z    VDDA}
-    9  {pmos 0.5  0.4  EN   ENB  VDDA}
-    10 {pmos 0.5  0.4  SEL  SELB VDDA}
-    11 {pmos 2    0.4  ENB  VR   VDDA}
-    12 {pmos 2    0.4  ENB  VP   VDDA}
-    13 {pmos 2    0.4  ENB  VN   VDDA}
+    0  {pmos 2    0.4  ENB  VR   VDDA}
+    1  {pmos 2    0.4  ENB  VP   VDDA}
+    4  {pmos 2    0.5  VDDA VDDA VDDA}
+    5  {pmos 2    0.5  M    M    VDDA}
+    6  {pmos 2    0.5  M    O    VDDA}
+    7  {pmos 2    0.5  M    O    VDDA}
+    8  {pmos 2    0.5  M    M    VDDA}
+    9  {pmos 2    0.5  VDDA VDDA VDDA}
+    10 {pmos 4    0.5  O    VDDA Z    flip}
+    11 {pmos 2    0.4  Z    OUT  VDDA}
+    12 {pmos 0.5  0.4  EN   Z    VDDA}
+    16 {pmos 2    0.4  ENB  VN   VDDA}
+    22 {pmos 0.5  0.4  EN   ENB  VDDA}
+    24 {pmos 0.5  0.4  SEL  SELB VDDA}
 }
 set nmos_row {
-    0  {nmos 2    0.5  GND  GND  GND}
-    1  {nmos 2    0.5  XP   M    TP}
+    0  {nmos 2    0.45 SEL  TT   TP}
+    1  {nmos 2    0.5  GND  GND  GND}
     2  {nmos 2.02 0.5  XB   O    TP}
-    3  {nmos 2.02 0.5  XB   O    TP}
+    3  {nmos 2    0.5  XP   M    TP}
     4  {nmos 2    0.5  XP   M    TP}
-    5  {nmos 1    0.45 D    O    OFF}
-    6  {nmos 2    0.5  XN   M    TN}
+    5  {nmos 2.02 0.5  XB   O    TP}
+    6  {nmos 1    0.45 D    O    OFF}
     7  {nmos 2.02 0.5  XB   O    TN}
-    8  {nmos 2.02 0.5  XB   O    TN}
+    8  {nmos 2    0.5  XN   M    TN}
     9  {nmos 2    0.5  XN   M    TN}
-    10 {nmos 2    0.5  GND  GND  GND}
-    11 {nmos 1.5  0.5  IB   Z    S}
-    12 {nmos 1    0.45 Z    OUT  GND}
-    13 {nmos 2    0.45 SEL  TP   TT}
+    10 {nmos 2.02 0.5  XB   O    TN}
+    11 {nmos 2    0.5  GND  GND  GND}
+    12 {nmos 1.5  0.5  IB   Z    S}
+    13 {nmos 1    0.45 Z    OUT  GND  flip}
     14 {nmos 2    0.45 SELB TN   TT}
-    15 {nmos 3    0.5  IB   TT   S}
-    16 {nmos 3    0.5  IB   TT   S}
-    17 {nmos 0.5  0.5  IB   IB   S}
-    18 {nmos 1    0.5  IB   OFF  S}
-    19 {nmos 4    0.45 EN   S    GND}
-    20 {nmos 0.5  0.45 EN   ENB  GND}
-    21 {nmos 0.5  0.45 SEL  SELB GND}
+    15 {nmos 2    0.5  IB   TT   S}
+    16 {nmos 2    0.5  IB   TT   S}
+    17 {nmos 2    0.5  IB   TT   S}
+    18 {nmos 0.5  0.5  IB   IB   S}
+    19 {nmos 1    0.5  IB   OFF  S}
+    20 {nmos 2    0.45 EN   S    GND}
+    21 {nmos 2    0.45 EN   S    GND}
+    22 {nmos 0.5  0.45 EN   ENB  GND}
+    23 {nmos 0.5  0.45 SEL  SELB GND}
 }
 set rails {GND VDDA}
 
@@ -147,17 +153,18 @@ proc widest {row} {
     return $most
 }
 
-set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 2.6}]
-set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 2.6}]
+set levels {}
+set level_count {upper 1 middle 1 lower 1}
 
 proc track_y {channel net} {
-    global channels track_pitch middle_top pmos_ring_top nmos_ring_bottom
-    set index [lsearch [dict get $channels $channel] $net]
-    if {$index < 0} {error "no track for $net in the $channel channel"}
+    global levels level_count track_pitch pmos_ring_top nmos_ring_bottom
+    if {$::dry} {return 0}
+    if {![dict exists $levels $channel $net]} {error "no track for $net in the $channel channel"}
+    set index [dict get $levels $channel $net]
     switch $channel {
         middle {return [expr {$index * $track_pitch}]}
-        upper {return [expr {$pmos_ring_top + 1.5 + $index * $track_pitch}]}
-        lower {return [expr {$nmos_ring_bottom - 1.5 - $index * $track_pitch}]}
+        upper {return [expr {$pmos_ring_top + 1.1 + $index * $track_pitch}]}
+        lower {return [expr {$nmos_ring_bottom - 1.1 - $index * $track_pitch}]}
     }
 }
 
@@ -169,33 +176,98 @@ proc reach {channel net x} {
     dict lappend reach "$channel $net" $x
 }
 
+proc span {channel net} {
+    global reach
+    set xs [dict get $reach "$channel $net"]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.7}] [expr {[tcl::mathfunc::max {*}$xs] + 0.7}]]
+}
+
+# Tracks are packed into the fewest levels for which every net finds
+# room: "far" nets from the top level down first, then "near" nets from
+# level 0 up. A track keeps 0.4 um from any other on its level.
+proc clear_at {taken index a b} {
+    foreach {level x1 x2} $taken {
+        if {$level == $index && $a < $x2 + 0.4 && $b > $x1 - 0.4} {return 0}
+    }
+    return 1
+}
+
+proc pack_channel {channel groups count} {
+    global reach
+    set taken {}
+    set result {}
+    foreach side {far near} {
+        foreach net [dict get $groups $side] {
+            if {![dict exists $reach "$channel $net"]} continue
+            lassign [span $channel $net] a b
+            set found -1
+            for {set k 0} {$k < $count} {incr k} {
+                set index [expr {$side eq "near" ? $k : $count - 1 - $k}]
+                if {[clear_at $taken $index $a $b]} {set found $index; break}
+            }
+            if {$found < 0} {return {}}
+            lappend taken $found $a $b
+            dict set result $net $found
+        }
+    }
+    return $result
+}
+
+proc pack {} {
+    global order reach levels level_count
+    set levels {}
+    set level_count {}
+    dict for {channel groups} $order {
+        foreach key [dict keys $reach "$channel *"] {
+            set net [lindex $key 1]
+            if {[lsearch [concat {*}[dict values $groups]] $net] < 0} {
+                error "$net has no place in the order of the $channel channel"
+            }
+        }
+        for {set count 1} {1} {incr count} {
+            set result [pack_channel $channel $groups $count]
+            if {[dict size $result] > 0} break
+        }
+        dict set levels $channel $result
+        dict set level_count $channel $count
+    }
+}
+
 # Metal2 from y to the track of a net, with its via
 proc to_track {channel net x y} {
+    reach $channel $net $x
     set track [track_y $channel $net]
     rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track
     rect metal2 [expr {$x - 0.13}] [expr {$track - 0.2}] [expr {$x + 0.13}] [expr {$track + 0.2}]
     rect via2 [expr {$x - 0.13}] [expr {$track - 0.2}] [expr {$x + 0.13}] [expr {$track + 0.2}]
-    reach $channel $net $x
 }
 
-# Rows
-
-# One device. "side" is 1 for the PMOS row (gate up, columns down) and -1
-# for the NMOS row, which is turned over. A column leaves through Metal1 to
-# a via 1 um past the channel's end. A gate leaves through Metal1 kept
-# 0.25 um inside the columns, whose contacts widen on narrow devices.
+# One device. "side" is 1 where the gate points up and the columns down,
+# and -1 the other way. A PMOS has its gate up and an NMOS down unless it
+# is turned over. A column leaves through Metal1 to a via 1 um past the
+# channel's end. A gate leaves through Metal1 kept 0.25 um inside the
+# columns, whose contacts widen on narrow devices.
 proc device {row slot d} {
     global pmos_base nmos_base pmos_ring_bottom pmos_ring_top nmos_ring_top nmos_ring_bottom rails
-    lassign $d type w l gate left right
+    lassign $d type w l gate left right flip
+    set flipped [expr {$flip eq "flip"}]
     set x [slot_x $row $slot]
-    if {$row eq "pmos"} {
+    if {$row eq "pmos" && !$flipped} {
         set side 1; set base $pmos_base; set orientation 0
         set near $pmos_ring_bottom; set far $pmos_ring_top
-        set gate_channel upper
-    } else {
+        set gate_channel upper; set column_channel middle
+    } elseif {$row eq "pmos"} {
+        set side -1; set base [expr {$pmos_base + $w}]; set orientation 180
+        set near $pmos_ring_top; set far $pmos_ring_bottom
+        set gate_channel middle; set column_channel upper
+    } elseif {!$flipped} {
         set side -1; set base $nmos_base; set orientation 180
         set near $nmos_ring_top; set far $nmos_ring_bottom
-        set gate_channel lower
+        set gate_channel lower; set column_channel middle
+    } else {
+        set side 1; set base [expr {$nmos_base - $w}]; set orientation 0
+        set near $nmos_ring_bottom; set far $nmos_ring_top
+        set gate_channel middle; set column_channel lower
     }
     set def [generate "$type $w $l" sg13g2::sg13_hv_$type w $w nf 1 l $l \
         guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
@@ -207,11 +279,11 @@ proc device {row slot d} {
         if {[lsearch $rails $net] >= 0} {
             rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] [expr {$near + $side * 0.15}]
         } else {
-            set via [expr {$base - $side * 1.0}]
-            set end [expr {$base - $side * 1.8}]
+            set via [expr {$base - $side * 0.45}]
+            set end [expr {$base - $side * 1.05}]
             rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] $end
             rect via1 [expr {$column - 0.13}] $via [expr {$column + 0.13}] $end
-            to_track middle $net $column $via
+            to_track $column_channel $net $column $via
         }
     }
 
@@ -246,59 +318,27 @@ proc ring {x1 y1 x2 y2 net} {
     }
 }
 
-foreach {slot d} $pmos_row {device pmos $slot $d}
-foreach {slot d} $nmos_row {device nmos $slot $d}
-
-set pmos_left [expr {[slot_x pmos 0] - 2.6}]
-ring $pmos_left $pmos_ring_bottom [expr {[slot_x pmos 13] + 2.6}] $pmos_ring_top VDDA
-set nmos_left [expr {[slot_x nmos 0] - 2.6}]
-set nmos_right [expr {[slot_x nmos 21] + 2.6}]
-ring $nmos_left $nmos_ring_bottom $nmos_right $nmos_ring_top GND
-
-# Straps between channels. Those of O, M, Z and OUT sit beside their
-# devices, because every 20 fF on O adds about 1.2 ns to the turn-off at
-# ss_cold (0.4 ns on Z), and the others right of the PMOS ring.
+# Metal4 strap between the tracks of a net in several channels
 proc strap {net x list} {
     set ys {}
     foreach channel $list {
+        reach $channel $net [expr {$x + 0.25}]
         set y [track_y $channel $net]
         lappend ys $y
         rect via3 $x [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
-        reach $channel $net [expr {$x + 0.25}]
     }
     rect metal4 $x [expr {min([tcl::mathfunc::min {*}$ys]) - 0.2}] \
         [expr {$x + 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
-strap M 19.6 {upper middle}
-strap O 21.0 {upper middle}
-strap OUT 36.0 {middle lower}
-strap Z 46.2 {upper middle lower}
-set x 64.0
-foreach {net list} {
-    IB   {middle lower}
-    SEL  {upper lower}
-    EN   {upper lower}
-    ENB  {upper middle}
-    SELB {middle lower}
-    VR   {upper middle lower}
-    VP   {middle lower}
-    VN   {middle lower}
-    XB   {upper lower}
-    N2   {upper lower}
-} {
-    strap $net $x $list
-    set x [expr {$x + 1.6}]
-}
-
 # Metal4 from y down or up to a track, with its via
 proc m4_to_track {channel net x1 x2 y} {
+    reach $channel $net $x1
+    reach $channel $net $x2
     set track [track_y $channel $net]
     rect metal4 $x1 $y $x2 [expr {$track - 0.2}]
     rect metal4 $x1 [expr {$track - 0.2}] $x2 [expr {$track + 0.2}]
     rect via3 $x1 [expr {$track - 0.2}] $x2 [expr {$track + 0.2}]
-    reach $channel $net $x1
-    reach $channel $net $x2
 }
 
 # Capacitors: the bottom plate (Metal5) leaves through a tab on the side
@@ -319,27 +359,8 @@ proc capacitor {size x y facing channel top bottom} {
     m4_to_track $channel $top $side [expr {$side + 1.2}] [expr {$y + $facing * 2.0}]
 }
 
-# CXBT (VR over XB) and CXBB (XB over N2) above the upper channel
-set top_track [track_y upper [lindex [dict get $channels upper] end]]
-capacitor 18.3 12.0 [expr {$top_track + 12.75}] -1 upper VR XB
-capacitor 18.3 40.0 [expr {$top_track + 12.75}] -1 upper XB N2
-
-# Dividers and delay resistor below the lower channel, one straight leg a
-# row, since the generator's bent form fails Rhi.a and Rhi.f at its foot.
-# A divider is four 50 um legs in series, two from its top (VR, VP, VN)
-# to its tap (XB, XP, XN) and two on to its input (N2, ACP, ACN). Legs
-# are joined by Metal2 at alternate ends, so all three ends of a divider
-# are on its left. The three dividers are shifted 6 um from each other,
-# so that each end rises in Metal4 at an x of its own, clear of the
-# stacks of the dividers above. The reference divider goes last, since
-# its tap is held by 1 pF while XP and XN are not.
-set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
-set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
-set bottom_track [track_y lower [lindex [dict get $channels lower] end]]
-set first_row [expr {$bottom_track - 2.5}]
-set pad -2.0
-
-# One end's Metal2 tab, its stack to Metal4 and the riser to its track
+# One resistor end: its Metal2 tab, its stack to Metal4 and the riser to
+# its track
 proc rise_end {x y length net} {
     set end [expr {$x + $length}]
     rect metal2 [expr {min($x, $end)}] [expr {$y - 0.18}] [expr {max($x, $end)}] [expr {$y + 0.18}]
@@ -353,67 +374,137 @@ proc join_ends {x y1 y2} {
     rect metal2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.18}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.18}]
 }
 
-set row 0
-foreach {shift top tap input} {6 VP XP ACP 12 VN XN ACN 0 VR XB N2} {
-    set left [expr {$pad + $shift}]
-    set right [expr {$left + 50.56}]
-    set ys {}
-    for {set k 0} {$k < 4} {incr k} {
-        set y [expr {$first_row - ($row + $k) * 2.0}]
-        place $leg [expr {$left + 25.28}] $y 90
-        lappend ys $y
+set body {
+    # Rows and channel heights
+    set middle_top [expr {([dict get $level_count middle] - 1) * $track_pitch}]
+    set nmos_ring_top -0.6
+    set nmos_base [expr {$nmos_ring_top - 2.6}]
+    set pmos_ring_bottom [expr {$middle_top + 1.0}]
+    set pmos_base [expr {$pmos_ring_bottom + 2.6}]
+    set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 2.6}]
+    set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 2.6}]
+
+    foreach {slot d} $pmos_row {device pmos $slot $d}
+    foreach {slot d} $nmos_row {device nmos $slot $d}
+
+    set pmos_left [expr {[slot_x pmos 0] - 2.6}]
+    set pmos_right [expr {[slot_x pmos 24] + 2.6}]
+    ring $pmos_left $pmos_ring_bottom $pmos_right $pmos_ring_top VDDA
+    set nmos_left [expr {[slot_x nmos 0] - 2.6}]
+    set nmos_right [expr {[slot_x nmos 23] + 2.6}]
+    ring $nmos_left $nmos_ring_bottom $nmos_right $nmos_ring_top GND
+
+    # Straps, each beside the devices it joins. N2, XB and VR pass left of
+    # the block, clear of the pairs.
+    set out_x [expr {[slot_x pmos 11] - 0.05}]
+    set vn_x [expr {[slot_x pmos 16] + 1.6}]
+    foreach {net x list} [list \
+        N2   -5.0 {upper lower} \
+        XB   -3.5 {upper lower} \
+        VR   -2.0 {upper middle lower} \
+        VP   [expr {[slot_x pmos 1] + 1.35}] {middle lower} \
+        M    [expr {[slot_x pmos 6] + $pitch / 2.0 - 0.25}] {upper middle} \
+        OUT  $out_x {middle lower} \
+        Z    [expr {[slot_x pmos 12] + 0.2}] {upper middle} \
+        VN   $vn_x {middle lower} \
+        IB   [expr {[slot_x nmos 18] + 0.9}] {middle lower} \
+        EN   [expr {[slot_x nmos 20] + $pitch / 2.0 - 0.25}] {upper lower} \
+        ENB  [expr {[slot_x nmos 22] - 1.0}] {upper middle} \
+        SEL  [expr {[slot_x nmos 22] + $pitch / 2.0 - 0.05}] {upper lower} \
+        SELB [expr {$nmos_right + 0.8}] {middle lower} \
+    ] {
+        strap $net $x $list
     }
-    lassign $ys y0 y1 y2 y3
-    rise_end $left $y0 -2.4 $top
-    join_ends $right $y0 $y1
-    join_ends $left $y1 $y2
-    rise_end $left $y1 -4.0 $tap
-    join_ends $right $y2 $y3
-    rise_end $left $y3 -5.6 $input
-    incr row 4
+
+    # CXBT (VR over XB) and CXBB (XB over N2) above the upper channel
+    set top_track [expr {$pmos_ring_top + 1.1 + ([dict get $level_count upper] - 1) * $track_pitch}]
+    capacitor 18.3 12.0 [expr {$top_track + 12.75}] -1 upper VR XB
+    capacitor 18.3 40.0 [expr {$top_track + 12.75}] -1 upper XB N2
+
+    # Dividers and delay resistor below the lower channel, one straight leg
+    # a row, since the generator's bent form fails Rhi.a and Rhi.f at its
+    # foot. A divider is four 50 um legs in series, two from its top (VR,
+    # VP, VN) to its tap (XB, XP, XN) and two on to its input (N2, ACP,
+    # ACN), joined by Metal2 at alternate ends, so all three ends are on its
+    # left. Each divider's left end is placed so that its tap rises between
+    # the gates it drives, because XP is not held.
+    set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
+    set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
+    set bottom_track [expr {$nmos_ring_bottom - 1.1 - ([dict get $level_count lower] - 1) * $track_pitch}]
+    set first_row [expr {$bottom_track - 2.0}]
+
+    set vp_left [expr {[slot_x nmos 3] + $pitch / 2.0 + 1.9}]
+    set vn_left [expr {[slot_x nmos 8] + $pitch / 2.0 + 1.9}]
+    set row 0
+    foreach {left top tap input} [list $vp_left VP XP ACP $vn_left VN XN ACN 8.0 VR XB N2] {
+        set right [expr {$left + 50.56}]
+        set ys {}
+        for {set k 0} {$k < 4} {incr k} {
+            set y [expr {$first_row - ($row + $k) * 2.0}]
+            place $leg [expr {$left + 25.28}] $y 90
+            lappend ys $y
+        }
+        lassign $ys y0 y1 y2 y3
+        rise_end $left $y0 -5.0 $top
+        join_ends $right $y0 $y1
+        join_ends $left $y1 $y2
+        rise_end $left $y1 -2.2 $tap
+        join_ends $right $y2 $y3
+        rise_end $left $y3 -7.0 $input
+        incr row 4
+    }
+
+    # RD: two 42 um legs, OUT and D at their left ends, right of the OUT
+    # strap
+    set left [expr {$out_x + 5.45}]
+    set y0 [expr {$first_row - $row * 2.0}]
+    set y1 [expr {$y0 - 2.0}]
+    place $short_leg [expr {$left + 21.28}] $y0 90
+    place $short_leg [expr {$left + 21.28}] $y1 90
+    rise_end $left $y0 -2.4 OUT
+    rise_end $left $y1 -4.0 D
+    join_ends [expr {$left + 42.56}] $y0 $y1
+
+    # CD below the resistors: D from its top plate, GND from a tab on the
+    # right side of the NMOS ring, down and under CD
+    set cd_x [expr {$out_x - 8.55}]
+    set cd_y [expr {$y1 - 9.0}]
+    place [generate "cap 8" sg13g2::cap_cmim w 8 l 8] $cd_x $cd_y
+    set tab [expr {$cd_y - 6.6}]
+    rect metal5 [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$cd_y - 4.6}]
+    stack [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$tab + 1.0}] 4 5
+    set y [expr {$nmos_ring_bottom + 1.5}]
+    set gnd_x [expr {$nmos_right + 2.4}]
+    rect metal1 [expr {$nmos_right - 0.45}] [expr {$y - 0.5}] [expr {$gnd_x + 1.6}] [expr {$y + 0.5}]
+    stack $gnd_x [expr {$y - 0.5}] [expr {$gnd_x + 1.6}] [expr {$y + 0.5}] 1 4
+    rect metal4 $gnd_x [expr {$tab - 1.0}] [expr {$gnd_x + 1.6}] [expr {$y + 0.5}]
+    rect metal4 [expr {$cd_x - 0.5}] [expr {$tab - 1.0}] [expr {$gnd_x + 1.6}] $tab
+    set side [expr {$cd_x + 6.5}]
+    rect metal6 [expr {$cd_x + 3.0}] [expr {$cd_y - 2.5}] [expr {$side + 3.0}] [expr {$cd_y + 2.5}]
+    stack $side [expr {$cd_y - 2.0}] [expr {$side + 2.5}] [expr {$cd_y + 2.0}] 4 6
+    m4_to_track lower D $side [expr {$side + 1.2}] [expr {$cd_y + 2.0}]
 }
 
-# RD: two 42 um legs, OUT and D at their left ends, right of the stacks of
-# the VN divider
-set left [expr {$pad + 18.0}]
-set y0 [expr {$first_row - $row * 2.0}]
-set y1 [expr {$y0 - 2.0}]
-place $short_leg [expr {$left + 21.28}] $y0 90
-place $short_leg [expr {$left + 21.28}] $y1 90
-rise_end $left $y0 -2.4 OUT
-rise_end $left $y1 -4.0 D
-join_ends [expr {$left + 42.56}] $y0 $y1
+eval $body
+pack
+puts "cmp_n2 track levels: $level_count"
+dict for {channel nets} $levels {puts "  $channel: $nets"}
 
-# CD below the resistors: D from its top plate, GND from a tab on the
-# right side of the NMOS ring, down past the straps and under CD
-set cd_x [expr {[slot_x nmos 7] + 1.8}]
-set cd_y [expr {$y1 - 9.0}]
-place [generate "cap 8" sg13g2::cap_cmim w 8 l 8] $cd_x $cd_y
-set tab [expr {$cd_y - 6.6}]
-rect metal5 [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$cd_y - 4.6}]
-stack [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$tab + 1.0}] 4 5
-set y [expr {$nmos_ring_bottom + 1.5}]
-rect metal1 [expr {$nmos_right - 0.45}] [expr {$y - 0.5}] [expr {$nmos_right + 2.2}] [expr {$y + 0.5}]
-stack [expr {$nmos_right + 0.6}] [expr {$y - 0.5}] [expr {$nmos_right + 2.2}] [expr {$y + 0.5}] 1 4
-rect metal4 [expr {$nmos_right + 0.6}] [expr {$tab - 1.0}] [expr {$nmos_right + 2.2}] [expr {$y + 0.5}]
-rect metal4 [expr {$cd_x - 0.5}] [expr {$tab - 1.0}] [expr {$nmos_right + 2.2}] $tab
-set side [expr {$cd_x + 6.5}]
-rect metal6 [expr {$cd_x + 3.0}] [expr {$cd_y - 2.5}] [expr {$side + 3.0}] [expr {$cd_y + 2.5}]
-stack $side [expr {$cd_y - 2.0}] [expr {$side + 2.5}] [expr {$cd_y + 2.0}] 4 6
-m4_to_track lower D $side [expr {$side + 1.2}] [expr {$cd_y + 2.0}]
+set dry 0
+set reach {}
+eval $body
 
 # Tracks
 
 dict for {key xs} $reach {
     lassign $key channel net
     set y [track_y $channel $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.7}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.7}]
+    lassign [span $channel $net] x1 x2
     rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # Ports, in the order of the schematic: rails on a Metal1 tab out of their
-# ring, signals at the left end of a track
+# ring, signals on the last micron of a track
 
 proc port_on {net layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2
@@ -427,10 +518,10 @@ port_on VDDA metal1 [expr {$pmos_left - 1.5}] [expr {$y - 0.5}] [expr {$pmos_lef
 set y [expr {$nmos_ring_top - 1.5}]
 port_on GND metal1 [expr {$nmos_left - 1.5}] [expr {$y - 0.5}] [expr {$nmos_left + 0.45}] [expr {$y + 0.5}] 2
 set index 3
-foreach {net channel} {N2 lower ACP lower ACN lower SEL lower IB lower EN lower OUT middle} {
+foreach {net channel} {N2 lower ACP lower ACN lower SEL lower IB lower EN lower OUT lower} {
     set y [track_y $channel $net]
-    set x [expr {[tcl::mathfunc::min {*}[dict get $reach "$channel $net"]] - 0.7}]
-    port_on $net metal3 [expr {$x - 1.0}] [expr {$y - 0.2}] $x [expr {$y + 0.2}] $index
+    set x [lindex [span $channel $net] 1]
+    port_on $net metal3 [expr {$x - 1.0}] [expr {$y - 0.15}] $x [expr {$y + 0.15}] $index
     incr index
 }
 
