@@ -293,9 +293,9 @@ proc device {row slot d} {
     if {[lsearch $rails $gate] >= 0} {
         rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$far - $side * 0.15}]
     } else {
-        rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$top + $side * 1.7}]
-        rect via1 [expr {$x0 + 0.03}] [expr {$top + $side * 0.8}] [expr {$x1 - 0.03}] [expr {$top + $side * 1.6}]
-        to_track $gate_channel $gate $x [expr {$top + $side * 0.8}]
+        rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$top + $side * 1.3}]
+        rect via1 [expr {$x0 + 0.03}] [expr {$top + $side * 0.7}] [expr {$x1 - 0.03}] [expr {$top + $side * 1.2}]
+        to_track $gate_channel $gate $x [expr {$top + $side * 0.7}]
     }
 }
 
