@@ -163,8 +163,8 @@ proc track_y {channel net} {
     set index [dict get $levels $channel $net]
     switch $channel {
         middle {return [expr {$index * $track_pitch}]}
-        upper {return [expr {$pmos_ring_top + 0.8 + $index * $track_pitch}]}
-        lower {return [expr {$nmos_ring_bottom - 0.8 - $index * $track_pitch}]}
+        upper {return [expr {$pmos_ring_top + 0.4 + $index * $track_pitch}]}
+        lower {return [expr {$nmos_ring_bottom - 0.4 - $index * $track_pitch}]}
     }
 }
 
@@ -377,12 +377,12 @@ proc join_ends {x y1 y2} {
 set body {
     # Rows and channel heights
     set middle_top [expr {([dict get $level_count middle] - 1) * $track_pitch}]
-    set nmos_ring_top -0.4
-    set nmos_base [expr {$nmos_ring_top - 2.6}]
-    set pmos_ring_bottom [expr {$middle_top + 0.8}]
-    set pmos_base [expr {$pmos_ring_bottom + 2.6}]
-    set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 2.2}]
-    set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 2.2}]
+    set nmos_ring_top -0.2
+    set nmos_base [expr {$nmos_ring_top - 2.0}]
+    set pmos_ring_bottom [expr {$middle_top + 0.6}]
+    set pmos_base [expr {$pmos_ring_bottom + 2.0}]
+    set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 2.0}]
+    set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 2.0}]
 
     foreach {slot d} $pmos_row {device pmos $slot $d}
     foreach {slot d} $nmos_row {device nmos $slot $d}
@@ -417,7 +417,7 @@ set body {
     }
 
     # CXBT (VR over XB) and CXBB (XB over N1) above the upper channel
-    set top_track [expr {$pmos_ring_top + 0.8 + ([dict get $level_count upper] - 1) * $track_pitch}]
+    set top_track [expr {$pmos_ring_top + 0.4 + ([dict get $level_count upper] - 1) * $track_pitch}]
     capacitor 20 12.0 [expr {$top_track + 13.6}] -1 upper VR XB
     capacitor 16.3 40.0 [expr {$top_track + 11.75}] -1 upper XB N1
 
@@ -430,7 +430,7 @@ set body {
     # XP costs some 0.1 ns a femtofarad at ss_cold.
     set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
     set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
-    set bottom_track [expr {$nmos_ring_bottom - 0.8 - ([dict get $level_count lower] - 1) * $track_pitch}]
+    set bottom_track [expr {$nmos_ring_bottom - 0.4 - ([dict get $level_count lower] - 1) * $track_pitch}]
     set first_row [expr {$bottom_track - 2.0}]
 
     set vp_left [expr {[slot_x nmos 3] + $pitch / 2.0 + 1.9}]
