@@ -293,9 +293,9 @@ proc device {row slot d} {
     if {[lsearch $rails $gate] >= 0} {
         rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$far - $side * 0.15}]
     } else {
-        rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$top + $side * 1.3}]
-        rect via1 [expr {$x0 + 0.03}] [expr {$top + $side * 0.7}] [expr {$x1 - 0.03}] [expr {$top + $side * 1.2}]
-        to_track $gate_channel $gate $x [expr {$top + $side * 0.7}]
+        rect metal1 $x0 [expr {$top + $side * 0.045}] $x1 [expr {$top + $side * 1.1}]
+        rect via1 [expr {$x0 + 0.03}] [expr {$top + $side * 0.6}] [expr {$x1 - 0.03}] [expr {$top + $side * 1.0}]
+        to_track $gate_channel $gate $x [expr {$top + $side * 0.6}]
     }
 }
 
@@ -378,11 +378,11 @@ set body {
     # Rows and channel heights
     set middle_top [expr {([dict get $level_count middle] - 1) * $track_pitch}]
     set nmos_ring_top -0.2
-    set nmos_base [expr {$nmos_ring_top - 2.0}]
+    set nmos_base [expr {$nmos_ring_top - 1.8}]
     set pmos_ring_bottom [expr {$middle_top + 0.6}]
-    set pmos_base [expr {$pmos_ring_bottom + 2.0}]
-    set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 2.0}]
-    set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 2.0}]
+    set pmos_base [expr {$pmos_ring_bottom + 1.8}]
+    set pmos_ring_top [expr {$pmos_base + [widest $pmos_row] + 1.8}]
+    set nmos_ring_bottom [expr {$nmos_base - [widest $nmos_row] - 1.8}]
 
     foreach {slot d} $pmos_row {device pmos $slot $d}
     foreach {slot d} $nmos_row {device nmos $slot $d}
@@ -431,7 +431,7 @@ set body {
     set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
     set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
     set bottom_track [expr {$nmos_ring_bottom - 0.4 - ([dict get $level_count lower] - 1) * $track_pitch}]
-    set first_row [expr {$bottom_track - 2.0}]
+    set first_row [expr {$bottom_track - 1.6}]
 
     set vp_left [expr {[slot_x nmos 3] + $pitch / 2.0 + 1.9}]
     set vn_left [expr {[slot_x nmos 8] + $pitch / 2.0 + 1.9}]
