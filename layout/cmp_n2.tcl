@@ -322,13 +322,13 @@ proc ring {x1 y1 x2 y2 net} {
 proc strap {net x list} {
     set ys {}
     foreach channel $list {
-        reach $channel $net [expr {$x + 0.25}]
+        reach $channel $net [expr {$x + 0.18}]
         set y [track_y $channel $net]
         lappend ys $y
-        rect via3 $x [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+        rect via3 $x [expr {$y - 0.2}] [expr {$x + 0.36}] [expr {$y + 0.2}]
     }
     rect metal4 $x [expr {min([tcl::mathfunc::min {*}$ys]) - 0.2}] \
-        [expr {$x + 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        [expr {$x + 0.36}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # Metal4 from y down or up to a track, with its via
@@ -366,7 +366,7 @@ proc rise_end {x y length net} {
     rect metal2 [expr {min($x, $end)}] [expr {$y - 0.18}] [expr {max($x, $end)}] [expr {$y + 0.18}]
     set inner [expr {$end - ($length > 0 ? 1.6 : -1.6)}]
     stack $inner [expr {$y - 0.3}] $end [expr {$y + 0.3}] 2 4
-    set outer [expr {$end - ($length > 0 ? 0.6 : -0.6)}]
+    set outer [expr {$end - ($length > 0 ? 0.4 : -0.4)}]
     m4_to_track lower $net [expr {min($outer, $end)}] [expr {max($outer, $end)}] [expr {$y + 0.3}]
 }
 
@@ -409,7 +409,7 @@ set body {
         VN   $vn_x {middle lower} \
         IB   [expr {[slot_x nmos 18] + 0.9}] {middle lower} \
         EN   [expr {[slot_x nmos 20] + $pitch / 2.0 - 0.25}] {upper lower} \
-        ENB  [expr {[slot_x nmos 22] - 1.0}] {upper middle} \
+        ENB  [expr {[slot_x nmos 22] - 1.3}] {upper middle} \
         SEL  [expr {[slot_x nmos 22] + $pitch / 2.0 - 0.05}] {upper lower} \
         SELB [expr {$nmos_right + 0.8}] {middle lower} \
     ] {
@@ -500,7 +500,7 @@ dict for {key xs} $reach {
     lassign $key channel net
     set y [track_y $channel $net]
     lassign [span $channel $net] x1 x2
-    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
 # Ports, in the order of the schematic: rails on a Metal1 tab out of their
@@ -521,7 +521,7 @@ set index 3
 foreach {net channel} {N2 lower ACP lower ACN lower SEL lower IB lower EN lower OUT lower} {
     set y [track_y $channel $net]
     set x [lindex [span $channel $net] 1]
-    port_on $net metal3 [expr {$x - 1.0}] [expr {$y - 0.15}] $x [expr {$y + 0.15}] $index
+    port_on $net metal3 [expr {$x - 1.0}] [expr {$y - 0.1}] $x [expr {$y + 0.1}] $index
     incr index
 }
 
