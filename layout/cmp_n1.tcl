@@ -71,12 +71,13 @@ proc place {def x y {orientation 0}} {
 
 # Floorplan
 #
-# The mirror sits over the two input pairs, and the offset switch in the
-# middle of the pair array, so that O stays within 25 um. The middle
-# channel only takes the tracks that overlap there, because every PMOS
-# drain on O or M crosses it. The second-stage PMOS on O is turned over, so
-# that its gate meets O in the middle channel and O needs no strap. Each
-# divider has its tap right under the gates it drives.
+# The mirror sits over the two input pairs, with the offset switch in the
+# middle of the pair array, so that O stays within the array. The sensing
+# units sit inside each pair, since a femtofarad on XP costs more than one
+# on O. The middle channel is kept to five levels, because every
+# PMOS drain on O or M crosses it. The second-stage PMOS on O is turned
+# over, so that its gate meets O in the middle channel and O needs no
+# strap. Each divider has its tap right under the gates it drives.
 
 set pitch 3.0
 set track_pitch 1.2
@@ -97,7 +98,7 @@ set order {
 # The reference units are 2.02 um (4.04 um against 4.03 um), because
 # 2.015 um puts the device's edges off the grid. The 6 um tail and the 4 um
 # enable switch are 2 um units, so that the NMOS row is only as tall as
-# the pairs and their gates reach the lower channel in 2.6 um.
+# the pairs.
 set pmos_row {
     0  {pmos 2    0.4  ENB  VR   VDDA}
     1  {pmos 2    0.4  ENB  VP   VDDA}
@@ -244,7 +245,7 @@ proc to_track {channel net x y} {
 
 # One device. "side" is 1 where the gate points up and the columns down,
 # and -1 the other way. A PMOS has its gate up and an NMOS down unless it
-# is turned over. A column leaves through Metal1 to a via 1 um past the
+# is turned over. A column leaves through Metal1 to a via just past the
 # channel's end. A gate leaves through Metal1 kept 0.25 um inside the
 # columns, whose contacts widen on narrow devices.
 proc device {row slot d} {
