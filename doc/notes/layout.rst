@@ -181,55 +181,79 @@ signoff/cmp_ad.toml`` reports the fault as caught by ``lvs:cmp_ad``.
 cmp_n1
 ------
 
-cmp_n1 is laid out like cmp_ad, one PMOS row over one turned-over NMOS row
-around a middle channel. All PMOS sit in one n-well ring on VDDA. The PMOS
-mirror (4 um each, as 2 by 2 um) is placed A B B A with a dummy at each end.
-The two input pairs share one NMOS array with a dummy at each end, each pair
-in the order A B B A, and the offset switch between them. The reference
-devices are 2 by 2.02 um (4.04 um against the schematic's 4.03 um), because
-2.015 um puts the device's edges off the grid. The sign-off LVS takes the
-0.25% as a match. The 6 um tail is two 3 um units side by side, so that no
-NMOS is wider than the 4 um enable switch and the row keeps its height. The
-offset sink (1 by 0.5 um) sits next to the bias diode it mirrors.
+cmp_n1 is laid out like cmp_ad, one PMOS row over one turned-over NMOS row,
+with a channel between them and one outside each row. The placement is
+built around the high-impedance nets of the first stage (O, M, Z, XP, XN,
+XB, D and OFF), which set the turn-off. It is the third floorplan tried for
+this block (see Floorplans of cmp_n1 below).
+
+The two input pairs share one NMOS array with a dummy at each end. Each pair
+is placed A B B A with its two sensing units in the middle, and the offset
+switch sits between the two pairs. The PMOS mirror (4 um each, as 2 by 2 um)
+is placed A B B A with a dummy at each end, right above the array, so that
+its two O drains are over the middle of it. All PMOS sit in one n-well ring
+on VDDA. The reference devices are 2 by 2.02 um (4.04 um against the
+schematic's 4.03 um), because 2.015 um puts the device's edges off the grid.
+The sign-off LVS takes the 0.25% as a match.
+
+We put the sensing units inside each pair because a femtofarad on XP costs
+about twice as much as one on O. The two XP gates are then one pitch apart,
+and O spans the array. The second stage sits next to the mirror. Its 4 um
+PMOS, whose gate is O, is turned over in its row, so that the gate faces
+the middle channel and O needs no strap. The inverter NMOS is turned over
+as well, so that its gate meets Z in the middle channel beside the Z sink.
+Every NMOS is drawn in units of at most 2.02 um (the 6 um tail as three
+2 um units, the 4 um enable switch as two), so that the NMOS row is only as
+tall as the pairs. The enable and select PMOS sit above the NMOS that share
+their outputs, at the right end of the block. The device pitch is 3.0 um.
+
+Each track runs only as far as the devices it joins, and the script packs
+the tracks of a channel into as few levels as fit. A level holds several
+nets wherever their spans are 0.4 um apart or more. O takes the level next
+to the NMOS row, where five of its eight connections are, and M, Z and OUT
+share the level next to the PMOS row. Each channel has five levels (1.2 um
+pitch), against 9, 15 and 16 tracks in the second floorplan. Tracks are
+0.2 um wide, straps 0.36 um and resistor risers 0.4 um, and the outer edge
+of each ring is 1.8 um from the devices.
 
 The three dividers and the delay resistor are straight legs under the lower
-channel, one leg a row: five 50 um legs in series for each divider (two from
-its top to its tap, three on to its input) and two 42 um legs for the delay
-resistor, joined by Metal2 at alternate ends. The dividers are shifted 5 um
-from each other, so that each end rises in Metal4 to its track at an x of
-its own. CXBT and CXBB sit above the upper channel and CD under the
-resistors, whose GND comes from a tab on the right side of the NMOS ring.
+channel, one leg a row. Each divider is five 50 um legs in series (two from
+its top to its tap, three on to its input) and the delay resistor two
+42 um legs, joined by Metal2 at alternate ends. The VP and VN dividers are
+placed so that each tap rises in Metal4 between the two gates it drives,
+onto the level next to the NMOS ring. The reference divider lies further
+left, with its top and tap outside the array, since XB is held by 1 pF.
+The straps of XB and VR pass left of the block, and the other straps run
+beside the devices they join. CXBT and CXBB sit above the upper channel and
+CD under the resistors, whose GND comes from a tab on the right side of the
+NMOS ring.
 
-The layout was first drawn from the schematic with an 8 uA tail, a 2 um
-mirror and a 0.3 by 1.8 um offset sink, and has been brought to the
-schematic with the 24 uA tail. The placement, the tracks and the straps are
-unchanged. The block grew by the second tail unit, from 88.3 to 91.9 um
-wide.
+The extraction gives O 8.9 fF, Z 5.5 fF, M 10.9 fF and XP 3.2 fF of wiring,
+against 14.0, 15.8, 17.8 and 6.5 fF in the second floorplan. To see what
+is left, we removed from the extracted netlist every capacitance that
+touches one net and ran ``bench/cmp_n1_toff.sp`` on it by hand, with the
+sign-off tool's ss_cold header.
 
-O is the node that sets the turn-off. The extraction gives O 14.0 fF, Z
-15.8 fF, M 17.8 fF and XP 6.5 fF of wiring, about as before. We added each
-of them to the schematic as a single capacitor to ground and ran
-``bench/cmp_n1_toff.sp`` at ss_cold, where the schematic gives 3.31 ns.
+=========================================  ==========
+Removed from the extracted netlist         t_off_ns
+=========================================  ==========
+nothing                                    4.638
+the wiring of O (8.9 fF)                   4.174
+XP (3.2 fF)                                4.322
+Z (5.5 fF)                                 4.462
+M (10.9 fF)                                4.499
+XB (29.3 fF, held by 1 pF)                 4.499
+every wiring capacitance                   3.473
+=========================================  ==========
 
-====================================  ==========
-Added to the schematic                t_off_ns
-====================================  ==========
-nothing                               3.312
-O 14 fF                               4.130
-Z 15.8 fF                             3.610
-XP 6.5 fF                             3.806
-M 17.8 fF                             3.394
-TP 10.9 fF and TN 9.4 fF              3.329
-all six, OFF 7.3 fF and S 11.7 fF     5.191
-====================================  ==========
-
-With the 24 uA tail, 20 fF on O costs about 1.2 ns at ss_cold instead of
-2 ns. XP still costs 75 ps/fF, because it is the tap of a divider of some
-150 kOhm. The extracted netlist gives 5.71 ns at the same corner, so the
-wiring adds about 2.4 ns, of which O takes a third and XP a fifth. The row,
-``cmp_n1_turn_off``, is now 4.0 ns, a fifth above the schematic's worst
-corner in this bench (3.31 ns at ss_cold), and the drawn block misses it
-(see Results).
+O costs about 52 ps/fF and XP about 100 ps/fF, because XP is the tap of a
+divider of some 150 kOhm. Note that the extracted devices alone already give
+3.47 ns, 0.16 ns above the schematic (3.31 ns), so the row of 4.0 ns leaves
+0.53 ns to the wiring, which adds 1.17 ns. Most of O is now in the devices'
+own columns and their short stubs. Magic's extraction of earlier states of
+cmp_n2 drawn without the middle track of O, without its three PMOS drops or
+without its five NMOS drops gave 1.5, 1.5 and 0.5 fF less in all. The row
+is met at tt and ff_hot and missed at ss_cold (see Results).
 
 =========================  ===========  ==========================================
 Port                       Layer        Where
@@ -237,31 +261,69 @@ Port                       Layer        Where
 VDDA                       Metal1       tab out of the left side of the n-well
                                         ring
 GND                        Metal1       tab out of the left side of the p+ ring
-N1, ACP, ACN, SEL, IB, EN  Metal3       left end of their lower track
-OUT                        Metal3       left end of its middle track
+N1, ACP, ACN, SEL, IB,     Metal3       last micron at the right end of their
+EN, OUT                                 lower track
 =========================  ===========  ==========================================
 
-The block measures 91.9 by 143.9 um.
+The block measures 93.4 by 103.6 um, against 91.9 by 143.9 um in the second
+floorplan.
+
+Floorplans of cmp_n1
+--------------------
+
+Three floorplans were drawn. The first and the second kept three channels
+with one track for every net that enters them. The first had every strap
+right of the PMOS ring and the two pairs apart, and turned off in 7.1 to
+8.9 ns on the extracted netlist of the 8 uA schematic. The second moved the
+straps of O, M, Z and OUT beside their devices, put the offset switch
+between the two pairs and placed the reference divider last. The third is
+the one described above. The figures below are ``cmp_n1_turn_off`` from
+``signoff run signoff/cmp_n1.toml`` on the extracted netlist of the 24 uA
+schematic.
+
+=====================================  ==========  ==========  ==========
+Floorplan                              tt          ss_cold     ff_hot
+=====================================  ==========  ==========  ==========
+Second, straps beside their devices,   4.7836 ns   5.7122 ns   3.9577 ns
+three channels of 9, 15 and 16 tracks
+Third, packed channels, taps under     3.8575 ns   4.6384 ns   3.155 ns
+their gates, O without a strap
+=====================================  ==========  ==========  ==========
+
+The third floorplan was reached in steps, each checked with ``signoff sim
+signoff/cmp_n1.toml toff --corner ss_cold`` after ``signoff extract``. The
+packed channels with the pairs under the mirror, the turned-over PMOS and
+the taps under their gates gave 5.12 ns. The 2 um NMOS units and the
+control PMOS over their NMOS gave 4.99 ns, the sensing units inside each
+pair 4.90 ns, and a 3.0 um pitch 4.83 ns. Shorter column stubs and gate
+exits, rings 1.8 um from the devices, channels 0.4 um from the rings and
+narrower tracks took it to 4.64 ns. A level left free above O took only
+0.13 fF off it and cost each PMOS drain 1.2 um (4.872 against 4.865 ns),
+and a 1.0 um track pitch gave no gain (4.835 against 4.829 ns), so neither
+was kept.
 
 cmp_n2
 ------
 
-cmp_n2 is drawn with the same script structure, floorplan, tracks and
-straps as cmp_n1, and has the same devices apart from its divider and its
-capacitors. Its dividers lift the inputs halfway to VDDA, so each is four
-50 um legs, two from its top to its tap and two on to its input. With an
-even number of legs all three ends of a divider are on its left, so the
-input rises in Metal4 at a third x, 5.6 um left of the divider. The dividers
-are shifted 6 um from each other (5 um in cmp_n1), so that the risers of a
-lower divider clear the via stacks of the one above, and the delay resistor
-moves 3 um to the right, clear of the stacks of the VN divider. CXBT and
-CXBB are both 18.3 by 18.3 um, at the places of cmp_n1's two capacitors.
+cmp_n2 is drawn by the same script as cmp_n1, with the same floorplan, the
+same devices apart from its dividers and its capacitors, and the same
+levels. Its dividers lift the inputs halfway to VDDA, so each is four 50 um
+legs, two from its top to its tap and two on to its input. With an even
+number of legs all three ends of a divider are on its left, so the input
+rises 7 um left of the divider, clear of the stacks of the top and the tap.
+The reference divider starts 3 um further right than in cmp_n1, so that its
+input riser clears the strap of VR, and the strap of N2 passes left of the
+block next to those of XB and VR. CXBT and CXBB are both 18.3 by 18.3 um,
+at the places of cmp_n1's two capacitors.
 
-The extraction gives O 14.0 fF, Z 15.8 fF, M 17.8 fF and XP 6.7 fF of
-wiring, the same as in cmp_n1 to a tenth of a femtofarad. Its row,
-``cmp_n2_turn_off``, is 3.3 ns, a fifth above the schematic's worst corner
-(2.78 ns at ss_cold) in ``bench/cmp_n2_toff.sp``, and the drawn block
-misses it (see Results).
+The extraction gives O 8.9 fF, Z 5.5 fF, M 10.9 fF and XP 3.1 fF of wiring.
+Its row, ``cmp_n2_turn_off``, is 3.3 ns, a fifth above the schematic's
+worst corner (2.78 ns at ss_cold) in ``bench/cmp_n2_toff.sp``, and the
+drawn block meets it at every corner (see Results), with 35 ps to spare at
+ss_cold. With every wiring capacitance removed from the extracted netlist
+the bench gives 2.44 ns at ss_cold, so the wiring adds 0.82 ns. The drawn
+block is now 0.48 ns slower than the schematic at ss_cold, against 1.29 ns
+in the second floorplan.
 
 =========================  ===========  ==========================================
 Port                       Layer        Where
@@ -269,11 +331,11 @@ Port                       Layer        Where
 VDDA                       Metal1       tab out of the left side of the n-well
                                         ring
 GND                        Metal1       tab out of the left side of the p+ ring
-N2, ACP, ACN, SEL, IB, EN  Metal3       left end of their lower track
-OUT                        Metal3       left end of its middle track
+N2, ACP, ACN, SEL, IB,     Metal3       last micron at the right end of their
+EN, OUT                                 lower track
 =========================  ===========  ==========================================
 
-The block measures 94.5 by 136.2 um.
+The block measures 89.7 by 95.9 um, against 94.5 by 136.2 um before.
 
 Commands
 --------
@@ -282,9 +344,7 @@ All commands run from the checkout and write only under ``build/``. The
 sign-off configurations ``signoff/power_stage.toml``, ``signoff/cmp_ad.toml``,
 ``signoff/cmp_n1.toml`` and ``signoff/cmp_n2.toml`` are meant to stay out of
 ``make signoff`` (and so out of CI), because their views take minutes to
-build. The list of drawn blocks in the Makefile does not name
-``signoff/cmp_n2.toml`` yet, so ``make signoff`` would pick it up until
-that list is extended.
+build. The list of drawn blocks in the Makefile names all four.
 
 ==================  ==========================================================================
 Step                Command
@@ -338,28 +398,27 @@ cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS, pex and spec
 signoff/cmp_ad.toml
 cmp_ad_turn_off on the extracted       2.3087 ns at tt, 2.3342 ns at ss_cold, 2.3297 ns
 netlist, signoff run                   at ff_hot (schematic 1.59 ns at tt), limit 3 ns
-cmp_n1 DRC (kit deck)                  no violated rule
-cmp_n1, signoff run                    DRC, LVS (35 devices and 9 ports match) and pex
-signoff/cmp_n1.toml                    pass, spec fails: SIGNOFF FAIL, area 13224 um2
+cmp_n1 DRC (make drc-cmp-n1)           no violated rule
+cmp_n1, signoff run                    DRC, LVS (44 devices and 26 nets match) and pex
+signoff/cmp_n1.toml                    pass, spec open: SIGNOFF OPEN, area 9680 um2
 cmp_n1_turn_off on the schematic,      2.8457 ns at tt, 3.312 ns at ss_cold, 2.4339 ns
 signoff sim signoff/cmp_n1.toml toff   at ff_hot
 --schematic
-cmp_n1_turn_off on the extracted       4.7836 ns at tt, 5.7122 ns at ss_cold, 3.9577 ns
-netlist, signoff run                   at ff_hot, limit 4.0 ns, not met
-cmp_n2 DRC (kit deck)                  no violated rule
-cmp_n2 LVS, signoff extract            netgen: circuits match uniquely, 44 devices and
-signoff/cmp_n2.toml                    26 nets each
+cmp_n1_turn_off on the extracted       3.8575 ns at tt, 4.6384 ns at ss_cold, 3.155 ns
+netlist, signoff run                   at ff_hot, limit 4.0 ns, not met at ss_cold
+                                       (second floorplan 4.7836, 5.7122 and 3.9577 ns)
+cmp_n2 DRC (make drc-cmp-n2)           no violated rule
+cmp_n2, signoff run                    SIGNOFF PASS: DRC, LVS (44 devices and 26 nets
+signoff/cmp_n2.toml                    match), pex and spec, area 8615 um2
 cmp_n2_turn_off on the schematic,      2.4423 ns at tt, 2.7848 ns at ss_cold, 2.1392 ns
 signoff sim signoff/cmp_n2.toml toff   at ff_hot
 --schematic
-cmp_n2_turn_off on the extracted       3.5396 ns at tt, 4.0705 ns at ss_cold, 3.099 ns
-netlist, signoff sim                   at ff_hot, limit 3.3 ns, not met
-signoff/cmp_n2.toml toff
+cmp_n2_turn_off on the extracted       2.825 ns at tt, 3.2648 ns at ss_cold, 2.4461 ns
+netlist, signoff run                   at ff_hot, limit 3.3 ns, met (second floorplan
+signoff/cmp_n2.toml                    3.5396, 4.0705 and 3.099 ns)
 =====================================  ==================================================
 
-``signoff run signoff/cmp_n2.toml`` was not run. Its DRC, LVS and row were
-run one by one with the commands above, which use the same kit deck, match
-and extracted netlist. The earlier cmp_n1 run, on the layout of the 8 uA
+The earlier cmp_n1 run, on the second floorplan drawn for the 8 uA
 schematic, gave 6.736 ns at tt, 7.6555 ns at ss_cold and 5.954 ns at ff_hot
 against a row of 5.2 ns.
 
@@ -428,15 +487,14 @@ What is not done
   Antenna rules were not run either.
 * The gate buses are 0.8 um of Metal2 and the gates are contacted at the top
   only.
-* The extracted turn-off of cmp_n1 misses its row at tt and ss_cold (by up
-  to 1.7 ns), and that of cmp_n2 at tt and ss_cold (by up to 0.77 ns). The
-  wiring adds 1.3 ns (cmp_n2) to 2.4 ns (cmp_n1) at ss_cold, against rows
-  that allow a fifth of the schematic's figure, about 0.55 to 0.65 ns.
-  Meeting them would take most of the wiring off O, Z and XP, which this
-  floorplan of two rows and three channels does not allow. Another
-  floorplan was not tried. A change in the circuit (a lower divider
-  impedance at XP, or more current in the second stage) or a looser rule
-  are the other ways.
+* The extracted turn-off of cmp_n1 misses its row at ss_cold by 0.64 ns
+  after three floorplans. Its wiring still adds 1.17 ns to the 3.47 ns of
+  the extracted devices, where the row leaves 0.53 ns. Most of what is left
+  on O sits in the device columns, so a fourth floorplan of the same
+  devices will not close it. A change in the circuit (a lower divider
+  impedance at XP, more current in the first stage, or devices with shared
+  drains on O) or a looser row are the ways left. cmp_n2 meets its row with
+  35 ps to spare at ss_cold.
 * ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on either
   extracted netlist.
 * No receiver bench was run on an extracted netlist. The level shifter is
@@ -515,9 +573,25 @@ left a notch (M3.b), which the kit deck
 found in the sign-off run.
 The first cmp_n1 layout, with every strap     O, M, Z and OUT got straps beside their devices, the offset
 right of the PMOS ring and the two input      switch moved between the two pairs and the reference divider
-pairs apart, turned off in 7.1 to 8.9 ns      went last: 5.95 to 7.66 ns. The rest is the circuit's (see
-extracted.                                    cmp_n1).
+pairs apart, turned off in 7.1 to 8.9 ns      went last: 5.95 to 7.66 ns.
+extracted.
 cmp_n1 was drawn from the schematic with the  The mirror units became 2 um, the tail two 3 um units and the
 8 uA tail, so its mirror, tail and offset     offset sink 1 by 0.5 um, with the placement and wiring kept.
 sink no longer matched its schematic.
+The second cmp_n1 floorplan, with fixed       The third floorplan (see Floorplans of cmp_n1): 3.16 to
+channels of 9, 15 and 16 tracks, turned off   4.64 ns, and cmp_n2 on the same floorplan 2.45 to 3.26 ns.
+in 3.96 to 5.71 ns extracted (cmp_n2 3.10
+to 4.07 ns), because every drain on O
+crossed 17 um of middle channel and XP rose
+through 19 um of lower channel.
+The ground riser of CD, once placed from the  The riser keeps 2.4 um from the ring, clear of the strap.
+ring's right edge, fell on the SELB strap
+and shorted SELB to GND (LVS).
+At the 3.0 um pitch the N1 strap fell on the  The N1 strap is kept right of the drops of CXBB.
+drop of CXBB's top plate and shorted XB to
+N1 (LVS).
+A strap's via 0.1 to 0.2 um from the via of   The Z and ENB straps were moved, so that two vias on one track
+a column on the same track left a notch       are 0.4 um apart or overlap.
+(M3.b), once for Z at the 3.0 um pitch and
+once for ENB with the narrower straps.
 ============================================  ==============================================================
