@@ -6,6 +6,39 @@
 # flat build/layout/CELL_c.spice with the capacitance of every node to
 # ground and between nodes, as a subcircuit in the port order of the labels.
 
+# Merged MOS back to one device of ng fingers, without areas
+#
+# ext2spice puts the whole diffusion of a node on the first device that it
+# visits, and ngspice multiplies that by the device's M. Given w and ng, the
+# kit's model computes the areas itself, with the same end and shared strips
+# that the generator draws.
+proc fold_fingers {path} {
+    set file [open $path]
+    set lines [split [read -nonewline $file] "\n"]
+    close $file
+    set folded {}
+    foreach line $lines {
+        if {[regexp {^(X\S+( \S+){4} sg13_hv_[np]mos) (.*)$} $line -> head -> params]} {
+            set values {}
+            foreach pair $params {
+                lassign [split $pair =] key value
+                dict set values [string tolower $key] $value
+            }
+            set count 1
+            if {[dict exists $values m]} {
+                set count [dict get $values m]
+            }
+            regexp {^([0-9.e+-]+)u$} [dict get $values w] -> width
+            set total [format %.10g [expr {$width * $count}]]
+            set line "$head w=${total}u l=[dict get $values l] ng=$count"
+        }
+        lappend folded $line
+    }
+    set file [open $path w]
+    puts $file [join $folded "\n"]
+    close $file
+}
+
 set cell [lindex $argv end-1]
 set mode [lindex $argv end]
 cd build/layout
@@ -28,4 +61,7 @@ if {$mode eq "lvs"} {
     ext2spice merge conservative
 }
 ext2spice -o ../${cell}_$mode.spice
+if {$mode ne "lvs"} {
+    fold_fingers ../${cell}_$mode.spice
+}
 quit -noprompt

@@ -535,15 +535,17 @@ Even the 3X run that ended gives the tool no figure, because the
 device-voltage monitor fails on the extraction (below). The figures of that
 run were read from its log.
 
-Three faults stand between the extraction and a whole-receiver figure.
+Three faults stood between the extraction and a whole-receiver figure. The
+first, the junction areas, is mended.
 
 Junction areas
 ~~~~~~~~~~~~~~
 
-Magic writes part of a node's diffusion as areas per finger and puts the rest
-of it, the node's whole area and perimeter, on one device. ngspice multiplies
-those by the device's m, and the kit's model takes given areas as they are,
-so three nodes are simulated with many times their drawn diffusion.
+ext2spice writes a merged switch as one finger of 20 um with M set to its
+finger count. Most lines carry the areas of one finger, but on the first
+device that it visits on a node ext2spice writes the node's whole diffusion,
+and ngspice multiplies that by M as well. The kit's model takes given areas as
+they are, so three nodes were simulated with many times their drawn diffusion.
 
 ======  ================  =====================  =========
 Node    Drawn diffusion   Simulated              Factor
@@ -553,31 +555,87 @@ ACN     6405 um2          0.643 mm2              100
 N1      2621 um2          0.655 mm2              250
 ======  ================  =====================  =========
 
-We measured the small-signal capacitance of ACP at 6.78 MHz with the power
-stage alone (ACP at 1.5 V, VREC 3 V, N1 1 V, N2 2 V, every ON input low, tt,
-hand runs in ``build/run/pex/cap``).
+Leaving the areas out of these lines is not enough. With M and no ng the
+model takes every finger as a lone device, with a 0.34 um end strip on both
+sides, which is about 1.8 times the area and twice the perimeter of a finger
+that shares its strips.
 
-==============================================  ==========
-Netlist                                         ACP
-==============================================  ==========
-schematic                                       10.8 pF
-extraction as built                             1266 pF
-extraction, lumped areas divided by m           21.3 pF
-extraction, areas left to the model             20.6 pF
-==============================================  ==========
+``layout/extract.tcl`` therefore folds every MOS line of the capacitance
+extraction back into one device of ng fingers (``w=20u M=100`` becomes
+``w=2000u ng=100``) and drops its areas, so the model computes them from w and
+ng as it does for the schematic. The device lines of Magic's ``.ext`` files
+split every finger of the generator's devices in the same way as the model
+(0.34 um at a row end and 0.19 um on each side of a shared strip), so these
+are the drawn areas. Only the row ends of a switch that is split into rows
+are missed, two strips a row, which is under 2 % of that terminal. The wiring
+capacitors and the LVS netlist are left as they were.
 
-For the same load, the extracted 3X run draws 40 mW more from the coil than
-the schematic, and the likely cause is the tank current that moves this
-1.27 nF (and the smaller excess on ACN and N1) every cycle. The extraction
-must give the model per-finger areas, or none, so that the model computes
-them.
+We measured the small-signal capacitance of each power node at 6.78 MHz with
+the power stage alone (ACP and ACN at 1.5 V, VREC 3 V, N1 1 V, N2 2 V, every
+ON input low, tt, 27 C), one node driven at a time, in hand runs under
+``build/run/pex/junction``. The wiring column is Magic's total for the node
+from the Capacitance table.
+
+======  =========  ==========  ========  ===============  ========
+Node    Schematic  As built    Mended    Mended, without  Wiring
+                                         the wiring
+======  =========  ==========  ========  ===============  ========
+ACP     10.79 pF   1266 pF     16.33 pF  10.80 pF         5.53 pF
+ACN     10.79 pF   519 pF      16.29 pF  10.80 pF         5.50 pF
+N1      5.61 pF    513 pF      8.75 pF   5.60 pF          3.15 pF
+N2      8.08 pF    12.53 pF    12.54 pF  8.07 pF          4.46 pF
+VREC    32.09 pF   1798 pF     39.81 pF  32.10 pF         8.17 pF
+======  =========  ==========  ========  ===============  ========
+
+Without its wiring capacitors the mended netlist is within 0.2 % of the
+schematic on every node, and the wiring adds what Magic extracted. VREC gains
+0.46 pF less than its wiring, because part of that goes to driver nodes that
+an on PMOS holds at VREC in this bench. The earlier hand runs, in
+``build/run/pex/cap``, gave 21.3 pF on ACP with the lumped areas divided by M
+and 20.6 pF with the areas left out and M kept.
+
+``signoff run signoff/power_stage.toml`` on the mended extraction gave the
+same switch_path_3x as before (1.4456 Ohm at tt, 1.7909 Ohm at ss_cold and
+1.4548 Ohm at ff_hot, limit 1.8 Ohm), as expected of a DC resistance. Its pex
+check passed, with netgen matching the mended netlist to the schematic (96
+devices and 48 nets each), and the verdict is SIGNOFF OPEN with only the
+known LVS item on the Schottky count failing. ``make lvs-power-stage`` still
+gives "Circuits match uniquely" with 82 devices and 48 nets.
+
+We then repeated the forced 1X point (tt, amp=3.0, iload=6m, tmode=0, VDD
+1.2 V) by hand on the mended extraction and on the schematic. The deck is the
+one that the tool wrote for the runs above, brought up to the power-up start
+over two periods with uic, with the device-voltage monitor left out (it
+probes schematic-only nets) and with the bench's PCE formula also printed
+for a window that drifts. The runs are in ``build/run/pex/pce_1x_fix2`` and
+``build/run/pex/pce_1x_sch2``, one thread each.
+
+============================  ===============  ==============================
+Figure                        Schematic        Mended extraction
+============================  ===============  ==============================
+VREC over the window          2.409 V          2.407 V
+Drift (bound 30 mV)           -24.4 mV         -35.5 mV
+Power from the coil           14.95 mW         12.46 mW
+pce_pct                       81.31 %          none, because of the drift
+Bench's formula               81.31 %          82.03 %
+Run time                      441 s            425 s
+============================  ===============  ==============================
+
+The mended extraction now runs to the end at this point, where the extraction
+as built stopped at the ACN clamp. Both windows still release stored energy
+from the output and flying capacitors (18.2 nJ extracted, 10.0 nJ schematic),
+so the coil power of the two runs differs more than their PCE does. The
+extracted window drifts past the bound and gives the tool no pce_pct.
 
 Convergence at the ACN clamp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 To see whether the areas alone stop the runs, we ran the decks that the tool
 wrote once more by hand, with only the power stage changed, each in its own
-folder under ``build/run/pex``.
+folder under ``build/run/pex``. These runs came before the fold, and they
+still started from an operating point. "Areas left to the model" means M kept
+and no areas, which gives the switch nodes about 1.8 times their junction
+area (see Junction areas).
 
 =====================================  ==========================================
 Run                                    Result
@@ -603,11 +661,11 @@ nets
 152 capacitors on the other nets       first time point at the ACN clamp
 =====================================  ==========================================
 
-So the clamp from ACN to VREC stops the extracted runs with sound areas too,
+So the clamp from ACN to VREC stops the extracted runs with these areas too,
 but no part of the wiring capacitance is to blame by itself. With either half
 the 3X run ends, and with both it stops at 0.359 us. We take this as the
 clamp trouble that the schematic also shows at other points, where a small
-change in the circuit moves the stop. With sound areas, the 3X figures that
+change in the circuit moves the stop. With these areas, the 3X figures that
 do end are within 5 mV and 2 mW of the schematic's. The 1X run that ended
 has VREC 14 mV under the schematic's. Its window would give 83.3 % by the
 bench's formula, but the bench refuses a window that drifts this
@@ -651,8 +709,10 @@ What is not done
 * ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on either
   extracted netlist.
 * No whole-receiver bench gives a figure on the extracted power stage yet
-  (see Whole receiver on the extracted power stage). The level shifter is
-  not drawn.
+  (see Whole receiver on the extracted power stage). With the mended
+  junctions the 1X point runs to the end but drifts past its bound. The
+  regulate and 3X points were not run again on the mended extraction, nor
+  was any corner but tt. The level shifter is not drawn.
 * Device voltages (``scripts/vdev_monitor.tcl``) and mismatch were not run
   on the drawn comparators.
 
@@ -748,4 +808,9 @@ A strap's via 0.1 to 0.2 um from the via of   The Z and ENB straps were moved, s
 a column on the same track left a notch       are 0.4 um apart or overlap.
 (M3.b), once for Z at the 3.0 um pitch and
 once for ENB with the narrower straps.
+ext2spice put the whole diffusion of a        ``layout/extract.tcl`` folds every merged MOS of the capacitance
+node on the first device that it visited,     extraction into one device of ng fingers without areas, so the
+and ngspice multiplied it by that device's    model computes them as for the schematic: 16.3 pF on ACP, of
+M, so ACP was simulated with 1266 pF          which 5.5 pF is wiring.
+against 10.8 pF in the schematic.
 ============================================  ==============================================================
