@@ -132,11 +132,13 @@ Measured figures
 
 All figures are from the schematic netlists at the corner named, from the
 sign-off benches run one at a time (``signoff sim``, 2026-12-21), the CI run
-of 2026-12-21 (mean VREC, ``iq`` and PCE), or hand runs of the decks that
-``signoff sim`` wrote, named in the design notes. The
-power stage and the comparators are drawn, but the whole receiver is not yet
-simulated extracted. What is not met is listed, with its reason, in
-``signoff/pending``.
+on a clean clone of 2026-12-21 that was stopped after 54 minutes (mean VREC,
+``iq``, PCE and the device voltages of regulation), or hand runs of the decks
+that ``signoff sim`` wrote, named in the design notes. The closed-loop benches
+start from a power-up of the macro over two periods rather than from an
+operating point. The power stage and the comparators are drawn, but the whole
+receiver is not yet simulated extracted. What is not met is listed, with its
+reason, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -147,15 +149,15 @@ simulated extracted. What is not met is listed, with its reason, in
      - Limit
    * - PCE, forced 1X
      - 3.0 V amplitude, 6 mA, tt
-     - 82.2% (VREC 2.31 V)
+     - 81.3% (VREC 2.41 V)
      - at least 72%
    * - Largest device voltage, forced 1X
-     - 3.0 V, 6 mA, tt
-     - 2.73 V
+     - 3.0 V, 6 mA, tt / ss_cold
+     - 2.91 V / 3.03 V
      - 3.6 V
    * - Mean VREC
      - 2.2 V, 3 mA, tt, 32 cycles
-     - 2.977 V (2.960 to 2.995 V, ripple 35 mV)
+     - 2.978 V (2.960 to 2.996 V, ripple 36 mV)
      - 2.85 to 3.15 V
    * - Quiescent VDDA current
      - 2.2 V, 3 mA, tt, 32 cycles
@@ -163,7 +165,7 @@ simulated extracted. What is not met is listed, with its reason, in
      - 500 uA
    * - Largest device voltage while regulating
      - 2.2 V, tt, 32 cycles
-     - 3.38 V at 3 mA; 4.15 V at 10 mA, missed
+     - 3.38 V at 3 mA; 4.13 V at 10 mA, missed
      - 3.6 V
    * - Worst 3X switch path
      - held low side plus active high side, ss_cold
@@ -189,7 +191,60 @@ simulated extracted. What is not met is listed, with its reason, in
      - through the coil, every corner (block bench)
      - 2
      - 2
+   * - VREC where State 0 takes over
+     - 2.7 V, 3 and 10 mA, 32 cycles, tt / ss_cold / ff_hot
+     - 2.975 to 3.023 V / 2.981 to 3.068 V / 2.995 to 3.011 V at 3 mA, no figure at 10 mA (drift of -48 mV)
+     - 2.85 to 3.15 V
+   * - Ripple while regulating
+     - 2.7 V, 3 / 10 mA, tt
+     - 29.6 / 24.5 mV
+     - 120 mV
+   * - Undershoot of a load step
+     - 3 to 10 mA in 100 ns at 2.2 V, tt
+     - 102 mV (4.13 V across a device, missed)
+     - 120 mV
 
-Start-up time, ripple, the load step and the conversion ratio of forced 3X
-have no figure yet. Ripple against amplitude and load is the model's work and
-is not built.
+Start-up time, the load step away from tt and the conversion ratio of forced
+3X have no figure yet. Ripple against amplitude and load over the whole range
+is the model's work and is not built.
+
+Blocks at the hand-over supply
+------------------------------
+
+The controller takes over from the passive doubler at about 1.4 V of VDDA,
+so every block that 2X needs is also run at VDDA = VREC = 1.4 V, ss, 0 C, in
+its block bench (``signoff sim``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure at VDDA 1.4 V, ss_cold
+     - Bound
+   * - cmp_ad
+     - turns off 6.3 ns ahead of zero current on a 1 mV/ns ramp
+     - ahead of zero current
+   * - cmp_n1
+     - turns off 3.6 ns after zero current (missed)
+     - ahead of zero current
+   * - clk_cmp
+     - 2 edges a cycle through the coil
+     - 1.9 to 2.1
+   * - gate logic
+     - no overlap of two switches of one terminal
+     - none
+   * - lsup / lsdn
+     - 1.65 / 1.18 ns
+     - 10 ns each
+   * - cmp1, window
+     - no wrong output
+     - none
+   * - duty-ratio detector
+     - no wrong read of ten
+     - none
+   * - bias
+     - 0.889 of its current at 3.0 V, bias-good at 0.915 V
+     - at least 0.85, at most 1.4 V
+   * - start-up detector
+     - St rises at 1.519 V
+     - 1.4 to 1.6 V

@@ -277,7 +277,9 @@ The stop at the clamp follows the kit's substrate PNP
 A hand copy of the ss_cold regulate deck above (power-up start, 2.2 V,
 3 mA), whose four clamps used the kit's Schottky subcircuit without its
 substrate PNP ``Q1`` (a test only), ran past 2.535 us, where the deck with
-the kit's subcircuit stopped, to the end of that copy at 2.536 us. The same
+the kit's subcircuit stopped (in ``signoff sim`` and again in CI), and on to
+the end of its window at 5.51 us: 2.983 to 2.999 V, drift -7.5 mV, ripple
+15.8 mV. The same
 finding as in the first cut, where a run with the clamps taken out went past
 its first stop: the clamp's PNP, whose base is the clamp's cathode and whose
 collector reaches the substrate only through 420 kOhm, is where Newton fails

@@ -60,6 +60,13 @@ Steps so far
      - 123.3
      - 4,655 / 1,478
      - 3.8
+   * - ``make speed`` with the power-up start (two periods of 295 ns
+       counted in the simulated time), the machine loaded with a CI run of
+       eight ngspice processes (2026-12-21)
+     - 595
+     - 142.4
+     - 4,218 / 1,248
+     - 3.7
 
 The first three rows are of the first cut, whose loop never ran: its gate
 logic held the stage in the passive doubler (``doc/notes/convergence.rst``),

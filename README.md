@@ -30,27 +30,29 @@ and 4, reworked for a series-tuned coil.
 Figures come from the schematic netlists with the kit's models. The power
 stage, cmp_ad, cmp_n1 and cmp_n2 are drawn (`doc/notes/layout.rst`), and only their
 own sign-off benches run on their extracted netlists; no whole-receiver bench
-runs on the extracted core yet. Each
+runs on the extracted core yet. The closed-loop benches start from a power-up
+of the macro over two periods, not from an operating point
+(`doc/notes/convergence.rst`). Each
 line names its row, bench, corner and run. The rows that are not met, and the
 parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 | Figure (specification's limit) | Result | Row, bench and run |
 |---|---|---|
-| PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.2% at tt, VCR 0.77 (met, schematic) | `pce_1x`, `forced`, CI run 2026-12-21 |
-| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.73 V at tt, 2.66 V at ff_hot; the ss_cold run fails its operating point | `stress_forced_1x`, `forced`, CI run 2026-12-21 |
-| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 2.977 V at tt, 2.960 to 2.995 V, ripple 35 mV (met, schematic); 2.978 V at ff_hot; the ss_cold run fails its operating point | `function_typical`, `function_corners`, `regulate`, CI run 2026-12-21 |
-| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 186 uA at tt (met) | `iq`, `regulate`, CI run 2026-12-21 |
-| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.971 to 3.023 V at tt, 3 and 10 mA | `vrec_min_handover`, `vrec_max_handover`, CI run 2026-12-21 |
-| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 97 mV at tt; the ss_cold run fails its operating point, the ff_hot run stops at 6.56 us | `undershoot`, `loadstep`, CI run 2026-12-21 |
-| Largest device voltage (3.6 V) | 3.38 V at tt, 2.2 V, 3 mA; up to 3.89 V in other regulate runs and 4.13 V in the load step (missed) | `stress_regulate`, `stress_loadstep`, CI run 2026-12-21 |
-| VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | 2.295 and 2.301 in two ff_hot samples (missed); eight of twelve samples give no figure | `vcr_3x`, `forced`, CI run 2026-12-21 |
+| PCE, forced 1X, 3.0 V, 6 mA (72%) | 81.3% at tt, VCR 0.80 (met, schematic) | `pce_1x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
+| Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.91 V at tt, 3.03 V at ss_cold; the ff_hot run stops at a clamp at 0.18 us | `stress_forced_1x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 and `signoff sim` 2026-12-21 |
+| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 2.978 V at tt, 2.960 to 2.996 V, ripple 36 mV (met, schematic); the ss_cold and ff_hot runs stop at a clamp at 2.535 and 0.774 us | `function_typical`, `function_corners`, `regulate`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
+| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 186 uA at tt (met); 168 to 242 uA at 2.7 V over the corners | `iq`, `regulate`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 and `signoff sim` 2026-12-21 |
+| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.975 to 3.068 V at five of six points; at ff_hot, 10 mA VREC drifts by -48 mV and gives no figure | `vrec_min_handover`, `vrec_max_handover`, `signoff sim` 2026-12-21 |
+| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 102 mV at tt; the ss_cold and ff_hot runs stop at a clamp before the step | `undershoot`, `loadstep`, `signoff sim` 2026-12-21 |
+| Largest device voltage (3.6 V) | 3.38 V at tt, 2.2 V, 3 mA; up to 4.13 V at tt, 2.2 V, 10 mA (missed) | `stress_regulate`, `stress_loadstep`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
+| VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | 2.325 in ss_cold sample 1 (missed); the four tt samples drift by 42 to 63 mV and give no figure | `vcr_3x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
 | Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` and `signoff/power_stage.toml`, 2026-12-21 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 67.7 pF in 1X, 46.6 pF in 3X at tt | `switches`, hand run 2026-12-21 |
 | Clamp drop at 20 mA (0.45 V, own row) | 0.44 V at ss_cold, 0.41 V at tt | `clamp_drop`, `switches`, `signoff sim` 2026-12-21 |
-| Blocks of 2X at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 3.6 ns late (missed) | `low_supply_*`, block benches, CI run 2026-12-21 |
+| Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 3.6 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, CI run and `signoff sim` 2026-12-21 |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
-| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad (signed off), cmp_n1 and cmp_n2 (turn-off rows missed on the extracted netlists) | `signoff/*.toml` of each block, `doc/notes/layout.rst` |
-| Simulation speed (60 s a simulated us) | 123.3 s/us with the 0.5 ns steps the closed loop needs, 595 MOS (78.9 s/us with 1 ns steps before the comparator repairs) | `make speed`, 2026-12-21 |
+| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad and cmp_n2 (signed off; cmp_n2 turns off in 2.83 to 3.26 ns extracted against 3.3 ns), cmp_n1 (turns off in 4.64 ns extracted at ss_cold against 4.0 ns, missed; 3.86 ns at tt); a planted layout fault (the YB strap of cmp_ad cut short) is caught by LVS | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-21 |
+| Simulation speed (60 s a simulated us) | 123.3 s/us idle with the 0.5 ns steps the closed loop needs, 595 MOS; 142.4 s/us with the power-up start while CI ran | `make speed`, 2026-12-21 |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
