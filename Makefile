@@ -162,7 +162,7 @@ signoff-cmp-ad: layout-cmp-ad
 # active-diode comparator against N1, drawn; outside CI
 layout-cmp-n1: $(BUILD)/layout/cmp_n1.gds
 
-$(BUILD)/layout/cmp_n1.gds: layout/cmp_n1.tcl layout/rhigh_layers.py
+$(BUILD)/layout/cmp_n1.gds: layout/cmp_n1.tcl layout/cmp_n.tcl layout/rhigh_layers.py
 	mkdir -p $(BUILD)/layout
 	$(MAGIC) layout/cmp_n1.tcl
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
@@ -178,7 +178,7 @@ signoff-cmp-n1: layout-cmp-n1
 # active-diode comparator against N2, drawn; outside CI
 layout-cmp-n2: $(BUILD)/layout/cmp_n2.gds
 
-$(BUILD)/layout/cmp_n2.gds: layout/cmp_n2.tcl layout/rhigh_layers.py
+$(BUILD)/layout/cmp_n2.gds: layout/cmp_n2.tcl layout/cmp_n.tcl layout/rhigh_layers.py
 	mkdir -p $(BUILD)/layout
 	$(MAGIC) layout/cmp_n2.tcl
 	$(PYTHON_EXE) layout/rhigh_layers.py $@

@@ -305,7 +305,10 @@ was kept.
 cmp_n2
 ------
 
-cmp_n2 is drawn by the same script as cmp_n1, with the same floorplan, the
+cmp_n2 is drawn by the same drawing as cmp_n1 (``layout/cmp_n.tcl``, which
+``layout/cmp_n1.tcl`` and ``layout/cmp_n2.tcl`` source after setting the
+level, the strap of the level, the capacitors, the divider legs and the GND
+drop), with the same floorplan, the
 same devices apart from its dividers and its capacitors, and the same
 levels. Its dividers lift the inputs halfway to VDDA, so each is four 50 um
 legs, two from its top to its tap and two on to its input. With an even
