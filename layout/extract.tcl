@@ -28,7 +28,9 @@ proc fold_fingers {path} {
             if {[dict exists $values m]} {
                 set count [dict get $values m]
             }
-            regexp {^([0-9.e+-]+)u$} [dict get $values w] -> width
+            if {![regexp {^([0-9.e+-]+)u$} [dict get $values w] -> width]} {
+                error "fold_fingers: width [dict get $values w] is not in um: $line"
+            }
             set total [format %.10g [expr {$width * $count}]]
             set line "$head w=${total}u l=[dict get $values l] ng=$count"
         }
