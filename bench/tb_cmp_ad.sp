@@ -1,4 +1,4 @@
-* tb_cmp_ad: active-diode comparator against VREC, delays, offsets, supply current and device voltage
+* tb_cmp_ad: active-diode comparator against VREC, delays, offsets, turn-off after conduction half-cycles, supply current and device voltage
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -29,8 +29,9 @@ VEN en 0 PWL(0 0 0.5u 0 0.501u {vrec})
 *         ramps to zero at 2 mA/ns (1 mV/ns across 0.5 Ohm)
 * 1.5 us: 1 V/ns rise and fall
 * 2.0 us: slow triangle at 30 mV/us for the offsets
+* 6.2 us: eight conduction half-cycles as in the receiver (below)
 .param t1=1.0u t2={1.0u+per} t3={1.0u+2*per}
-VIN src 0 PWL(
+VIN step 0 PWL(
 + 0 0 0.55u 0 {0.55u+3.3n} {vrec+0.3} 0.58u {vrec+0.3} {0.58u+3.3n} 0
 + {t1} 0 {t1+3.3n} {vrec+0.3} {t1+8.3n} {vrec+0.3} {t1+10.3n} {vrec+0.03}
 + {t1+70.3n} {vrec-0.03} {t1+73.3n} 0
@@ -40,14 +41,29 @@ VIN src 0 PWL(
 + {t3+70.3n} {vrec-0.03} {t3+73.3n} 0
 + 1.5u 0 {1.5u+3.3n} {vrec+0.3} {1.57u} {vrec+0.3} {1.57u+3.3n} 0
 + 2.0u 0 2.01u {vrec-0.02} 2.2u {vrec-0.02} 4.0u {vrec+0.035} 4.2u {vrec+0.035}
-+ 6.0u {vrec-0.02} 6.1u {vrec-0.02})
++ 6.0u {vrec-0.02} 6.1u {vrec-0.02} 6.11u 0)
+
+* conduction half-cycles
+* Each cycle holds the terminal at GND for a half-cycle, lifts it to VREC in
+* 2 ns and adds A sin(pi t/thalf), about 0.7 mV for each mA in the switch.
+* It goes on past the zero crossing to 1.3 thalf, as under a late switch,
+* and then drops to GND in 2 ns. Four cycles at 20 mA come first, then four
+* at 90 mA. A .func that calls another .func fails to parse, so the sources
+* nest them.
+.param thalf=74n tcycle={2.3*thalf+2n} tlow=6.2u thigh={tlow+4*tcycle}
+.param alow=14m ahigh=60m
+.func sine_phase(t) {t - tcycle*floor(t/tcycle) - thalf}
+.func sine_wave(s, a) {s < 0 ? 0 : s <= 1.3*thalf ? vrec*min(s/2n, 1) + a*sin(pi*s/thalf) : (vrec + a*sin(1.3*pi))*max(1 - (s - 1.3*thalf)/2n, 0)}
+BLOW src mid V=time >= tlow && time < thigh ? sine_wave(sine_phase(time - tlow), alow) : 0
+BHIGH mid step V=time >= thigh && time < thigh + 4*tcycle ? sine_wave(sine_phase(time - thigh), ahigh) : 0
+.csparam thalf={thalf} tcycle={tcycle} tlow={tlow}
 RIN src in 20
 CIN in 0 10p
 
 X1 vdda 0 vrec in ib en out cmp_ad
 CL out 0 20f
 
-.tran 0.1n 6.1u
+.tran 0.1n 7.6u
 .save v(src) i(vmdda) i(vmrec) i(vmib)
 
 * device voltages, from scripts/vdev_monitor.tcl; this also runs the analysis
@@ -115,6 +131,40 @@ let iq_ua = idd_on*1e6
 let iq_ua_off = idd_off*1e6
 
 let found = (tx_en gt 0) * (to_en gt 0) * (tx_on gt 0) * (to_on gt 0) * (tx_off gt 0) * (to_off gt 0) * (tx_ramp gt 0) * (to_ramp gt 0) * (tos_on gt 0) * (tos_off gt 0)
+
+* conduction half-cycles, against the zero crossing of each
+* The earliest fall of the low cycles and the latest of the high ones count.
+let t_sine_low = 1
+let t_sine_high = -1
+let sine_switched = 0
+let k = 0
+while k lt 8
+  let t_lift = tlow + k*tcycle + thalf
+  let t_zero = t_lift + thalf
+  let t_drop = t_lift + 1.3*thalf + 30e-9
+  let to_rise = 0
+  let to_fall = 0
+  meas tran to_rise when v(out)=vmid rise=1 from=$&t_lift to=$&t_zero
+  if to_rise gt 0
+    let sine_switched = sine_switched + 1
+    if k lt 4
+      meas tran to_fall when v(out)=vmid fall=1 from=$&to_rise to=$&t_drop
+      if to_fall - t_zero lt t_sine_low
+        let t_sine_low = to_fall - t_zero
+      end
+    else
+      meas tran to_fall when v(out)=vmid fall=last from=$&to_rise to=$&t_drop
+      if to_fall - t_zero gt t_sine_high
+        let t_sine_high = to_fall - t_zero
+      end
+    end
+    if to_fall eq 0
+      let sine_switched = sine_switched - 1
+    end
+  end
+  let k = k + 1
+end
+
 print found
 print t_on_en
 print t_on
@@ -125,6 +175,12 @@ print vos_on
 print vos_off
 print iq_ua
 print iq_ua_off
+if sine_switched lt 8
+  echo "tb_cmp_ad: OUT did not switch in every conduction half-cycle"
+  quit 1
+end
+print t_sine_low
+print t_sine_high
 quit
 .endc
 .end
