@@ -146,10 +146,9 @@ signoff-power-stage: pex-power-stage
 # active-diode comparator against VREC, drawn; outside CI
 layout-cmp-ad: $(BUILD)/layout/cmp_ad.gds
 
-$(BUILD)/layout/cmp_ad.gds: layout/cmp_ad.tcl layout/rhigh_layers.py
+$(BUILD)/layout/cmp_ad.gds: layout/cmp_ad.tcl
 	mkdir -p $(BUILD)/layout
 	$(MAGIC) layout/cmp_ad.tcl
-	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 drc-cmp-ad: layout-cmp-ad
 	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \

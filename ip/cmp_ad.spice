@@ -17,19 +17,8 @@ XCVG VREC VG cap_cmim w=8u l=8u
 
 * sinks, 16 uA and 19 uA
 XMKREF VG IB S GND sg13_hv_nmos w=4u l=0.5u
-* 4.72u against 4u: turn-on offset +4 mV
+* 4.72u against 4u: +4 mV, so OUT falls near 5 mA in the switch (tt)
 XMKSEN Y IB S GND sg13_hv_nmos w=4.72u l=0.5u
-
-* turn-off offset
-* D follows OUT through about 25 ns, so the offset sink comes in about 8 ns
-* after OUT rises (17 ns at VDDA 1.4 V) and leaves some 35 ns after it falls.
-* Engaging it at once makes the output relaxation-oscillate.
-XRD OUT D GND rhigh w=0.5u l=42u b=1
-XCD D GND cap_cmim w=8u l=8u
-* 0.3u: +11 mV, so OUT falls 3.5 ns (ss_cold) to 5 ns (tt) ahead of zero
-* current at 2 mA/ns in a 0.5 Ohm switch
-XMKOFF YOFF IB S GND sg13_hv_nmos w=0.3u l=0.5u
-XMKSW Y D YOFF GND sg13_hv_nmos w=1u l=0.45u
 
 * output
 * The NAND trips near the top of Y, so a falling Y is caught early. With EN

@@ -1,7 +1,7 @@
 # Active-diode comparator cmp_ad layout
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp_ad.tcl
-# writes build/layout/cmp_ad.gds, which layout/rhigh_layers.py completes.
+# writes build/layout/cmp_ad.gds.
 
 set out build/layout
 file mkdir $out
@@ -64,9 +64,9 @@ proc place {def x y {orientation 0}} {
 # Floorplan
 #
 # The NMOS row is turned over, so that the diffusion columns of both rows
-# meet in the middle channel and Y stays short. Every 50 fF on Y adds about
-# 3.3 ns to the turn-off. The rows are offset by half a pitch, so that no
-# column of one row lines up with a column of the other.
+# meet in the middle channel and Y stays short, because the capacitance on Y
+# sets most of the turn-off delay. The rows are offset by half a pitch, so
+# that no column of one row lines up with a column of the other.
 
 set pitch 3.6
 set track_pitch 1.2
@@ -74,8 +74,8 @@ set track_pitch 1.2
 # quiet or same-going neighbours (VG and IB are held, IN pulls Y along).
 set channels {
     upper  {VG Y EN YB}
-    middle {YB VG IN Y S IB YOFF YN OUT}
-    lower  {Y IB D YB EN OUT}
+    middle {YB VG IN Y S IB YN OUT}
+    lower  {Y IB YB EN}
 }
 
 # Middle tracks from y = 0 up, then the rows and the outer channels
@@ -106,13 +106,11 @@ set nmos_row {
     3  {nmos 2.36 0.5  IB   Y    S}
     4  {nmos 2    0.5  IB   VG   S}
     5  {nmos 2    0.5  GND  GND  GND}
-    6  {nmos 1    0.45 D    Y    YOFF}
-    7  {nmos 0.3  0.5  IB   YOFF S}
-    8  {nmos 0.5  0.5  IB   IB   S}
-    9  {nmos 0.3  1    Y    YB   YN}
-    10 {nmos 0.5  0.45 EN   YN   GND}
-    11 {nmos 1    0.45 YB   OUT  GND}
-    12 {nmos 4    0.45 EN   S    GND}
+    6  {nmos 0.5  0.5  IB   IB   S}
+    7  {nmos 0.3  1    Y    YB   YN}
+    8  {nmos 0.5  0.45 EN   YN   GND}
+    9  {nmos 1    0.45 YB   OUT  GND}
+    10 {nmos 4    0.45 EN   S    GND}
 }
 set rails {GND VREC VDDA}
 
@@ -242,7 +240,7 @@ ring $left_edge $pmos_ring_bottom [expr {[slot_x pmos 5] + 2.6}] $pmos_ring_top 
 set vdda_left [expr {[slot_x pmos 9] - 2.6}]
 ring $vdda_left $pmos_ring_bottom [expr {[slot_x pmos 11] + 2.6}] $pmos_ring_top VDDA
 set nmos_left [expr {[slot_x nmos 0] - 2.6}]
-set right_edge [expr {[slot_x nmos 12] + 2.6}]
+set right_edge [expr {[slot_x nmos 10] + 2.6}]
 ring $nmos_left $nmos_ring_bottom $right_edge $nmos_ring_top GND
 
 # Straps between channels, in the gap between the two wells
@@ -253,7 +251,6 @@ foreach {net list} {
     YB {upper middle lower}
     IB {middle lower}
     EN {upper lower}
-    OUT {middle lower}
 } {
     set ys {}
     foreach channel $list {
@@ -267,7 +264,7 @@ foreach {net list} {
     set strap_x [expr {$strap_x + 1.6}]
 }
 
-# Capacitors: the bottom plate (Metal5) leaves through a tab on the side
+# Capacitor: the bottom plate (Metal5) leaves through a tab on the side
 # that faces the block, the top plate (TopMetal1) to the right
 set cap [generate cap sg13g2::cap_cmim w 8 l 8]
 
@@ -301,28 +298,6 @@ m4_to_track upper VG [expr {$x - 0.5}] [expr {$x + 0.5}] $tab
 lassign [ring_tab $left_edge [expr {$pmos_ring_top - 1.5}]] t1 t2
 rect metal4 $t1 [expr {$pmos_ring_top - 2.0}] $t2 [expr {$top_track + 7.5}]
 rect metal4 $t1 [expr {$top_track + 6.5}] [expr {$side + 1.2}] [expr {$top_track + 8.5}]
-
-# Delay resistor below the lower channel, two straight 42 um legs in
-# series, since the generator's bent form fails Rhi.a and Rhi.f at its
-# foot. The left end of the upper leg goes to OUT, that of the lower leg
-# to D, and the right ends are joined.
-set resistor [generate rhigh sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
-set bottom_track [track_y lower [lindex [dict get $channels lower] end]]
-set res_x [expr {$nmos_left + 23.5}]
-set res_y [expr {$bottom_track - 2.5}]
-place $resistor $res_x $res_y 90
-place $resistor [expr {$res_x - 1.5}] [expr {$res_y - 2.0}] 90
-to_track lower OUT [expr {$res_x - 21.28}] $res_y
-to_track lower D [expr {$res_x - 22.78}] [expr {$res_y - 2.0}]
-rect metal2 [expr {$res_x + 19.6}] [expr {$res_y - 2.18}] [expr {$res_x + 21.46}] [expr {$res_y + 0.18}]
-
-# CD below the resistor, D up to its track and GND from the ring
-lassign [capacitor [expr {$nmos_left + 12.0}] [expr {$res_y - 10.0}] 1] x tab side
-lassign [ring_tab $nmos_left [expr {$nmos_ring_bottom + 1.5}]] t1 t2
-rect metal4 $t1 [expr {$nmos_ring_bottom + 2.0}] $t2 [expr {$res_y - 10.0}]
-rect metal4 $t1 [expr {$res_y - 11.0}] [expr {$x - 0.5}] [expr {$res_y - 9.0}]
-rect metal4 [expr {$x - 0.5}] [expr {$res_y - 11.0}] [expr {$x + 0.5}] $tab
-m4_to_track lower D $side [expr {$side + 1.2}] [expr {$res_y - 10.0 + 2.0}]
 
 # Tracks
 

@@ -1,6 +1,6 @@
 # Implant layers of Magic's rhigh cells, added to a GDS in place
 #
-#   $PYTHON_EXE layout/rhigh_layers.py build/layout/cmp_ad.gds
+#   $PYTHON_EXE layout/rhigh_layers.py build/layout/cmp_n1.gds
 #
 # Magic writes its rhigh resistors with pSD but without nSD (7/0) and
 # EXTBlock (111/0). The kit's own cell has both over the same area as pSD,
