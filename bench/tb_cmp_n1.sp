@@ -35,7 +35,7 @@ VSEL sel 0 PWL(0 {vrec} 1.7u {vrec} 1.701u 0 1.95u 0 1.951u {vrec})
 * 1.8 us: held at VREC while ACN is sensed
 * 2.0 us: slow triangle at 30 mV/us for the offsets
 .param t1=1.0u t2={1.0u+per} t3={1.0u+2*per}
-VACP srcp 0 PWL(
+VACP slow 0 PWL(
 + 0 0 0.55u 0 {0.55u+1.3n} {vn1+0.3} 0.58u {vn1+0.3} {0.58u+1.3n} 0
 + {t1} 0 {t1+1.3n} {vn1+0.3} {t1+6.3n} {vn1+0.3} {t1+8.3n} {vn1+0.03}
 + {t1+68.3n} {vn1-0.03} {t1+69.3n} 0
@@ -46,7 +46,18 @@ VACP srcp 0 PWL(
 + 1.5u 0 {1.5u+1.3n} {vn1+0.3} {1.57u} {vn1+0.3} {1.57u+1.3n} 0
 + 1.8u 0 1.803u {vrec} 1.9u {vrec} 1.903u 0
 + 2.0u 0 2.01u {vn1-0.02} 2.2u {vn1-0.02} 4.0u {vn1+0.035} 4.2u {vn1+0.035}
-+ 6.0u {vn1-0.02} 6.1u {vn1-0.02})
++ 6.0u {vn1-0.02} 6.1u {vn1-0.02} {6.1u+1.3n} 0)
+* 6.2 us: four conduction half-cycles at alow, then four at ahigh. Each
+* holds ACP low for a half-period, lifts it to N1 in 2 ns, follows
+* N1 + A sin(pi t / th) on below N1 to 1.3 th, which is the reverse
+* current of a late switch, and drops it back in 2 ns.
+.param th=74n alow=20m ahigh=100m tsine=6.2u tcycle={2.3*th+2n}
+BPHASE phase 0 V = (time - {tsine}) - {tcycle}*floor((time - {tsine})/{tcycle}) - {th}
+BAMP amp 0 V = time < {tsine + 4*tcycle} ? {alow} : {ahigh}
+BSINE srcp slow V = (time < {tsine} || time > {tsine + 8*tcycle}) ? 0 :
++ v(phase) < 0 ? 0 :
++ v(phase) < {1.3*th} ? {vn1}*min(v(phase)/2e-9, 1) + v(amp)*sin(pi*v(phase)/{th}) :
++ v(phase) < {1.3*th + 2n} ? ({vn1} + v(amp)*sin(1.3*pi))*({1.3*th + 2n} - v(phase))/2e-9 : 0
 RACP srcp acp 20
 CACP acp 0 10p
 
@@ -58,7 +69,8 @@ CACN acn 0 10p
 X1 vdda 0 n1 acp acn sel ib en out cmp_n1
 CL out 0 20f
 
-.tran 0.1n 6.1u
+.tran 0.1n 7.65u
+.csparam sine_half={th} sine_start={tsine} sine_cycle={tcycle}
 .save v(src) i(vmdda) i(vmn1) i(vmib) v(sel)
 
 * device voltages, from scripts/vdev_monitor.tcl; this also runs the analysis
@@ -134,6 +146,40 @@ meas tran vin_off find v(acp) at=tos_off
 let vos_on = vin_on - vn
 let vos_off = vin_off - vn
 
+* turn-off after each conduction half-cycle, the first OUT fall after its
+* rise against ACP falling through N1
+let sine_missing = 0
+let t_sine_low = 1
+let t_sine_high = -1
+let k = 0
+while k lt 8
+  let tc = sine_start + k*sine_cycle
+  let tr = tc + sine_half
+  let tz = tc + 2*sine_half
+  let tx_from = tz - sine_half/2
+  let te = tc + sine_cycle + sine_half/2
+  let to_up = 0
+  let tx_down = 0
+  let to_down = 0
+  meas tran to_up when v(out)=vmid rise=1 from=$&tr to=$&tz
+  if to_up gt 0
+    meas tran tx_down when v(acp)=vn fall=1 from=$&tx_from to=$&te
+    meas tran to_down when v(out)=vmid fall=1 from=$&to_up to=$&te
+  end
+  if (to_up gt 0) * (tx_down gt 0) * (to_down gt 0)
+    let t_sine = to_down - tx_down
+    if (k lt 4) * (t_sine lt t_sine_low)
+      let t_sine_low = t_sine
+    end
+    if (k ge 4) * (t_sine gt t_sine_high)
+      let t_sine_high = t_sine
+    end
+  else
+    let sine_missing = sine_missing + 1
+  end
+  let k = k + 1
+end
+
 * supply current at the pins
 meas tran idd_off avg ipin from=0.2u to=0.45u
 meas tran idd_on avg ipin from=$&t1 to=$&t4
@@ -155,6 +201,12 @@ print rises
 print out_unsel
 print iq_ua
 print iq_ua_off
+if sine_missing gt 0
+  echo "tb_cmp_n1: OUT did not rise and fall in every conduction half-cycle"
+  quit 1
+end
+print t_sine_low
+print t_sine_high
 quit
 .endc
 .end
