@@ -1,4 +1,4 @@
-* tb_cmp_n1: active-diode comparator against N1, delays, offsets, input steering, supply current and device voltage
+* tb_cmp_n1: active-diode comparator against N1, delays, turn-off after conduction half-cycles, offsets, input steering, supply current and device voltage
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

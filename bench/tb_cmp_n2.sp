@@ -1,4 +1,4 @@
-* tb_cmp_n2: active-diode comparator against N2, delays, offsets, input steering, supply current and device voltage
+* tb_cmp_n2: active-diode comparator against N2, delays, turn-off after conduction half-cycles, offsets, input steering, supply current and device voltage
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -36,7 +36,7 @@ XRNT VN XN GND rhigh w=0.5u l=25u b=1
 XRNB XN ACN GND rhigh w=0.5u l=25u b=2
 
 * input pairs, tail steered by SEL
-* 4.08u against 4u: OUT rises 7 mV and falls 5 mV above N1 (tt)
+* 4.08u against 4u: OUT rises 8 mV and falls 6 mV above N1 (tt, N1 1.5 V)
 XMSP M XP TP GND sg13_hv_nmos w=4u l=0.5u
 XMRP O XB TP GND sg13_hv_nmos w=4.08u l=0.5u
 XMSN M XN TN GND sg13_hv_nmos w=4u l=0.5u

@@ -36,11 +36,11 @@ XRNT VN XN GND rhigh w=0.5u l=25u b=1
 XRNB XN ACN GND rhigh w=0.5u l=25u b=1
 
 * input pairs, tail steered by SEL
-* 3.98u against 4u: OUT rises 4 mV and falls 3 mV above N2 (tt)
+* 3.92u against 4u: OUT rises 3 mV and falls 1 mV above N2 (tt)
 XMSP M XP TP GND sg13_hv_nmos w=4u l=0.5u
-XMRP O XB TP GND sg13_hv_nmos w=3.98u l=0.5u
+XMRP O XB TP GND sg13_hv_nmos w=3.92u l=0.5u
 XMSN M XN TN GND sg13_hv_nmos w=4u l=0.5u
-XMRN O XB TN GND sg13_hv_nmos w=3.98u l=0.5u
+XMRN O XB TN GND sg13_hv_nmos w=3.92u l=0.5u
 XMTSP TP SEL TT GND sg13_hv_nmos w=2u l=0.45u
 XMTSN TN SELB TT GND sg13_hv_nmos w=2u l=0.45u
 * 24 uA, because the first stage slews its output by the input imbalance

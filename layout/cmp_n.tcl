@@ -69,8 +69,8 @@ proc place {def x y {orientation 0}} {
 
 # Floorplan
 #
-# The mirror sits over the two input pairs, with the offset switch in the
-# middle of the pair array, so that O stays within the array. The sensing
+# The mirror sits over the two input pairs, with the O clamp in the middle
+# of the pair array, so that O stays within the array. The sensing
 # units sit inside each pair, since a femtofarad on XP costs more than one
 # on O. The middle channel is kept to five levels, because every PMOS
 # drain on O or M crosses it. The second-stage PMOS on O is turned over, so
@@ -85,16 +85,15 @@ set track_pitch 1.2
 # PMOS row.
 set order [subst -nocommands {
     upper  {near {M Z EN SEL ENB VR XB $level} far {}}
-    middle {near {O TP TN OFF TT S IB SELB ENB VP VR VN} far {M Z OUT}}
-    lower  {near {XP XN XB D SEL OUT VN VP VR SELB IB EN $level ACP ACN} far {}}
+    middle {near {O TP TN TT S IB SELB ENB VP VR VN} far {M Z OUT}}
+    lower  {near {XP XN XB M SEL OUT VN VP VR SELB IB EN $level ACP ACN} far {}}
 }]
 
 # Devices by slot: type, width, length, gate, left and right column, and
 # "flip" for a device turned over in its row.
 # Each matched pair is split into two units in the order A B B A, with a
 # dummy at each end of the array that has all its terminals on the rail.
-# The reference units are 2.02 um (4.04 um against 4.03 um), because
-# 2.015 um puts the device's edges off the grid. The 6 um tail and the 4 um
+# The reference unit is the variant's ref_unit. The 6 um tail and the 4 um
 # enable switch are 2 um units, so that the NMOS row is only as tall as
 # the pairs.
 set pmos_row {
@@ -113,18 +112,18 @@ set pmos_row {
     22 {pmos 0.5  0.4  EN   ENB  VDDA}
     24 {pmos 0.5  0.4  SEL  SELB VDDA}
 }
-set nmos_row {
+set nmos_row [subst -nocommands {
     0  {nmos 2    0.45 SEL  TT   TP}
     1  {nmos 2    0.5  GND  GND  GND}
-    2  {nmos 2.02 0.5  XB   O    TP}
+    2  {nmos $ref_unit 0.5  XB   O    TP}
     3  {nmos 2    0.5  XP   M    TP}
     4  {nmos 2    0.5  XP   M    TP}
-    5  {nmos 2.02 0.5  XB   O    TP}
-    6  {nmos 1    0.45 D    O    OFF}
-    7  {nmos 2.02 0.5  XB   O    TN}
+    5  {nmos $ref_unit 0.5  XB   O    TP}
+    6  {nmos 2    0.45 M    O    VDDA}
+    7  {nmos $ref_unit 0.5  XB   O    TN}
     8  {nmos 2    0.5  XN   M    TN}
     9  {nmos 2    0.5  XN   M    TN}
-    10 {nmos 2.02 0.5  XB   O    TN}
+    10 {nmos $ref_unit 0.5  XB   O    TN}
     11 {nmos 2    0.5  GND  GND  GND}
     12 {nmos 1.5  0.5  IB   Z    S}
     13 {nmos 1    0.45 Z    OUT  GND  flip}
@@ -133,12 +132,11 @@ set nmos_row {
     16 {nmos 2    0.5  IB   TT   S}
     17 {nmos 2    0.5  IB   TT   S}
     18 {nmos 0.5  0.5  IB   IB   S}
-    19 {nmos 1    0.5  IB   OFF  S}
     20 {nmos 2    0.45 EN   S    GND}
     21 {nmos 2    0.45 EN   S    GND}
     22 {nmos 0.5  0.45 EN   ENB  GND}
     23 {nmos 0.5  0.45 SEL  SELB GND}
-}
+}]
 set rails {GND VDDA}
 
 proc slot_x {row slot} {
@@ -245,7 +243,9 @@ proc to_track {channel net x y} {
 # and -1 the other way. A PMOS has its gate up and an NMOS down unless it
 # is turned over. A column leaves through Metal1 to a via just past the
 # channel's end. A gate leaves through Metal1 kept 0.25 um inside the
-# columns, whose contacts widen on narrow devices.
+# columns, whose contacts widen on narrow devices. A VDDA column in the NMOS
+# row (the O clamp) rises in Metal2 across the middle channel to the PMOS
+# ring.
 proc device {row slot d} {
     global pmos_base nmos_base pmos_ring_bottom pmos_ring_top nmos_ring_top nmos_ring_bottom rails
     lassign $d type w l gate left right flip
@@ -273,16 +273,24 @@ proc device {row slot d} {
     place $def $x [expr {$base + $side * $w / 2.0}] $orientation
 
     set half [expr {($l + 0.38) / 2.0}]
+    set row_rail [expr {$row eq "pmos" ? "VDDA" : "GND"}]
     foreach column [list [expr {$x - $half}] [expr {$x + $half}]] net [list $left $right] {
         set start [expr {$base - $side * 0.025}]
-        if {[lsearch $rails $net] >= 0} {
+        if {$net eq $row_rail} {
             rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] [expr {$near + $side * 0.15}]
         } else {
             set via [expr {$base - $side * 0.45}]
             set end [expr {$base - $side * 1.05}]
             rect metal1 [expr {$column - 0.13}] $start [expr {$column + 0.13}] $end
             rect via1 [expr {$column - 0.13}] $via [expr {$column + 0.13}] $end
-            to_track $column_channel $net $column $via
+            if {$net eq "VDDA"} {
+                set tap [expr {$pmos_ring_bottom + 0.3}]
+                rect metal2 [expr {$column - 0.13}] $via [expr {$column + 0.13}] [expr {$tap + 0.2}]
+                rect metal1 [expr {$column - 0.13}] [expr {$tap - 0.2}] [expr {$column + 0.13}] [expr {$tap + 0.2}]
+                rect via1 [expr {$column - 0.13}] [expr {$tap - 0.2}] [expr {$column + 0.13}] [expr {$tap + 0.2}]
+            } else {
+                to_track $column_channel $net $column $via
+            }
         }
     }
 
@@ -402,6 +410,7 @@ set body {
         VR   -2.0 {upper middle lower} \
         VP   [expr {[slot_x pmos 1] + 1.35}] {middle lower} \
         M    [expr {[slot_x pmos 6] + $pitch / 2.0 - 0.25}] {upper middle} \
+        M    [expr {[slot_x nmos 6] + 1.1}] {middle lower} \
         OUT  $out_x {middle lower} \
         Z    [expr {[slot_x pmos 12] + 0.2}] {upper middle} \
         VN   $vn_x {middle lower} \
@@ -424,15 +433,14 @@ set body {
     lassign $cxbb size rise
     capacitor $size 40.0 [expr {$top_track + $rise}] -1 upper XB $level
 
-    # Dividers and delay resistor below the lower channel, one straight leg
-    # a row, since the generator's bent form fails Rhi.a and Rhi.f at its
-    # foot. A divider is 50 um legs in series, two from its top (VR, VP, VN)
-    # to its tap (XB, XP, XN) and the rest on to its input (the level, ACP,
-    # ACN), joined by Metal2 at alternate ends. Each divider's left end is
-    # placed so that its tap rises between the gates it drives, because
-    # XP costs some 0.1 ns a femtofarad at ss_cold.
-    set leg [generate rhigh50 sg13g2::rhigh w 0.5 l 50 nx 1 bar 0 guard 0]
-    set short_leg [generate rhigh42 sg13g2::rhigh w 0.5 l 42 nx 1 bar 0 guard 0]
+    # Dividers below the lower channel, one straight leg a row, since the
+    # generator's bent form fails Rhi.a and Rhi.f at its foot. A divider is
+    # 25 um legs in series, two from its top (VR, VP, VN) to its tap (XB, XP,
+    # XN) and the rest on to its input (the level, ACP, ACN), joined by
+    # Metal2 at alternate ends. Each divider's left end is placed so that
+    # its tap rises between the gates it drives, because XP costs some
+    # 0.1 ns a femtofarad at ss_cold.
+    set leg [generate rhigh25 sg13g2::rhigh w 0.5 l 25 nx 1 bar 0 guard 0]
     set bottom_track [expr {$nmos_ring_bottom - 0.4 - ([dict get $level_count lower] - 1) * $track_pitch}]
     set first_row [expr {$bottom_track - 1.6}]
 
@@ -440,11 +448,11 @@ set body {
     set vn_left [expr {[slot_x nmos 8] + $pitch / 2.0 + 1.9}]
     set row 0
     foreach {left top tap input} [list $vp_left VP XP ACP $vn_left VN XN ACN $vr_left VR XB $level] {
-        set right [expr {$left + 50.56}]
+        set right [expr {$left + 25.56}]
         set ys {}
         for {set k 0} {$k < $legs} {incr k} {
             set y [expr {$first_row - ($row + $k) * 2.0}]
-            place $leg [expr {$left + 25.28}] $y 90
+            place $leg [expr {$left + 12.78}] $y 90
             lappend ys $y
         }
         rise_end $left [lindex $ys 0] -5.0 $top
@@ -457,36 +465,6 @@ set body {
         rise_end [expr {$legs % 2 ? $right : $left}] [lindex $ys end] $input_rise $input
         incr row $legs
     }
-
-    # RD: two 42 um legs, OUT and D at their left ends, right of the OUT
-    # strap
-    set left [expr {$out_x + 5.45}]
-    set y0 [expr {$first_row - $row * 2.0}]
-    set y1 [expr {$y0 - 2.0}]
-    place $short_leg [expr {$left + 21.28}] $y0 90
-    place $short_leg [expr {$left + 21.28}] $y1 90
-    rise_end $left $y0 -2.4 OUT
-    rise_end $left $y1 -4.0 D
-    join_ends [expr {$left + 42.56}] $y0 $y1
-
-    # CD below the resistors: D from its top plate, GND from a tab on the
-    # right side of the NMOS ring, down and under CD
-    set cd_x [expr {$out_x - 8.55}]
-    set cd_y [expr {$y1 - 9.0}]
-    place [generate "cap 8" sg13g2::cap_cmim w 8 l 8] $cd_x $cd_y
-    set tab [expr {$cd_y - 6.6}]
-    rect metal5 [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$cd_y - 4.6}]
-    stack [expr {$cd_x - 0.5}] $tab [expr {$cd_x + 0.5}] [expr {$tab + 1.0}] 4 5
-    set y [expr {$nmos_ring_bottom + 1.5}]
-    set gnd_x [expr $gnd_x_expr]
-    rect metal1 [expr {$nmos_right - 0.45}] [expr {$y - 0.5}] [expr {$gnd_x + 1.6}] [expr {$y + 0.5}]
-    stack $gnd_x [expr {$y - 0.5}] [expr {$gnd_x + 1.6}] [expr {$y + 0.5}] 1 4
-    rect metal4 $gnd_x [expr {$tab - 1.0}] [expr {$gnd_x + 1.6}] [expr {$y + 0.5}]
-    rect metal4 [expr {$cd_x - 0.5}] [expr {$tab - 1.0}] [expr {$gnd_x + 1.6}] $tab
-    set side [expr {$cd_x + 6.5}]
-    rect metal6 [expr {$cd_x + 3.0}] [expr {$cd_y - 2.5}] [expr {$side + 3.0}] [expr {$cd_y + 2.5}]
-    stack $side [expr {$cd_y - 2.0}] [expr {$side + 2.5}] [expr {$cd_y + 2.0}] 4 6
-    m4_to_track lower D $side [expr {$side + 1.2}] [expr {$cd_y + 2.0}]
 }
 
 eval $body

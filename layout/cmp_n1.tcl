@@ -19,7 +19,7 @@ set legs 5
 set vr_left 5.0
 set input_rise 2.4
 
-# GND drop right of the VN divider
-set gnd_x_expr {max($nmos_right + 2.4, $vn_left + 55.9)}
+# Reference units, half of the reference width
+set ref_unit 2.04
 
 source layout/cmp_n.tcl

@@ -19,6 +19,7 @@ set legs 4
 set vr_left 8.0
 set input_rise -7.0
 
-set gnd_x_expr {$nmos_right + 2.4}
+# Reference units, half of the reference width
+set ref_unit 1.96
 
 source layout/cmp_n.tcl
