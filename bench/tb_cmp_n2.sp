@@ -57,6 +57,7 @@ VACP slow 0 PWL(
 .param th=74n alow=15m ahigh=80m tsine=6.2u tcycle={2.3*th+2n}
 BPHASE phase 0 V = (time - {tsine}) - {tcycle}*floor((time - {tsine})/{tcycle}) - {th}
 BAMP amp 0 V = time < {tsine + 4*tcycle} ? {alow} : {ahigh}
+* A braced expression in a B source goes in as text, hence ({vn2-vlo}).
 BSINE srcp slow V = (time < {tsine} || time > {tsine + 8*tcycle}) ? 0 :
 + v(phase) < 0 ? 0 :
 + v(phase) < {1.3*th} ? ({vn2-vlo})*min(v(phase)/2e-9, 1) + v(amp)*sin(pi*v(phase)/{th}) :
