@@ -17,7 +17,11 @@
 .param n20={2*vrec0/3}
 
 * Window of 24 cycles
-.param tsettle={tpower+0.5u}
+* The controller leaves reset two cycles after the EMF starts, and until then
+* the passive doubler pumps the tank. In 1X, which runs near its ceiling of
+* (pi/4) of the EMF, the charge that this puts on COUT drains only slowly, so
+* its window starts 8 us in.
+.param tsettle={tpower + (tmode == 0 ? 8u : 0.5u)}
 .param twindow={24/6.78e6}
 .param tstop={tsettle+twindow} tstart={tpower+0.1u}
 .param drift_bound=30m
