@@ -135,8 +135,8 @@ or rise into the middle channel and the gates leave outwards to a channel of
 their own. The rows are offset by half a pitch (1.8 um), so that no column of
 one row meets a column of the other. Columns and gates on a rail run in
 Metal1 straight to their row's tap ring. Metal4 straps in the gap between the
-two n-wells join the tracks of Y, YB, VG, IB, EN and OUT in different
-channels.
+two n-wells join the tracks of Y, YB, VG, IB and EN in different channels.
+The NMOS row has eleven devices, its two dummies included.
 
 The input pair (the reference PMOS and the sensing PMOS, 4 um units) and the
 sink mirror (the 4 um reference sink as 2 by 2 um, the 4.72 um sensing sink
@@ -145,19 +145,21 @@ ends. A dummy has all its terminals on its rail (VREC or GND). The VREC
 PMOS sit in one n-well ring, the three output PMOS on VDDA in a second, and
 the NMOS in one p+ ring on GND.
 
-CVG sits above the upper channel and CD below the lower one, each a single
-8 by 8 um ``cap_cmim``. The delay resistor is two straight 42 um ``rhigh``
-legs in series under the lower channel. The schematic's resistor is one
-device with one bend (``b=1``), and the sign-off LVS merges series resistors
-and does not compare resistor bodies. Magic writes rhigh without nSD and
-EXTBlock, so ``layout/rhigh_layers.py`` copies the resistor's pSD onto both
-layers in the GDS.
+CVG, a single 8 by 8 um ``cap_cmim``, sits above the upper channel. Its
+bottom plate drops to the VG track and its top plate takes VREC from a tab on
+the left side of the VREC ring. There is no resistor in the block, so its GDS
+goes straight from Magic.
 
 Y is the node that sets the turn-off. It is pulled down by the 19 uA sensing
-sink, so every 50 fF on it adds about 3.3 ns (schematic bench at tt with a
-capacitor added, 1.0 ns for YB). The track order keeps Y and YB away from each
-other. Y runs next to VG, which CVG holds, and next to IN, which falls with
-it. The extracted netlist has 17.0 fF of wiring on Y and 14.1 fF on YB.
+sink, so every 50 fF on it adds about 3.5 ns, against 0.9 ns for YB (hand
+runs of ``bench/cmp_ad_toff.sp`` on the schematic at tt with 50 fF added,
+2026-12-22). The track order keeps Y and YB away from each other. Y runs
+next to VG, which CVG holds, and next to IN, which falls with it. The
+extracted netlist of ``signoff run signoff/cmp_ad.toml`` (2026-12-22) has
+14.8 fF of wiring on Y and 12.3 fF on YB. With every wiring capacitance
+removed, the same netlist turns off in 0.92 ns at ss_cold against 2.22 ns
+with it, so the wiring adds 1.30 ns (hand run of ``bench/cmp_ad_toff.sp``
+with the sign-off tool's ss_cold header, 2026-12-22).
 
 =========================  ===========  ==========================================
 Port                       Layer        Where
@@ -169,91 +171,80 @@ IN, OUT                    Metal3       left end of their middle track
 IB, EN                     Metal3       left end of their lower track
 =========================  ===========  ==========================================
 
-The block measures 52.4 by 72.6 um.
+The block measures 47.6 by 52.1 um (2481 um2, GDS of 2026-12-22).
 
 The sign-off configuration of cmp_ad carries a planted layout fault,
 ``cmp_ad_yb_strap`` (``tests/faults/cmp_ad_yb_strap.patch``), which stops the
 Metal4 strap of YB at the middle channel and leaves the gate of the output
-NMOS open, while the drawing still passes DRC. LVS of cmp_ad then finds 15
-nets in the layout against 14 in the schematic, and ``signoff run
-signoff/cmp_ad.toml`` reports the fault as caught by ``lvs:cmp_ad``.
+NMOS open, while the drawing still passes DRC. LVS of cmp_ad then finds 13
+nets in the layout against 12 in the schematic, and ``signoff run
+signoff/cmp_ad.toml`` reports the fault as caught by ``lvs:cmp_ad``
+(2026-12-22).
 
 cmp_n1
 ------
 
 cmp_n1 is laid out like cmp_ad, one PMOS row over one turned-over NMOS row,
 with a channel between them and one outside each row. The placement is
-built around the high-impedance nets of the first stage (O, M, Z, XP, XN,
-XB, D and OFF), which set the turn-off. It is the third floorplan tried for
-this block (see Floorplans of cmp_n1 below).
+built around the high-impedance nets of the first stage (O, M, Z, XP, XN
+and XB), which set the turn-off. It is the third floorplan tried for this
+block (see Floorplans of cmp_n1 below).
 
 The two input pairs share one NMOS array with a dummy at each end. Each pair
-is placed A B B A with its two sensing units in the middle, and the offset
-switch sits between the two pairs. The PMOS mirror (4 um each, as 2 by 2 um)
-is placed A B B A with a dummy at each end, right above the array, so that
-its two O drains are over the middle of it. All PMOS sit in one n-well ring
-on VDDA. The reference devices are 2 by 2.02 um (4.04 um against the
-schematic's 4.03 um), because 2.015 um puts the device's edges off the grid.
-The sign-off LVS takes the 0.25% as a match.
+is placed A B B A with its two sensing units in the middle, and the 2 um O
+clamp (XMOC) sits between the two pairs. The PMOS mirror (4 um each, as 2 by
+2 um) is placed A B B A with a dummy at each end, right above the array, so
+that its two O drains are over the middle of it. All PMOS sit in one n-well
+ring on VDDA. The NMOS row has no VDDA rail, so the clamp's VDDA column
+rises in Metal2 across the middle channel to the PMOS ring. A second strap
+of M, beside the clamp, brings M down to the lower channel for its gate.
+The reference devices are 2 by 2.04 um, the schematic's 4.08 um, and each
+variant script sets its own unit.
 
-We put the sensing units inside each pair because a femtofarad on XP costs
-about twice as much as one on O. The two XP gates are then one pitch apart,
-and O spans the array. The second stage sits next to the mirror. Its 4 um
-PMOS, whose gate is O, is turned over in its row, so that the gate faces
-the middle channel and O needs no strap. The inverter NMOS is turned over
-as well, so that its gate meets Z in the middle channel beside the Z sink.
-Every NMOS is drawn in units of at most 2.02 um (the 6 um tail as three
-2 um units, the 4 um enable switch as two), so that the NMOS row is only as
-tall as the pairs. The enable and select PMOS sit above the NMOS that share
-their outputs, at the right end of the block. The device pitch is 3.0 um.
+We put the sensing units inside each pair because a femtofarad on XP cost
+about twice as much as one on O when this floorplan was drawn. The two XP
+gates are then one pitch apart, and O spans the array. The second stage
+sits next to the mirror. Its 4 um PMOS, whose gate is O, is turned over in
+its row, so that the gate faces the middle channel and O needs no strap.
+The inverter NMOS is turned over as well, so that its gate meets Z in the
+middle channel beside the Z sink. The remaining NMOS are drawn in units of
+about 2 um (the 6 um tail as three 2 um units, the 4 um enable switch as
+two), so that the NMOS row is only as tall as the pairs. The enable and
+select PMOS sit above the NMOS that share their outputs, at the right end
+of the block. One slot of the NMOS row, between the bias diode and the
+enable switch, is left empty. The device pitch is 3.0 um.
 
 Each track runs only as far as the devices it joins, and the script packs
 the tracks of a channel into as few levels as fit. A level holds several
 nets wherever their spans are 0.4 um apart or more. O takes the level next
 to the NMOS row, where five of its eight connections are, and M, Z and OUT
-share the level next to the PMOS row. Each channel has five levels (1.2 um
-pitch), against 9, 15 and 16 tracks in the second floorplan. Tracks are
-0.2 um wide, straps 0.36 um and resistor risers 0.4 um, and the outer edge
-of each ring is 1.8 um from the devices.
+share the level next to the PMOS row. The upper, middle and lower channels
+have five, four and six levels at a 1.2 um pitch (five, four and five in
+cmp_n2). Tracks are 0.2 um wide, straps 0.36 um and resistor risers 0.4 um,
+and the outer edge of each ring is 1.8 um from the devices.
 
-The three dividers and the delay resistor are straight legs under the lower
-channel, one leg a row. Each divider is five 50 um legs in series (two from
-its top to its tap, three on to its input) and the delay resistor two
-42 um legs, joined by Metal2 at alternate ends. The VP and VN dividers are
-placed so that each tap rises in Metal4 between the two gates it drives,
-onto the level next to the NMOS ring. The reference divider lies further
-left, with its top and tap outside the array, since XB is held by 1 pF.
-The straps of XB and VR pass left of the block, and the other straps run
-beside the devices they join. CXBT and CXBB sit above the upper channel and
-CD under the resistors, whose GND comes from a tab on the right side of the
-NMOS ring.
+The three dividers are drawn in straight 25 um ``rhigh`` legs under the
+lower channel, one leg a row. Each is five legs in series (two from its top
+to its tap, three on to its input), joined by Metal2 at alternate ends. The
+three are drawn alike, so that XB sees the same ratio as the sensed taps. The
+schematic writes each half of a divider as one resistor with bends (``b=1``
+and ``b=2``), and the sign-off LVS merges series resistors and does not
+compare resistor bodies. Magic writes rhigh without nSD and EXTBlock, so
+``layout/rhigh_layers.py`` copies the resistor's pSD onto both layers in the
+GDS. The VP and VN dividers are placed so that each tap rises in Metal4
+between the two gates it drives, onto the level next to the NMOS ring. The
+reference divider lies further left, with its top and tap outside the
+array, since XB is held by 1 pF. The straps of XB and VR pass left of the
+block, and the other straps run beside the devices they join. CXBT and CXBB
+sit above the upper channel.
 
-The extraction gives O 8.9 fF, Z 5.5 fF, M 10.9 fF and XP 3.2 fF of wiring,
-against 14.0, 15.8, 17.8 and 6.5 fF in the second floorplan. To see what
-is left, we removed from the extracted netlist every capacitance that
-touches one net and ran ``bench/cmp_n1_toff.sp`` on it by hand, with the
-sign-off tool's ss_cold header.
-
-=========================================  ==========
-Removed from the extracted netlist         t_off_ns
-=========================================  ==========
-nothing                                    4.638
-the wiring of O (8.9 fF)                   4.174
-XP (3.2 fF)                                4.322
-Z (5.5 fF)                                 4.462
-M (10.9 fF)                                4.499
-XB (29.3 fF, held by 1 pF)                 4.499
-every wiring capacitance                   3.473
-=========================================  ==========
-
-O costs about 52 ps/fF and XP about 100 ps/fF, because XP is the tap of a
-divider of some 150 kOhm. Note that the extracted devices alone already give
-3.47 ns, 0.16 ns above the schematic (3.31 ns), so the row of 4.0 ns leaves
-0.53 ns to the wiring, which adds 1.17 ns. Most of O is now in the devices'
-own columns and their short stubs. Magic's extraction of earlier states of
-cmp_n2 drawn without the middle track of O, without its three PMOS drops or
-without its five NMOS drops gave 1.5, 1.5 and 0.5 fF less in all. The row
-is met at tt and ff_hot and missed at ss_cold (see Results).
+In the extracted netlist of ``signoff run signoff/cmp_n1.toml``
+(2026-12-22) O has 9.0 fF of wiring, Z 5.3 fF, M 12.3 fF and XP 3.2 fF.
+With every wiring capacitance removed, the same netlist turns off in
+2.11 ns at ss_cold against 2.98 ns with it, so the wiring adds 0.87 ns (hand
+run of ``bench/cmp_n1_toff.sp`` with the sign-off tool's ss_cold header,
+2026-12-22). The row of 4.0 ns is met at every corner, with 1.02 ns to spare
+at ss_cold (see Results).
 
 =========================  ===========  ==========================================
 Port                       Layer        Where
@@ -265,19 +256,22 @@ N1, ACP, ACN, SEL, IB,     Metal3       last micron at the right end of their
 EN, OUT                                 lower track
 =========================  ===========  ==========================================
 
-The block measures 93.4 by 103.6 um, against 91.9 by 143.9 um in the second
-floorplan.
+The block measures 82.2 by 83.5 um (6866 um2, GDS of 2026-12-22).
 
 Floorplans of cmp_n1
 --------------------
 
-Three floorplans were drawn. The first and the second kept three channels
-with one track for every net that enters them. The first had every strap
-right of the PMOS ring and the two pairs apart, and turned off in 7.1 to
-8.9 ns on the extracted netlist of the 8 uA schematic. The second moved the
-straps of O, M, Z and OUT beside their devices, put the offset switch
-between the two pairs and placed the reference divider last. The third is
-the one described above. The figures below are ``cmp_n1_turn_off`` from
+Three floorplans were drawn, all while the block still had its RC-switched
+turn-off offset. The first and the second kept three channels with one track
+for every net that enters them. The first had every strap right of the PMOS
+ring and the two pairs apart, and turned off in 7.1 to 8.9 ns on the
+extracted netlist of the 8 uA schematic. The second moved the straps of O,
+M, Z and OUT beside their devices, put the offset switch between the two
+pairs and placed the reference divider last. On the 8 uA schematic it gave
+6.736 ns at tt, 7.6555 ns at ss_cold and 5.954 ns at ff_hot against a row
+of 5.2 ns. The third is the one described above, which later lost the
+offset parts and gained the O clamp and the 25 um divider legs (see Results
+for its figures since). The figures below are ``cmp_n1_turn_off`` from
 ``signoff run signoff/cmp_n1.toml`` on the extracted netlist of the 24 uA
 schematic.
 
@@ -302,31 +296,63 @@ narrower tracks took it to 4.64 ns. A level left free above O took only
 and a 1.0 um track pitch gave no gain (4.835 against 4.829 ns), so neither
 was kept.
 
+With the switched offset, the third floorplan gave O 8.9 fF, Z 5.5 fF,
+M 10.9 fF and XP 3.2 fF of wiring, against 14.0, 15.8, 17.8 and 6.5 fF in
+the second. To see what was left, we removed from that extracted netlist
+every capacitance that touches one net and ran ``bench/cmp_n1_toff.sp`` on
+it by hand, with the sign-off tool's ss_cold header.
+
+=========================================  ==========
+Removed from the extracted netlist         t_off_ns
+=========================================  ==========
+nothing                                    4.638
+the wiring of O (8.9 fF)                   4.174
+XP (3.2 fF)                                4.322
+Z (5.5 fF)                                 4.462
+M (10.9 fF)                                4.499
+XB (29.3 fF, held by 1 pF)                 4.499
+every wiring capacitance                   3.473
+=========================================  ==========
+
+O cost about 52 ps/fF and XP about 100 ps/fF, because XP was then the tap
+of a divider of some 150 kOhm. The extracted devices alone gave 3.47 ns,
+0.16 ns above the schematic (3.31 ns), so the row of 4.0 ns left 0.53 ns to
+the wiring, which added 1.17 ns. Most of O was in the devices' own columns
+and their short stubs. Magic's extraction of earlier states of cmp_n2 drawn
+without the middle track of O, without its three PMOS drops or without its
+five NMOS drops gave 1.5, 1.5 and 0.5 fF less in all. The block then missed
+its row at ss_cold by 0.64 ns. It measured 93.4 by 103.6 um, against 91.9
+by 143.9 um in the second floorplan.
+
+cmp_n2 followed the same floorplans. With the switched offset it turned off
+in 2.825 ns at tt, 3.2648 ns at ss_cold and 2.4461 ns at ff_hot on the third
+floorplan (3.5396, 4.0705 and 3.099 ns on the second) and measured 89.7 by
+95.9 um (94.5 by 136.2 um on the second).
+
 cmp_n2
 ------
 
 cmp_n2 is drawn by the same drawing as cmp_n1 (``layout/cmp_n.tcl``, which
 ``layout/cmp_n1.tcl`` and ``layout/cmp_n2.tcl`` source after setting the
-level, the strap of the level, the capacitors, the divider legs and the GND
-drop), with the same floorplan, the
-same devices apart from its dividers and its capacitors, and the same
-levels. Its dividers lift the inputs halfway to VDDA, so each is four 50 um
-legs, two from its top to its tap and two on to its input. With an even
-number of legs all three ends of a divider are on its left, so the input
-rises 7 um left of the divider, clear of the stacks of the top and the tap.
-The reference divider starts 3 um further right than in cmp_n1, so that its
-input riser clears the strap of VR, and the strap of N2 passes left of the
-block next to those of XB and VR. CXBT and CXBB are both 18.3 by 18.3 um,
-at the places of cmp_n1's two capacitors.
+level, the strap of the level, the capacitors, the divider legs and the
+reference unit), with the same floorplan and the same devices apart from
+its dividers, its capacitors and its reference units. Its dividers lift the
+inputs halfway to VDDA, so each is four 25 um legs, two from its top to its
+tap and two on to its input. With an even number of legs all three ends of
+a divider are on its left, so the input rises 7 um left of the divider,
+clear of the stacks of the top and the tap. The reference divider starts
+3 um further right than in cmp_n1, so that its input riser clears the strap
+of VR, and the strap of N2 passes left of the block next to those of XB and
+VR. CXBT and CXBB are both 18.3 by 18.3 um, at the places of cmp_n1's two
+capacitors. The reference devices are 2 by 1.96 um (3.92 um).
 
-The extraction gives O 8.9 fF, Z 5.5 fF, M 10.9 fF and XP 3.1 fF of wiring.
-Its row, ``cmp_n2_turn_off``, is 3.3 ns, a fifth above the schematic's
-worst corner (2.78 ns at ss_cold) in ``bench/cmp_n2_toff.sp``, and the
-drawn block meets it at every corner (see Results), with 35 ps to spare at
-ss_cold. With every wiring capacitance removed from the extracted netlist
-the bench gives 2.44 ns at ss_cold, so the wiring adds 0.82 ns. The drawn
-block is now 0.48 ns slower than the schematic at ss_cold, against 1.29 ns
-in the second floorplan.
+In the extracted netlist of ``signoff run signoff/cmp_n2.toml``
+(2026-12-22) O has 9.0 fF of wiring, Z 5.3 fF, M 12.3 fF and XP 3.1 fF. Its
+row, ``cmp_n2_turn_off``, is 3.3 ns, 1.4 times the schematic's worst corner
+in ``bench/cmp_n2_toff.sp`` (ss_cold), and the drawn block meets it at every
+corner, with 0.86 ns to spare at ss_cold (see Results). With every wiring
+capacitance removed, the extracted netlist turns off in 1.71 ns at ss_cold,
+so the wiring adds 0.73 ns (hand run, 2026-12-22).
 
 =========================  ===========  ==========================================
 Port                       Layer        Where
@@ -338,7 +364,7 @@ N2, ACP, ACN, SEL, IB,     Metal3       last micron at the right end of their
 EN, OUT                                 lower track
 =========================  ===========  ==========================================
 
-The block measures 89.7 by 95.9 um, against 94.5 by 136.2 um before.
+The block measures 83.7 by 74.6 um (6243 um2, GDS of 2026-12-22).
 
 Commands
 --------
@@ -375,12 +401,10 @@ paths, each on at its node voltages with 10 mA through it, and prints the
 worst path (``path_3x_ohm``, the project's 1.8 Ohm). ``bench/cmp_ad_toff.sp``
 applies one pulse with 1 V/ns edges after enable through 20 Ohm and 10 pF and
 prints the delays from the terminal crossing VREC to OUT at half VDDA. Its row
-holds ``t_off_ns`` to 3 ns, because the turn-off offset gives OUT a lead of
-3.5 ns (ss_cold) to 5 ns (tt) on a 2 mA/ns ramp and a longer delay would eat
-most of it. ``bench/cmp_n1_toff.sp`` does the same for cmp_n1 on ACP, with
-N1 at 1.0 V, SEL high and ACN held low. ``bench/cmp_n2_toff.sp`` does it for
-cmp_n2 with N2 at 2.0 V, and ACP pulsed from 1.0 V (N1) while ACN is held
-there.
+holds ``t_off_ns`` to 3 ns. ``bench/cmp_n1_toff.sp`` does the same for cmp_n1
+on ACP, with N1 at 1.0 V, SEL high and ACN held low. ``bench/cmp_n2_toff.sp``
+does it for cmp_n2 with N2 at 2.0 V, and ACP pulsed from 1.0 V (N1) while ACN
+is held there.
 
 Results
 -------
@@ -396,34 +420,45 @@ Power stage, signoff run               DRC pass, pex pass, spec pass, LVS fail o
 signoff/power_stage.toml               Schottky clamps (below), area 0.7037 mm2
 switch_path_3x on the extracted        1.4456 Ohm at tt, 1.7909 Ohm at ss_cold,
 netlist, signoff run                   1.4548 Ohm at ff_hot, limit 1.8
-cmp_ad DRC (kit deck)                  no violated rule
-cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS, pex and spec
-signoff/cmp_ad.toml
-cmp_ad_turn_off on the extracted       2.3087 ns at tt, 2.3342 ns at ss_cold, 2.3297 ns
-netlist, signoff run                   at ff_hot (schematic 1.59 ns at tt), limit 3 ns
-cmp_n1 DRC (make drc-cmp-n1)           no violated rule
-cmp_n1, signoff run                    DRC, LVS (44 devices and 26 nets match) and pex
-signoff/cmp_n1.toml                    pass, spec open: SIGNOFF OPEN, area 9680 um2
-cmp_n1_turn_off on the schematic,      2.8457 ns at tt, 3.312 ns at ss_cold, 2.4339 ns
+cmp_ad DRC (make drc-cmp-ad,           no violated rule
+2026-12-22)
+cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS (13 devices and 12 nets
+signoff/cmp_ad.toml (2026-12-22)       match), pex, spec and the planted fault, area
+                                       2481 um2
+cmp_ad_turn_off on the schematic,      1.5485 ns at tt, 1.6153 ns at ss_cold, 1.4856 ns
+signoff sim signoff/cmp_ad.toml toff   at ff_hot
+--schematic (2026-12-22)
+cmp_ad_turn_off on the extracted       2.169 ns at tt, 2.2173 ns at ss_cold, 2.1541 ns
+netlist, signoff run (2026-12-22)      at ff_hot, limit 3 ns
+cmp_n1 DRC (make drc-cmp-n1,           no violated rule
+2026-12-22)
+cmp_n1, signoff run                    SIGNOFF PASS: DRC, LVS (32 devices and 24 nets
+signoff/cmp_n1.toml (2026-12-22)       match), pex and spec, area 6866 um2
+cmp_n1_turn_off on the schematic,      2.4107 ns at tt, 2.667 ns at ss_cold, 2.1705 ns
 signoff sim signoff/cmp_n1.toml toff   at ff_hot
---schematic
-cmp_n1_turn_off on the extracted       3.8575 ns at tt, 4.6384 ns at ss_cold, 3.155 ns
-netlist, signoff run                   at ff_hot, limit 4.0 ns, not met at ss_cold
-                                       (second floorplan 4.7836, 5.7122 and 3.9577 ns)
-cmp_n2 DRC (make drc-cmp-n2)           no violated rule
-cmp_n2, signoff run                    SIGNOFF PASS: DRC, LVS (44 devices and 26 nets
-signoff/cmp_n2.toml                    match), pex and spec, area 8615 um2
-cmp_n2_turn_off on the schematic,      2.4423 ns at tt, 2.7848 ns at ss_cold, 2.1392 ns
+--schematic (2026-12-22)
+cmp_n1_turn_off on the extracted       2.6826 ns at tt, 2.9843 ns at ss_cold, 2.4162 ns
+netlist, signoff run (2026-12-22)      at ff_hot, limit 4.0 ns
+cmp_n2 DRC (make drc-cmp-n2,           no violated rule
+2026-12-22)
+cmp_n2, signoff run                    SIGNOFF PASS: DRC, LVS (32 devices and 24 nets
+signoff/cmp_n2.toml (2026-12-22)       match), pex and spec, area 6243 um2
+cmp_n2_turn_off on the schematic,      2.1613 ns at tt, 2.3644 ns at ss_cold, 1.972 ns
 signoff sim signoff/cmp_n2.toml toff   at ff_hot
---schematic
-cmp_n2_turn_off on the extracted       2.825 ns at tt, 3.2648 ns at ss_cold, 2.4461 ns
-netlist, signoff run                   at ff_hot, limit 3.3 ns, met (second floorplan
-signoff/cmp_n2.toml                    3.5396, 4.0705 and 3.099 ns)
+--schematic (2026-12-22)
+cmp_n2_turn_off on the extracted       2.2502 ns at tt, 2.4397 ns at ss_cold, 2.092 ns
+netlist, signoff run (2026-12-22)      at ff_hot, limit 3.3 ns
 =====================================  ==================================================
 
-The earlier cmp_n1 run, on the second floorplan drawn for the 8 uA
-schematic, gave 6.736 ns at tt, 7.6555 ns at ss_cold and 5.954 ns at ff_hot
-against a row of 5.2 ns.
+Note that each extracted netlist, with its wiring removed, turns off sooner
+than its schematic at ss_cold (see the block sections above). Part of the
+difference is ``pre_layout=0``, which the sign-off tool writes on every
+extracted MOS and which takes out the kit model's allowance for overlap and
+fringe capacitance. With ``pre_layout=1`` the devices alone give 1.40 ns
+(cmp_ad), 2.54 ns (cmp_n1) and 2.11 ns (cmp_n2), still under the schematic,
+and the whole extracted netlists give 2.68, 3.41 and 2.83 ns. So even with
+the allowance on top of Magic's wiring every block meets its row (hand runs
+with the sign-off tool's ss_cold header, 2026-12-22).
 
 The extracted netlist has capacitances only, so the on-resistance is that of
 the schematic (1.79 Ohm at ss_cold in the switch bench). It sits 9 mOhm under
@@ -701,16 +736,10 @@ What is not done
   Antenna rules were not run either.
 * The gate buses are 0.8 um of Metal2 and the gates are contacted at the top
   only.
-* The extracted turn-off of cmp_n1 misses its row at ss_cold by 0.64 ns
-  after three floorplans. Its wiring still adds 1.17 ns to the 3.47 ns of
-  the extracted devices, where the row leaves 0.53 ns. Most of what is left
-  on O sits in the device columns, so a fourth floorplan of the same
-  devices will not close it. A change in the circuit (a lower divider
-  impedance at XP, more current in the first stage, or devices with shared
-  drains on O) or a looser row are the ways left. cmp_n2 meets its row with
-  35 ps to spare at ss_cold.
-* ``t_ramp`` (the lead on a 2 mA/ns ramp) was not measured on either
-  extracted netlist.
+* ``t_ramp`` (the lead on a 2 mA/ns ramp) and the turn-off after the
+  conduction half-cycles of the block benches (``t_sine_low`` and
+  ``t_sine_high``) were not measured on any extracted comparator. The
+  sign-off configurations of the drawn comparators run the 1 V/ns pulse only.
 * No whole-receiver bench gives a figure on the extracted power stage yet
   (see Whole receiver on the extracted power stage). With the mended
   junctions the 1X point runs to the end but drifts past its bound. The
@@ -775,11 +804,11 @@ The first via pattern of the row bars gave    Each 8 um holds wider parts for Vi
 the Mn1 drain bar 168 cuts of Via4, 67 mA     NMOS bars are 10 um high: 336 cuts (134 mA) a level.
 against 100 mA, because the cut grid drops
 a line from a 1.6 um part.
-Magic's rhigh of two legs (``nx 2 snake       Two straight 42 um legs in series, joined by Metal2 at one end.
+Magic's rhigh of two legs (``nx 2 snake       Straight legs in series, joined by Metal2 at their ends.
 1``) fails Rhi.a, Rhi.f and Sal.e at its
 foot.
-The first cmp_ad layout (one row, tracks      The two-row layout with short tracks: 2.31 to 2.33 ns.
-across the whole block) gave a turn-off of
+The first cmp_ad layout (one row, tracks      The two-row layout with short tracks: 2.31 to 2.33 ns, with the
+across the whole block) gave a turn-off of    switched offset still in the block.
 6.0 to 6.5 ns extracted, against 1.6 ns in
 the schematic, with 51 fF of wiring on Y.
 The same layout with Y next to YB on a        Y and YB are kept apart in every channel and their straps are
@@ -792,18 +821,15 @@ The first cmp_n1 layout, with every strap     O, M, Z and OUT got straps beside 
 right of the PMOS ring and the two input      switch moved between the two pairs and the reference divider
 pairs apart, turned off in 7.1 to 8.9 ns      went last: 5.95 to 7.66 ns.
 extracted.
-cmp_n1 was drawn from the schematic with the  The mirror units became 2 um, the tail two 3 um units and the
-8 uA tail, so its mirror, tail and offset     offset sink 1 by 0.5 um, with the placement and wiring kept.
-sink no longer matched its schematic.
+cmp_n1 was drawn from the schematic with the  The mirror units became 2 um and the tail two 3 um units, with
+8 uA tail, so its mirror and tail no longer   the placement and wiring kept.
+matched its schematic.
 The second cmp_n1 floorplan, with fixed       The third floorplan (see Floorplans of cmp_n1): 3.16 to
-channels of 9, 15 and 16 tracks, turned off   4.64 ns, and cmp_n2 on the same floorplan 2.45 to 3.26 ns.
-in 3.96 to 5.71 ns extracted (cmp_n2 3.10
+channels of 9, 15 and 16 tracks, turned off   4.64 ns, and cmp_n2 on the same floorplan 2.45 to 3.26 ns,
+in 3.96 to 5.71 ns extracted (cmp_n2 3.10     both with the switched offset.
 to 4.07 ns), because every drain on O
 crossed 17 um of middle channel and XP rose
 through 19 um of lower channel.
-The ground riser of CD, once placed from the  The riser keeps 2.4 um from the ring, clear of the strap.
-ring's right edge, fell on the SELB strap
-and shorted SELB to GND (LVS).
 At the 3.0 um pitch the N1 strap fell on the  The N1 strap is kept right of the drops of CXBB.
 drop of CXBB's top plate and shorted XB to
 N1 (LVS).
