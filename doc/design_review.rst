@@ -334,4 +334,9 @@ These came from whole-receiver hand runs, not from a review.
      - Not repaired yet.
      - Hand run of the regulate deck with 0.25 ns steps; open (pending
        ``vrec_max``, ``stress_regulate``)
-
+   * - W9
+     - serious
+     - At 2.2 V, 3 mA the switched turn-off offsets (16 and 32 mA) opened
+       the high sides early, so VREC sagged in State 1.
+     - Switched offsets removed; static offsets of a few mA.
+     - ``settle`` (``doc/notes/turn_off.rst``)

@@ -72,7 +72,7 @@ proc place {def x y {orientation 0}} {
 # The mirror sits over the two input pairs, with the O clamp in the middle
 # of the pair array, so that O stays within the array. The sensing
 # units sit inside each pair, since a femtofarad on XP costs more than one
-# on O. The middle channel is kept to five levels, because every PMOS
+# on O. The middle channel is kept to four levels, because every PMOS
 # drain on O or M crosses it. The second-stage PMOS on O is turned over, so
 # that its gate meets O in the middle channel and O needs no strap. Each
 # divider has its tap right under the gates it drives.

@@ -2,16 +2,15 @@ Active-diode comparators (cmp_ad, cmp_n1, cmp_n2)
 =================================================
 
 Each high-side switch of the power stage closes while its coil terminal is
-above the level it connects to, and opens shortly before the current through
-it reaches zero. Four comparators make that decision. CMP2 and CMP3 are
+above the level it connects to, and opens when the current through it has
+fallen to about zero. Four comparators make that decision. CMP2 and CMP3 are
 ``cmp_ad`` instances against VREC, CMP4 is ``cmp_n1`` against N1 and CMP5 is
 ``cmp_n2`` against N2. OUT is high while the sensed terminal is above its
-level. A small positive offset (about 4 mV) holds OUT low until the terminal
-is clearly above the level, and a larger turn-off offset, switched in after
-OUT rises, opens the switch a few nanoseconds ahead of zero current on the
-steepest approach (2X at 3.0 V amplitude, ss_cold, about 2 mA/ns into a
-0.5 Ohm switch, which is 1 mV/ns at the terminal). With EN low, OUT is low
-and the block draws no current.
+level. A small static offset (3 to 8 mV) holds OUT low until the terminal is
+clearly above the level, and the same offset lets OUT fall with a few mA
+still in the switch. On a slow approach the switch therefore opens close to
+zero current, and on a steep one a few nanoseconds after it. With EN low,
+OUT is low and the block draws no current.
 
 Every block must work from VDDA 1.4 V at ss, 0 C, where the controller takes
 over from the passive doubler, up to 3.15 V at ff, 70 C.
@@ -61,17 +60,12 @@ then rises to VDDA because the mirror that feeds it has nowhere to send its
 current, and Y may float, but the NAND's NMOS stack is open, so OUT stays low
 without crowbar current.
 
-The turn-off offset is a 1.2 uA sink on Y, switched by an NMOS whose gate D
-follows OUT through 250 kOhm and 96 fF. From that 25 ns time constant, D
-reaches the switch's threshold about 8 ns after OUT rises at VDDA 3.0 V
-(about 17 ns at 1.4 V), so the switch current builds up first, and drops
-below it about 35 ns after OUT falls. The offset therefore comes in and goes
-out smoothly, with no logic edge of its own. The release outlasts the 25 ns
-lockout of the gate logic, so a terminal that rings just after its switch
-opens must also clear the larger offset. With the offset on, OUT falls at
-about 11 mV.
+The sense sink is 4.72 um against 4 um for the reference, so OUT rises about
+4 mV and falls about 3 mV above VREC (tt). In Mp1 or Mp2 (0.68 Ohm at tt)
+that is about 5 mA. There is no switched turn-off offset
+(``doc/notes/turn_off.rst``).
 
-The block has 14 MOS against 26 before.
+The block has 12 MOS and the VG capacitor.
 
 cmp_n1 and cmp_n2
 -----------------
@@ -84,32 +78,35 @@ has no headroom at mid-supply either. We therefore lift each input toward
 VDDA with an rhigh divider and compare the lifted nodes with an NMOS pair.
 
 In cmp_n1 each divider moves its node 0.6 of the way from its input to VDDA
-(450 kOhm below, 300 kOhm above), so XB is 1.12 V at N1 0.7 V and VDDA 1.4 V,
+(225 kOhm below, 150 kOhm above), so XB is 1.12 V at N1 0.7 V and VDDA 1.4 V,
 and the pair sees 0.4 of the input difference. cmp_n2 uses halfway dividers
-(300 kOhm each), because N2 is higher. The lifted nodes follow their inputs
+(150 kOhm each), because N2 is higher. The three dividers of a block are drawn
+alike, so XB and the sensed nodes see exactly the same ratio. The lifted nodes follow their inputs
 with a time constant of a few nanoseconds, set by the divider resistance and
-the rhigh and gate capacitance, and this sets most of the turn-on delay of
-7 to 12 ns. The reference node XB has 1 pF split between VDDA and the level
+the rhigh and gate capacitance, and this sets most of the turn-on delay of 4.5 to 6.6 ns. The reference node XB has 1 pF split between VDDA and the level
 in the ratio of the divider, so it settles as soon as the block is enabled
 and stays put when O swings.
 
 Two pairs share the reference XB, one for ACP and one for ACN. Their sources
-reach the 8 uA tail through switches driven by SEL and its complement, so the
+reach the 24 uA tail through switches driven by SEL and its complement, so the
 unselected input cannot reach OUT whatever its level. The sense drains feed a
 PMOS diode, whose mirror drives O against the reference drains, so O is high
 while the selected input is above the level. O drives a PMOS common-source
 stage with a 6 uA sink, whose output Z drives the output inverter. Z is held
 high while EN is low. Each divider has its own PMOS top switch, so the
 dividers draw nothing while the block is off and never tie N1, ACP and ACN
-together. The reference devices are 4.03 um against 4 um for the sense
-devices, which gives the turn-on offset of about 4 mV.
+together.
 
-The turn-off offset is a sink on O, switched by the same RC-delayed copy of
-OUT as in cmp_ad. It is 0.3 um by 1.8 um in cmp_n1 (about 16 mV) and 0.3 um
-by 3.6 um in cmp_n2 (about 8 mV), which gives a turn-off 2.6 ns (cmp_n1) and
-4.9 ns (cmp_n2) ahead of zero current at ss_cold.
+While the sensed input is below the level, the reference side takes the
+whole tail and would pull O down toward the tails. That swing reaches XB
+through the reference gates, and the 1 pF would hold the error for longer
+than a half-cycle, so an NMOS from VDDA to O with its gate on M holds O
+about a threshold below M. At balance O sits at M and this clamp is off. The
+reference devices are 4.08 um (cmp_n1) and 3.92 um (cmp_n2) against 4 um for
+the sense devices, which sets the static offset. There is no switched
+turn-off offset (``doc/notes/turn_off.rst``).
 
-Each of the two blocks has 25 MOS against 40 before. The level shifter of
+Each of the two blocks has 24 MOS. The level shifter of
 cmp_n2 is the divider and the second stage, since Z already swings from GND
 to VDDA.
 
@@ -134,11 +131,18 @@ drive the terminal through 20 Ohm and 10 pF. After enable at 0.5 us they
 apply a 1 V/ns pulse 50 ns after enable, three active-diode cycles whose
 switch current ramps to zero at 2 mA/ns (the terminal falls 1 mV/ns through
 the level), a pulse with 1 V/ns edges and a slow triangle (30 mV/us) for the
-static offsets. cmp_n1 and cmp_n2 also sense ACN with SEL low while ACP sits
-at VREC. Each bench prints the delays (``t_on`` and ``t_off`` at 1 V/ns,
+static offsets. They end with eight conduction half-cycles like those of the
+receiver: the terminal sits at GND (N1 for cmp_n2) for a half-cycle, rises
+to the level in 2 ns, follows the level plus A sin(pi t / 74 ns) on to 1.3 of
+the half-period, as under a late switch, and drops back. Four cycles have a
+low amplitude (14 mV for cmp_ad, 20 mV for cmp_n1, 15 mV for cmp_n2, about
+20 mA in the switch) and four a high one (60, 100 and 80 mV). cmp_n1 and
+cmp_n2 also sense ACN with SEL low while ACP sits at VREC. Each bench prints the delays (``t_on`` and ``t_off`` at 1 V/ns,
 ``t_ramp`` against zero current, negative when OUT falls early), the offsets,
 ``rises`` (four rising edges are expected over the three cycles and the
-pulse), ``iq_ua`` enabled and ``iq_ua_off`` disabled, ``found`` (1 when every
+pulse), ``t_sine_low`` (the earliest OUT fall of the low half-cycles against
+zero current) and ``t_sine_high`` (the latest of the high ones), given only
+when OUT switched in every half-cycle, ``iq_ua`` enabled and ``iq_ua_off`` disabled, ``found`` (1 when every
 measure found its event) and ``vdev_max`` from the generated monitor. The
 benches select corners by their ``.lib`` lines, ``.temp`` and the ``vrec``
 parameter.
@@ -146,14 +150,16 @@ parameter.
 Results
 -------
 
-Every run below printed ``found`` = 1 and ``rises`` = 4. The corners are tt
-(27 C, VREC 3.0 V), ss_cold (mos_ss, res_wcs, cap_wcs, 0 C, 2.85 V), ff_hot
-(mos_ff, res_bcs, cap_bcs, 70 C, 3.15 V), and the two crossings low (mos_ss,
-res_wcs, cap_wcs, 0 C, VDDA 1.4 V) and mid (mos_ff, res_wcs, cap_wcs, 70 C,
-VDDA 2.3 V). In every run VDDA equals VREC. The level is VREC for cmp_ad. For
-cmp_n1 it is N1 1.0 V at the corners, 0.7 V at low and 1.15 V at mid (2X).
-For cmp_n2 it is N2 2.0 V with N1 1.0 V at the corners, 0.933 V with 0.467 V
-at low and 1.533 V with 0.767 V at mid (3X). Delays are in ns, offsets in mV.
+The corners are tt (27 C, VREC 3.0 V), ss_cold (mos_ss, res_wcs, cap_wcs,
+0 C, 2.85 V), ff_hot (mos_ff, res_bcs, cap_bcs, 70 C, 3.15 V) and the
+hand-over point low (mos_ss, res_wcs, cap_wcs, 0 C, VDDA 1.4 V). In every run
+VDDA equals VREC. The level is VREC for cmp_ad, N1 = VREC/2 for cmp_n1 (2X),
+and N2 = 2 VREC/3 with N1 = VREC/3 for cmp_n2 (3X). Delays are in ns,
+offsets in mV. cmp_ad and cmp_n1 were run with ``signoff sim`` (2026-12-22),
+cmp_n2, which has no sign-off bench, with ``tclsh scripts/ngrun.tcl`` and the
+corner's model lines. Every run printed ``found`` = 1 and ``rises`` = 4. At
+the low point the 14 mV half-cycles of cmp_ad give no edge, since its static
+offset is 17 mV there, so it has no ``t_sine`` figure.
 
 .. list-table::
    :header-rows: 1
@@ -163,153 +169,115 @@ at low and 1.533 V with 0.767 V at mid (3X). Delays are in ns, offsets in mV.
      - t_on
      - t_off
      - t_ramp
-     - Offset on
-     - Offset off
+     - t_sine_low
+     - t_sine_high
+     - Offset on / off
      - iq_ua
-     - vdev_max (V)
    * - tb_cmp_ad
      - tt
-     - 0.90
-     - 1.59
-     - -4.8
-     - 3.6
-     - 11.2
-     - 25.5
-     - 3.25
-   * - tb_cmp_ad
-     - ss_cold
-     - 0.91
-     - 1.63
-     - -3.5
-     - 4.0
-     - 10.4
-     - 23.7
-     - 3.10
-   * - tb_cmp_ad
-     - ff_hot
-     - 0.92
+     - 0.86
      - 1.55
-     - -7.2
-     - 4.0
-     - 13.1
-     - 27.7
-     - 3.40
+     - +1.6
+     - -0.7
+     - +3.0
+     - 3.6 / 3.0
+     - 24.2
    * - tb_cmp_ad
-     - low
-     - 1.71
-     - 1.89
-     - -6.3
-     - 17.0
-     - 19.6
-     - 16.0
-     - 1.66
-   * - tb_cmp_ad
-     - mid
-     - 1.01
-     - 1.47
-     - -9.5
-     - 8.9
-     - 17.0
-     - 20.8
-     - 2.55
-   * - tb_cmp_n1
-     - tt
-     - 10.28
-     - 3.82
-     - -9.2
-     - 4.8
-     - 15.9
-     - 33.1
-     - 3.25
-   * - tb_cmp_n1
      - ss_cold
-     - 11.55
-     - 4.26
-     - -2.6
-     - 5.1
-     - 16.4
-     - 30.2
-     - 3.00
-   * - tb_cmp_n1
+     - 0.87
+     - 1.62
+     - +1.3
+     - -1.2
+     - +2.9
+     - 4.0 / 3.3
+     - 22.6
+   * - tb_cmp_ad
      - ff_hot
-     - 9.12
-     - 3.45
-     - -12.7
-     - 5.8
-     - 16.9
-     - 38.5
-     - 3.45
-   * - tb_cmp_n1
-     - low
-     - 9.34
-     - 5.67
-     - +6.6
-     - 4.2
-     - 16.2
-     - 18.6
+     - 0.88
      - 1.49
+     - +1.3
+     - -1.3
+     - +3.0
+     - 4.0 / 3.4
+     - 26.0
+   * - tb_cmp_ad
+     - low
+     - 1.62
+     - 1.82
+     - -6.3
+     - none
+     - none
+     - 16.9 / 14.3
+     - 15.5
    * - tb_cmp_n1
-     - mid
-     - 10.84
-     - 4.00
-     - -6.6
-     - 5.3
-     - 16.8
-     - 25.5
-     - 2.48
+     - tt
+     - 6.21
+     - 2.23
+     - -1.4
+     - -2.9
+     - +5.4
+     - 7.9 / 6.0
+     - 51.7
+   * - tb_cmp_n1
+     - ss_cold
+     - 6.56
+     - 2.46
+     - -0.8
+     - -2.2
+     - +5.7
+     - 6.5 / 4.4
+     - 45.0
+   * - tb_cmp_n1
+     - ff_hot
+     - 5.79
+     - 2.01
+     - -2.4
+     - -4.2
+     - +5.2
+     - 9.9 / 8.2
+     - 62.7
+   * - tb_cmp_n1
+     - low
+     - 4.78
+     - 3.46
+     - +1.0
+     - 0.0
+     - +7.2
+     - 5.3 / 2.7
+     - 26.0
    * - tb_cmp_n2
      - tt
-     - 7.65
-     - 3.35
-     - -7.5
-     - 4.5
-     - 7.4
-     - 31.2
-     - 3.06
+     - 4.95
+     - 2.16
+     - +3.6
+     - +2.6
+     - +6.1
+     - 2.7 / 1.1
+     - 48.5
    * - tb_cmp_n2
      - ss_cold
-     - 8.44
-     - 3.65
-     - -4.9
-     - 4.7
-     - 7.6
-     - 28.4
-     - 2.88
+     - 4.51
+     - 2.37
+     - -1.5
+     - -5.0
+     - +5.5
+     - 2.2 / 0.4
+     - 42.7
    * - tb_cmp_n2
      - ff_hot
-     - 6.95
-     - 3.11
-     - -9.4
-     - 6.2
-     - 8.0
-     - 36.2
-     - 3.25
-   * - tb_cmp_n2
-     - low
-     - 6.58
-     - 5.72
-     - +5.4
-     - 4.1
-     - 7.7
-     - 18.8
-     - 1.44
-   * - tb_cmp_n2
-     - mid
-     - 7.65
-     - 3.93
-     - -2.0
-     - 4.4
-     - 7.6
-     - 24.3
-     - 2.34
+     - 4.89
+     - 1.95
+     - +4.7
+     - +4.2
+     - +6.4
+     - 3.4 / 1.9
+     - 57.8
 
-The ACN path of cmp_n1 and cmp_n2 matches the ACP path within 0.2 ns in every
-run, the turn-on 50 ns after enable is no slower than the steady one, and ACP
-held at VREC while ACN is selected lifts OUT by 8 to 19 mV at most. At the
-low crossing, cmp_n1 and cmp_n2 turn off 6.6 and 5.4 ns after zero current
-on the 1 mV/ns ramp. At 1.4 V of amplitude the approach is far less steep
-than that, so we left the offsets set for ss_cold. The turn-on delay of
-cmp_n1 and cmp_n2 on a 1 V/ns edge is 7 to 12 ns, above the 5 ns class.
+The high half-cycles peak near 90 to 100 mA, where the approach is about
+4 mA/ns, so cmp_n1 and cmp_n2 leave some 20 mA of reverse current in the
+switch, and cmp_ad about 15 mA. The rest of their delay is O and Z
+integrating the slow approach at XP. Three tries at it are recorded in
+``doc/notes/turn_off.rst``.
 
 The block benches went from 61, 104 and 123 s of CPU (old blocks, old
 16.5 us benches, tt) to 17, 29 and 27 s. Part of that is the shorter bench.
@@ -356,8 +324,9 @@ Failures and fixes
   load twice as wide, with the turn-off offset raised to about 34 mV in
   cmp_n1 and 35 mV in cmp_n2. The block benches now give t_off 2.8 and
   2.4 ns and t_ramp -17.8 and -19.7 ns (tt, 3.0 V), and the receiver run
-  over the same 0.84 us kept every clamp under 7 mA. Each block draws about
-  10 uA more while enabled (43 and 42 uA).
+  over the same 0.84 us kept every clamp under 7 mA. Each block drew about
+10 uA more while enabled (43 and 42 uA). That offset opened the switches
+early at low current and was later removed (``doc/notes/turn_off.rst``).
 - In the benches, ``>`` inside a ``let`` is an output redirection in the
   ngspice control language, so the checks use ``gt``. The disabled current
   was first averaged up to 0.5 us, where the enable edge lies, and is now
@@ -399,9 +368,5 @@ The comparators now cost about 10% less of the whole run, through fewer MOS
 and slightly fewer time points. The 5.6 uA more of iq is mostly the divider current
 of cmp_n1.
 
-With all three new blocks, a longer regulate run stops with "timestep too
-small" at 0.327 us, at a clock edge while ACN sits on its low clamp. With
-any one of them and the old other two, the run reaches 0.6 us, and with the
-old comparators it reaches 1.0 us. This is not solved. Mismatch, cmp_n1 in
-3X at VREC 1.4 V (N1 0.47 V) and the node excursion, which only the whole
-receiver shows, were not run.
+Longer runs of the whole receiver with the present comparators are in
+``doc/notes/turn_off.rst``.

@@ -804,9 +804,8 @@ The first via pattern of the row bars gave    Each 8 um holds wider parts for Vi
 the Mn1 drain bar 168 cuts of Via4, 67 mA     NMOS bars are 10 um high: 336 cuts (134 mA) a level.
 against 100 mA, because the cut grid drops
 a line from a 1.6 um part.
-Magic's rhigh of two legs (``nx 2 snake       Straight legs in series, joined by Metal2 at their ends.
-1``) fails Rhi.a, Rhi.f and Sal.e at its
-foot.
+Magic's rhigh of two legs (``nx 2 snake 1``)  Straight legs in series, joined by Metal2 at their ends.
+fails Rhi.a, Rhi.f and Sal.e at its foot.
 The first cmp_ad layout (one row, tracks      The two-row layout with short tracks: 2.31 to 2.33 ns, with the
 across the whole block) gave a turn-off of    switched offset still in the block.
 6.0 to 6.5 ns extracted, against 1.6 ns in
