@@ -19,9 +19,9 @@
 
 ILOAD VREC 0 {iload}
 
-* Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
-* too small" where a switch lets go into a clamp
-.tran 1n {tstop} 0 0.5n uic
+* Steps of at most 0.25 ns: with 0.5 ns runs at 2.7 V stopped with
+* "timestep too small" at a clamp
+.tran 1n {tstop} 0 0.25n uic
 .save v(VREC) i(VIQ) v(xdut.clk)
 
 .meas tran iq avg i(VIQ) from={tsettle} to={tstop}

@@ -19,9 +19,9 @@
 
 ILOAD VREC 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {iload_step})
 
-* Steps of at most 0.5 ns: with 1 ns the closed loop stopped with "timestep
-* too small" where a switch lets go into a clamp
-.tran 1n {tstop} 0 0.5n uic
+* Steps of at most 0.25 ns: with 0.5 ns this long run stopped with "timestep
+* too small" at a clamp
+.tran 1n {tstop} 0 0.25n uic
 .save v(VREC) v(xdut.clk)
 
 .include ../build/monitor/rectifier_vdev.spice
