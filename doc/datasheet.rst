@@ -131,9 +131,8 @@ Measured figures
 ----------------
 
 All figures are from the schematic netlists at the corner named, from the
-sign-off benches run one at a time (``signoff sim``, 2026-12-21), the CI run
-on a clean clone of 2026-12-21 that was stopped after 54 minutes (mean VREC,
-``iq``, PCE and the device voltages of regulation), or hand runs of the decks
+sign-off benches run one at a time (``signoff sim``, 2026-12-22, after the
+comparators lost their switched turn-off offsets), or hand runs of the decks
 that ``signoff sim`` wrote, named in the design notes. The closed-loop benches
 start from a power-up of the macro over two periods rather than from an
 operating point. The power stage and the comparators are drawn, but the whole
@@ -148,24 +147,31 @@ reason, in ``signoff/pending``.
      - Result
      - Limit
    * - PCE, forced 1X
-     - 3.0 V amplitude, 6 mA, tt
-     - 81.3% (VREC 2.41 V)
+     - 3.0 V amplitude, 6 mA, tt, 24 cycles from 8 us after power-up
+     - 81.3% (VREC 2.299 V over the window; it wanders between 2.29 and
+       2.35 V with a period of about 10 us)
      - at least 72%
    * - Largest device voltage, forced 1X
-     - 3.0 V, 6 mA, tt / ss_cold
-     - 2.91 V / 3.03 V
+     - 3.0 V, 6 mA, tt / ss_cold / ff_hot
+     - 2.95 V / 3.07 V / 2.86 V
      - 3.6 V
    * - Mean VREC
-     - 2.2 V, 3 mA, tt, 32 cycles
-     - 2.978 V (2.960 to 2.996 V, ripple 36 mV)
+     - 2.2 V, 3 mA, 32 cycles from 0.79 us, tt / ss_cold / ff_hot
+     - 3.008 V (2.994 to 3.027 V, ripple 33 mV) / 3.006 V / 3.011 V
+     - 2.85 to 3.15 V
+   * - VREC over a long run
+     - 2.2 V, 3 mA, tt, 1.5 to 15 us after power-up
+     - 2.9925 to 3.0273 V, State 1 throughout
      - 2.85 to 3.15 V
    * - Quiescent VDDA current
      - 2.2 V, 3 mA, tt, 32 cycles
-     - 186 uA
+     - 188 uA
      - 500 uA
    * - Largest device voltage while regulating
-     - 2.2 V, tt, 32 cycles
-     - 3.38 V at 3 mA; 4.13 V at 10 mA, missed
+     - 2.2 V, 3 mA, 32 cycles, tt / ss_cold / ff_hot; the same at tt from
+       1.5 to 18 us; 2.7 V, every corner; 3.0 V, tt
+     - 3.53 / 3.58 / 3.48 V; 3.56 V; up to 3.75 V, missed; up to 3.72 V,
+       missed
      - 3.6 V
    * - Worst 3X switch path
      - held low side plus active high side, ss_cold
@@ -193,27 +199,30 @@ reason, in ``signoff/pending``.
      - 2
    * - VREC where State 0 takes over
      - 2.7 V, 3 and 10 mA, 32 cycles, tt / ss_cold / ff_hot
-     - 2.975 to 3.023 V / 2.981 to 3.068 V / 2.995 to 3.011 V at 3 mA, no figure at 10 mA (drift of -48 mV)
+     - 2.986 to 3.048 V / 2.980 to 3.068 V / 2.984 to 3.050 V at 10 mA,
+       no figure at ff_hot, 3 mA (drift of 20.3 mV)
      - 2.85 to 3.15 V
    * - Ripple while regulating
      - 2.7 V, 3 / 10 mA, tt
-     - 29.6 / 24.5 mV
+     - 53.9 / 60.8 mV
      - 120 mV
    * - Undershoot of a load step
-     - 3 to 10 mA in 100 ns at 2.2 V, tt
-     - 102 mV (4.13 V across a device, missed)
+     - 3 to 10 mA in 100 ns at 2.2 V, 2.4 us after power-up, tt / ss_cold /
+       ff_hot; at 15 us, tt
+     - 31.8 / 25.9 / 34.7 mV; 37.1 mV (at most 3.60 V across a device)
      - 120 mV
 
-Start-up time, the load step away from tt and the conversion ratio of forced
-3X have no figure yet. Ripple against amplitude and load over the whole range
-is the model's work and is not built.
+Start-up time and the conversion ratio of forced 3X have no figure from the
+present comparators yet. Ripple against amplitude and load over the whole
+range is the model's work and is not built.
 
 Blocks at the hand-over supply
 ------------------------------
 
 The controller takes over from the passive doubler at about 1.4 V of VDDA,
 so every block that 2X needs is also run at VDDA = VREC = 1.4 V, ss, 0 C, in
-its block bench (``signoff sim``, 2026-12-21).
+its block bench (``signoff sim``, 2026-12-22 for cmp_ad and cmp_n1,
+2026-12-21 for the others).
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +234,7 @@ its block bench (``signoff sim``, 2026-12-21).
      - turns off 6.3 ns ahead of zero current on a 1 mV/ns ramp
      - ahead of zero current
    * - cmp_n1
-     - turns off 3.6 ns after zero current (missed)
+     - turns off 1.0 ns after zero current (missed)
      - ahead of zero current
    * - clk_cmp
      - 2 edges a cycle through the coil

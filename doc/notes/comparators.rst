@@ -322,11 +322,11 @@ Failures and fixes
   imbalance alone. Reverse current then built to 50 mA, and the terminal hit
   its clamp with 60 to 70 mA. Fix: tail current 8 to 24 uA and the mirror
   load twice as wide, with the turn-off offset raised to about 34 mV in
-  cmp_n1 and 35 mV in cmp_n2. The block benches now give t_off 2.8 and
+  cmp_n1 and 35 mV in cmp_n2. The block benches then gave t_off 2.8 and
   2.4 ns and t_ramp -17.8 and -19.7 ns (tt, 3.0 V), and the receiver run
   over the same 0.84 us kept every clamp under 7 mA. Each block drew about
-10 uA more while enabled (43 and 42 uA). That offset opened the switches
-early at low current and was later removed (``doc/notes/turn_off.rst``).
+  10 uA more while enabled (43 and 42 uA). That offset opened the switches
+  early at low current and was later removed (``doc/notes/turn_off.rst``).
 - In the benches, ``>`` inside a ``let`` is an output redirection in the
   ngspice control language, so the checks use ``gt``. The disabled current
   was first averaged up to 0.5 us, where the enable edge lies, and is now

@@ -67,6 +67,19 @@ Steps so far
      - 142.4
      - 4,218 / 1,248
      - 3.7
+   * - ``make speed`` with the comparators without their switched offsets,
+       steps of at most 0.5 ns (2026-12-22, three other ngspice runs on the
+       machine)
+     - 589
+     - 54.5
+     - 3,570 / 907
+     - 3.67
+   * - the same with steps of at most 0.25 ns, which regulate, loadstep
+       and settle now use (2026-12-22, the machine otherwise idle)
+     - 589
+     - 73.2
+     - 5,384 / 887
+     - 3.29
 
 The first three rows are of the first cut, whose loop never ran: its gate
 logic held the stage in the passive doubler (``doc/notes/convergence.rst``),

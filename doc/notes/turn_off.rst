@@ -61,7 +61,7 @@ at most 0.5 ns unless noted:
      - ran to 18.3 us: VREC 2.992 to 3.027 V in State 1, undershoot 37 mV
    * - as built (faster cmp_n1 and cmp_n2)
      - ran to 18.3 us: VREC 2.993 to 3.029 V in State 1
-      * - as built, ``signoff sim`` of ``settle``
+   * - as built, ``signoff sim`` of ``settle``
      - stopped at 6.13 us at a clamp
    * - as built, ``signoff sim`` of ``settle``, steps of at most 0.25 ns
      - VREC 2.9925 to 3.0273 V from 1.5 to 15 us, undershoot 37.1 mV,
