@@ -76,7 +76,9 @@ when a half-cycle peaks near 100 mA (``t_sine_high``), which leaves some
 20 mA of reverse current. That delay is O and Z integrating a slow approach,
 and three recorded attempts (lower divider resistance, clamps on O, second
 stage and tail current) took off at most 2 ns of it. The device voltage of
-the settled run, 3.562 V, leaves 38 mV to its limit. At 3.0 V of amplitude,
-where cmp_ad sees the steepest approach, regulate at tt now drifts upward
-over its window (+77 mV at 3 mA), and a coil terminal reaches 3.68 V against
-ground (3.61 V before).
+the settled run, 3.562 V, leaves 38 mV to its limit. At 3.0 V of amplitude, where cmp_ad sees the steepest approach, regulate at
+tt now drifts upward over its window (+77 mV at 3 mA), and a coil terminal
+reaches 3.68 V against ground (3.61 V before). That window falls in the 2X
+bursts of the reset state. Hand runs of the settle deck at 3.0 V and tt
+(3 and 10 mA, steps of at most 0.25 ns) had the controller in State 0 from
+about 6 and 9 us, and VREC between 2.979 and 3.057 V from 9 to 15 us.
