@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Write the ngspice fragment that measures vdev_max of one macro instance.
 
-set usage "usage: vdev_monitor.tcl ?-o FILE? ?-ran? SPICE TOPCELL INSTANCE ?NODE ...?
+set usage "usage: vdev_monitor.tcl ?-o FILE? ?-ran? ?-extracted CELL=FILE ...? SPICE TOPCELL INSTANCE ?NODE ...?
   -ran: the bench runs its analysis itself before this fragment, so it has no run command
+  -extracted: CELL is taken from the extracted netlist FILE in place of its schematic;
+   its capacitors are wiring and no device
   NODE: the bench node of each port of TOPCELL, in port order (default: the port names)"
 
 # terminals of the kit devices, by subcircuit name
@@ -77,7 +79,7 @@ proc read_lines {path} {
 
 # subcircuit collection
 proc load_file {path} {
-    global cells cell_source globals visited
+    global cells cell_source globals visited extracted wiring
 
     set path [file normalize $path]
     if {[info exists visited($path)]} {
@@ -89,6 +91,7 @@ proc load_file {path} {
     }
 
     set current ""
+    set skipping 0
     foreach entry $lines {
         lassign $entry number kind line
         set where "[file tail $path]:$number"
@@ -107,6 +110,18 @@ proc load_file {path} {
 
         set words [regexp -all -inline {\S+} $line]
         set head [lindex $words 0]
+        # a cell that an extracted netlist replaces: its schematic is passed over
+        if {$skipping} {
+            if {$head eq ".ends"} {
+                set skipping 0
+            }
+            continue
+        }
+        if {$head eq ".subckt" && [info exists extracted([lindex $words 1])]
+            && $extracted([lindex $words 1]) ne $path} {
+            set skipping 1
+            continue
+        }
         switch -glob -- $head {
             .subckt {
                 if {$current ne ""} {
@@ -144,6 +159,11 @@ proc load_file {path} {
             .* {
             }
             default {
+                if {$current ne "" && [info exists extracted($current)]
+                    && [string index $head 0] eq "c"} {
+                    incr wiring
+                    continue
+                }
                 if {$current ne ""} {
                     lassign $cells($current) ports body
                     lappend body [list $where $words]
@@ -279,6 +299,7 @@ proc term {pair} {
 # command line
 set output ""
 set ran 0
+set extracted_files {}
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
     set value [lindex $argv 1]
@@ -290,6 +311,13 @@ while {[string match -* [lindex $argv 0]]} {
         -ran {
             set ran 1
             set argv [linsert $argv 0 $value]
+        }
+        -extracted {
+            if {![regexp {^([^=]+)=(.+)$} $value -> cell file]} {
+                puts stderr $usage
+                exit 2
+            }
+            lappend extracted_files [string tolower $cell] $file
         }
         default {
             puts stderr $usage
@@ -308,7 +336,21 @@ set bench_nodes [string tolower [lrange $argv 3 end]]
 
 array set cells {}
 array set globals {}
+array set extracted {}
 set device_count 0
+set wiring 0
+foreach {cell file} $extracted_files {
+    if {![file readable $file]} {
+        fail "cannot read $file"
+    }
+    set extracted($cell) [file normalize $file]
+}
+foreach {cell file} $extracted_files {
+    load_file $file
+    if {![info exists cells($cell)]} {
+        fail "subcircuit $cell is not defined in $file"
+    }
+}
 if {![file readable $spice]} {
     fail "cannot read $spice"
 }
@@ -356,6 +398,12 @@ set nodes [lsort [array names seen]]
 
 set lines {}
 lappend lines "* vdev_max of $instance ($top): [llength $pair_list] node pairs, $device_count devices"
+foreach {cell file} $extracted_files {
+    lappend lines "* $cell from the extracted netlist $file"
+}
+if {$wiring > 0} {
+    lappend lines "* $wiring wiring capacitors of the extracted netlists left out"
+}
 lappend lines "* Written by scripts/vdev_monitor.tcl; the bench defines tstart and ends with quit."
 lappend lines ".csparam vdev_tstart=\{tstart\}"
 for {set i 0} {$i < [llength $nodes]} {incr i 8} {

@@ -140,6 +140,24 @@ check "-ran: no run command" {![regexp -line {^run$} $after]} $after
 check "plain: one run command" {[regexp -all -line {^run$} $flat] == 1}
 check "-ran: the same figure lines" {[string map [list "\nrun\n" "\n"] $flat] eq $after}
 
+# an extracted netlist in place of a cell's schematic, its capacitors left out
+set extracted_mid [file join $cases vdev_extracted_mid.spice]
+lassign [generate -extracted mon_mid=$extracted_mid [file join $cases vdev_hier.spice] mon_hier xdut] status swapped message
+check "extracted: generator exits 0" {$status == 0} $message
+check "extracted: the extracted cell's nets" {[string first "v(xdut.x1.a_hi)" $swapped] >= 0 && [string first "v(xdut.x1.n9)" $swapped] < 0} $swapped
+check "extracted: wiring capacitors left out" {[string first "q_far" $swapped] < 0 && [string match "*2 wiring capacitors*" $swapped]} $swapped
+check "extracted: 6 node pairs" {[string match "*: 6 node pairs, 5 devices*" $swapped]} $swapped
+set swapped_value [measure swapped vdev_hier.spice mon_hier [write_fragment swapped $swapped] {p 3.2 q 0.5 m -0.6}]
+check "extracted: vdev_max 3.8 V" {[near $swapped_value 3.8]} "got '$swapped_value'"
+
+lassign [generate -extracted mon_mid=[file join $cases vdev_nowhere.spice] [file join $cases vdev_hier.spice] mon_hier xdut] status - message
+check "extracted, missing file: non-zero exit" {$status != 0}
+check "extracted, missing file: message" {[string match "*vdev_nowhere.spice*" $message]} $message
+
+lassign [generate -extracted mon_other=$extracted_mid [file join $cases vdev_hier.spice] mon_hier xdut] status - message
+check "extracted, cell not in file: non-zero exit" {$status != 0}
+check "extracted, cell not in file: message" {[string match "*mon_other is not defined in*" $message]} $message
+
 if {$failed == 0} {
     file delete -force $work
 }
