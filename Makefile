@@ -8,9 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml signoff/cmp_n2.toml
 VIEWS := $(BUILD)/layout/power_stage_pex.spice $(BUILD)/layout/cmp_ad.gds $(BUILD)/layout/cmp_n1.gds \
   $(BUILD)/layout/cmp_n2.gds
-CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
+# the whole receiver on its drawn core (signoff/rectifier_drawn.toml)
+DRAWN_CORE := $(BUILD)/layout/power_stage_rx.spice $(BUILD)/extracted/cmp_ad.spice \
+  $(BUILD)/extracted/cmp_n1.spice $(BUILD)/extracted/cmp_n2.spice
+# the receiver on its drawn core, beside the receiver on its schematics
+BESIDE := signoff/rectifier_drawn.toml
+CONFIGS := $(filter-out $(DRAWN) $(BESIDE),$(CONFIGS))
 
-.PHONY: all rtl monitor build test signoff check regulate speed sweep-vcr layout drc-power-stage \
+.PHONY: all rtl monitor build test signoff check drawn-views regulate speed sweep-vcr layout drc-power-stage \
   lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
   signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 layout-cmp-n2 drc-cmp-n2 signoff-cmp-n2 clean
 
@@ -38,6 +43,24 @@ $(BUILD)/monitor/rectifier_vdev_ran.spice: scripts/vdev_monitor.tcl $(wildcard i
 	mkdir -p $(BUILD)/monitor
 	tclsh scripts/vdev_monitor.tcl -o $@ -ran ip/rectifier.spice rectifier xdut
 
+# the receiver on its drawn core: the extracted cells in place of their schematics
+drawn-views: $(BUILD)/monitor/rectifier_drawn_vdev.spice
+
+$(BUILD)/monitor/rectifier_drawn_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice) $(DRAWN_CORE)
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ -extracted power_stage=$(BUILD)/layout/power_stage_rx.spice \
+	  -extracted cmp_ad=$(BUILD)/extracted/cmp_ad.spice -extracted cmp_n1=$(BUILD)/extracted/cmp_n1.spice \
+	  -extracted cmp_n2=$(BUILD)/extracted/cmp_n2.spice ip/rectifier.spice rectifier xdut
+
+# ngspice reads / in a probe as division, so the power stage's hierarchical
+# net names are written with _, and Magic's "**FLOATING" after a gate net's
+# capacitor, which ngspice would read as a parameter, is left out
+$(BUILD)/layout/power_stage_rx.spice: $(BUILD)/layout/power_stage_pex.spice
+	sed -e 's#/#_#g' -e 's# \*\*FLOATING$$##' $< > $@
+
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
 # block benches: the instance and its bench nodes in port order
 $(BUILD)/monitor/clk_cmp_vdev.spice: scripts/vdev_monitor.tcl ip/clk_cmp.spice
 	mkdir -p $(BUILD)/monitor
@@ -64,12 +87,18 @@ test: build
 	tclsh tests/run_all.tcl
 
 # The drawn blocks take a core each for a few minutes, so they run beside
-# the receiver and their logs are printed after it.
-signoff: build $(VIEWS)
+# the receiver and their logs are printed after it. The receiver on its drawn
+# core runs beside it too, on three cores, and fills the cores that the
+# receiver's last long runs leave idle.
+signoff: build $(VIEWS) drawn-views
 	@status=0; \
 	for config in $(DRAWN); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run -j 1 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
+	done; \
+	for config in $(BESIDE); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j 3 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
 	done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -77,7 +106,7 @@ signoff: build $(VIEWS)
 	  tclsh scripts/bench_times.tcl build/signoff || true; \
 	done; \
 	wait; \
-	for config in $(DRAWN); do \
+	for config in $(BESIDE) $(DRAWN); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  cat $(BUILD)/signoff-$$name.log; \
