@@ -99,11 +99,13 @@ XDS6 ON_S6 g_s6 VREC GND drv_n2
 XDS7 ON_S7 g_s7 VREC GND drv_n2
 
 * Schottky clamps
-* 400 units: 0.45 V at 20 mA, the residue of a late turn-off, at every
-* corner. A clamp for the full coil current would leak 111 uA at tt.
-XDPH ACP VREC GND schottky_nbl1 Nx=20 Ny=20
-XDNH ACN VREC GND schottky_nbl1 Nx=20 Ny=20
-XDPL GND ACP GND schottky_nbl1 Nx=20 Ny=20
-XDNL GND ACN GND schottky_nbl1 Nx=20 Ny=20
+* 800 units: a boosted half-cycle, or a late turn-off before it, hands up to
+* about 145 mA to a clamp for the 3 to 4 ns that the high side's comparator
+* takes to close its switch. 400 units rose 0.75 V above VREC there, which
+* put 3.78 V on a terminal; 800 units hold about 0.6 V.
+XDPH ACP VREC GND schottky_nbl1 Nx=20 Ny=40
+XDNH ACN VREC GND schottky_nbl1 Nx=20 Ny=40
+XDPL GND ACP GND schottky_nbl1 Nx=20 Ny=40
+XDNL GND ACN GND schottky_nbl1 Nx=20 Ny=40
 
 .ends

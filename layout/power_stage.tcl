@@ -500,7 +500,8 @@ proc top_bar_y {net edge} {
     return [expr {$edge eq "low" ? [bus_y $net low] - 3.5 : [bus_y $net high] + 3.5}]
 }
 
-# Schottky clamp: 20 x 20 kit units, right edge at xright, top at ytop.
+# Schottky clamp: 20 columns by clamp_rows rows of kit units, right edge at
+# xright, top at ytop.
 # "high" ties the anodes to the coil spine and the cathodes to VREC, "low"
 # the anodes to GND and the cathodes to the coil spine. The far net is
 # reached through a collector at xcollector and a Metal5 riser to its bus.
@@ -509,14 +510,16 @@ proc top_bar_y {net edge} {
 
 set unit_x 7.34
 set unit_y 7.84
+# 800 units a clamp, as in the schematic (Nx=20 Ny=40)
+set clamp_rows 40
 
 proc clamp {mode xright ytop coilx xcollector net} {
-    global unit_x unit_y
+    global unit_x unit_y clamp_rows
     set ux0 [expr {$xright - 3.77 - 19 * $unit_x}]
     set uytop [expr {$ytop - 4.19}]
-    set uy0 [expr {$uytop - 19 * $unit_y}]
+    set uy0 [expr {$uytop - ($clamp_rows - 1) * $unit_y}]
     set uxlast [expr {$ux0 + 19 * $unit_x}]
-    for {set j 0} {$j < 20} {incr j} {
+    for {set j 0} {$j < $clamp_rows} {incr j} {
         set uy [expr {$uy0 + $j * $unit_y}]
         for {set i 0} {$i < 20} {incr i} {
             set ux [expr {$ux0 + $i * $unit_x}]

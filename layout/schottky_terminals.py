@@ -71,7 +71,8 @@ while not instances.at_end():
 lines = []
 for number, ((anode, cathode, tie), count) in enumerate(sorted(groups.items(), key=str)):
     substrate = tie if tie and not tie.startswith("$") else "GND"
-    size = "Nx=20 Ny=20" if count == 400 else f"Nx={count} Ny=1"
+    # the drawn arrays are 20 units wide, as the schematic writes them
+    size = f"Nx=20 Ny={count // 20}" if count % 20 == 0 else f"Nx={count} Ny=1"
     lines.append(f"XD{number} {anode} {cathode} {substrate} schottky_nbl1 {size}")
     print(f"schottky_nbl1 x{count}: anode {anode}, cathode {cathode}, tie {tie}")
 
