@@ -135,9 +135,11 @@ sign-off benches run one at a time (``signoff sim``, 2026-12-22, after the
 comparators lost their switched turn-off offsets), or hand runs of the decks
 that ``signoff sim`` wrote, named in the design notes. The closed-loop benches
 start from a power-up of the macro over two periods rather than from an
-operating point. The power stage and the comparators are drawn, but the whole
-receiver is not yet simulated extracted. What is not met is listed, with its
-reason, in ``signoff/pending``.
+operating point. The power stage and the comparators are drawn, and one
+whole-receiver bench, ``longstep``, runs on their extracted netlists. The
+Schottky clamps grew from 400 to 800 units on 2026-12-22; a figure marked
+"800" was run with the present clamps, the others with 400. What is not met
+is listed, with its reason, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -148,30 +150,37 @@ reason, in ``signoff/pending``.
      - Limit
    * - PCE, forced 1X
      - 3.0 V amplitude, 6 mA, tt, 24 cycles from 8 us after power-up
-     - 81.3% (VREC 2.299 V over the window; it wanders between 2.29 and
-       2.35 V with a period of about 10 us)
+     - 82.0%, 800 (VREC 2.313 V over the window; with 400-unit clamps it
+       wandered between 2.29 and 2.35 V with a period of about 10 us)
      - at least 72%
    * - Largest device voltage, forced 1X
      - 3.0 V, 6 mA, tt / ss_cold / ff_hot
-     - 2.95 V / 3.07 V / 2.86 V
+     - 2.88 V (800) / 3.07 V / 2.86 V
      - 3.6 V
    * - Mean VREC
      - 2.2 V, 3 mA, 32 cycles from 0.79 us, tt / ss_cold / ff_hot
-     - 3.008 V (2.994 to 3.027 V, ripple 33 mV) / 3.006 V / 3.011 V
+     - 3.007 V (2.993 to 3.026 V, 800) / 3.006 V / 3.011 V
      - 2.85 to 3.15 V
    * - VREC over a long run
      - 2.2 V, 3 mA, tt, 1.5 to 15 us after power-up
-     - 2.9925 to 3.0273 V, State 1 throughout
+     - 2.992 to 3.026 V (800)
      - 2.85 to 3.15 V
    * - Quiescent VDDA current
      - 2.2 V, 3 mA, tt, 32 cycles
-     - 188 uA
+     - 187 uA (800)
      - 500 uA
    * - Largest device voltage while regulating
      - 2.2 V, 3 mA, 32 cycles, tt / ss_cold / ff_hot; the same at tt from
        1.5 to 18 us; 2.7 V, every corner; 3.0 V, tt
-     - 3.53 / 3.58 / 3.48 V; 3.56 V; up to 3.75 V, missed; up to 3.72 V,
-       missed
+     - 3.45 (800) / 3.58 / 3.48 V; 3.48 V (800); up to 3.75 V, missed; up
+       to 3.72 V, missed
+     - 3.6 V
+   * - Largest device voltage on the drawn core
+     - 3 mA to 7 us, then 10 mA to 11 us: 1.4 V, tt; 3.0 V, tt / ff_hot;
+       2.2 V, ff_hot, to 15 us; forced 3X at 1.2 V, 3 mA, tt, mismatch
+       samples 1 / 2
+     - 3.55 V; 3.63 V, missed / 3.58 V; 3.43 V, State 1 throughout;
+       3.55 / 3.48 V (all 800)
      - 3.6 V
    * - Worst 3X switch path
      - held low side plus active high side, ss_cold
@@ -179,11 +188,11 @@ reason, in ``signoff/pending``.
      - 1.8 Ohm
    * - Clamp drop
      - 20 mA, every corner
-     - 0.36 to 0.44 V
+     - 0.31 to 0.39 V (800)
      - 0.45 V
    * - Clamp leakage, one clamp
      - reverse at VREC, tt / ff_hot
-     - 28 uA / 96 uA
+     - 28 uA / 96 uA (800)
      -
    * - Boost interval, boosted 1X / 3X
      - gate-logic bench, tt
@@ -209,7 +218,7 @@ reason, in ``signoff/pending``.
    * - Undershoot of a load step
      - 3 to 10 mA in 100 ns at 2.2 V, 2.4 us after power-up, tt / ss_cold /
        ff_hot; at 15 us, tt
-     - 31.8 / 25.9 / 34.7 mV; 37.1 mV (at most 3.60 V across a device)
+     - 31.8 / 25.9 / 34.7 mV; 34.3 mV (800) (at most 3.60 V across a device)
      - 120 mV
 
 Start-up time and the conversion ratio of forced 3X have no figure from the

@@ -340,3 +340,11 @@ These came from whole-receiver hand runs, not from a review.
        the high sides early, so VREC sagged in State 1.
      - Switched offsets removed; static offsets of a few mA.
      - ``settle`` (``doc/notes/turn_off.rst``)
+   * - W10
+     - minor
+     - Without those offsets a switch opens after zero current, and its
+       current, grown further by a boost, meets a Schottky clamp: 3.78 V at
+       3.0 V, tt, on the drawn core.
+     - Clamps of 800 units instead of 400.
+     - ``longstep`` in ``signoff/rectifier_drawn.toml``
+       (``doc/notes/device_voltage.rst``)

@@ -36,15 +36,17 @@ each in its own tap ring, with the GND rail on Metal3 and the VREC rail on
 Metal4 below them. The two chains on ON_MP3 (and on ON_S5) share one input,
 tied by a Metal3 line at the left edge.
 
-The four clamps sit under the coil spines. Each is a 20 by 20 array of the
-kit's ``schottky_nbl1`` cell, read from the kit's GDS library and spaced
+The four clamps sit under the coil spines. Each is a 20 by 40 array of the
+kit's ``schottky_nbl1`` cell (``clamp_rows``; 20 by 20 until the change in
+``doc/notes/device_voltage.rst``), read from the kit's GDS library and spaced
 1 um apart. Metal3 straps collect the anodes and Metal4 straps the cathodes,
 row by row. The clamp to VREC feeds its anodes straight into the coil spine
 and reaches the VREC bar through a Metal5 riser, and the clamp from GND does
 the reverse.
 
-The block measures 629.3 by 1118.2 um (0.704 mm2), against 555.3 by 867.6 um
-in the first cut. The taller rows and the wider spines take the difference.
+The block measures 629.3 by 1431.8 um (0.901 mm2) with clamps of 800 units,
+629.3 by 1118.2 um (0.704 mm2) with 400, and 555.3 by 867.6 um in the first
+cut. The clamps, the taller rows and the wider spines take the difference.
 
 Current density
 ---------------
@@ -417,9 +419,11 @@ set, density left out)
 Power stage LVS (make                  Circuits match uniquely: 82 devices and 48 nets
 lvs-power-stage)                       each, with every width
 Power stage, signoff run               DRC pass, pex pass, spec pass, LVS fail on the
-signoff/power_stage.toml               Schottky clamps (below), area 0.7037 mm2
+signoff/power_stage.toml (800-unit     Schottky clamps (below), area 0.9011 mm2
+clamps, 2026-12-22)
 switch_path_3x on the extracted        1.4456 Ohm at tt, 1.7909 Ohm at ss_cold,
-netlist, signoff run                   1.4548 Ohm at ff_hot, limit 1.8
+netlist, signoff run                   1.4548 Ohm at ff_hot, limit 1.8 (400-unit
+                                       clamps); 1.7915 Ohm worst with 800
 cmp_ad DRC (make drc-cmp-ad,           no violated rule
 2026-12-22)
 cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS (13 devices and 12 nets
@@ -467,19 +471,20 @@ its limit at ss_cold, and the resistance of the new bars is not in it.
 The sign-off tool extracts the power stage with the kit's KLayout LVS deck,
 because of the Schottky clamps, and then reports::
 
-    fail power_stage: only in the layout: D$3451 (gnd acp gnd) schottky_nbl1 m=400,
-    D$3471 (gnd acn gnd) schottky_nbl1 m=400, D$4251 (acp vrec gnd) schottky_nbl1
-    m=400 and 1 more; only in the schematic: XDPH (acp vrec gnd) schottky_nbl1 m=20,
+    fail power_stage: only in the layout: D$3451 (gnd acp gnd) schottky_nbl1 m=800,
+    D$3471 (gnd acn gnd) schottky_nbl1 m=800, D$5051 (acp vrec gnd) schottky_nbl1
+    m=800 and 1 more; only in the schematic: XDPH (acp vrec gnd) schottky_nbl1 m=20,
     XDNH (acn vrec gnd) schottky_nbl1 m=20, XDPL (gnd acp gnd) schottky_nbl1 m=20
     and 1 more
 
-The tool sizes a Schottky device by its m times its Nx and leaves out Ny, so
-the schematic's one 20 by 20 array (``Nx=20 Ny=20``) counts as 20 while the
-deck finds 400 units. The nets agree and every MOS matches. Writing the
-schematic as ``Nx=400 Ny=1`` would satisfy the tool but change the model's
+(``signoff run signoff/power_stage.toml``, 2026-12-22, with DRC, pex and
+spec passed and an area of 0.901 mm2.) The tool sizes a Schottky device by
+its m times its Nx and leaves out Ny, so the schematic's one 20 by 40 array
+(``Nx=20 Ny=40``) counts as 20 while the deck finds 800 units. The nets agree and every MOS matches. Writing the
+schematic as ``Nx=800 Ny=1`` would satisfy the tool but change the model's
 substrate parasitics (its ``ls`` and ``ws`` and the input capacitance), so the
 schematic was kept. netgen through ``make lvs-power-stage`` matches the
-clamps, 20 by 20 each, and stands in for the tool's LVS until the tool
+clamps, 20 by 40 each, and stands in for the tool's LVS until the tool
 counts Ny.
 
 Capacitance
@@ -515,15 +520,14 @@ The gate nodes keep the names of the device cells in the extracted netlist.
 Whole receiver on the extracted power stage
 -------------------------------------------
 
-``signoff/rectifier.toml`` gives the power stage its GDS and its extraction
-in a ``[[cell]]`` entry, so every bench of that configuration that
-instantiates the power stage now simulates ``power_stage_pex.spice``. These
-are the whole-receiver benches and the switch and gate-logic benches. The
-configuration is of kind models, which has no DRC, LVS or pex check, so it
-gains no drawn check and no pending row. Before the first bench runs, the
-tool extracts the GDS with Magic, matches our extraction against the
-schematic with netgen ("Circuits match uniquely") and checks that it holds
-at least half of Magic's wiring capacitance.
+The runs of this section used a configuration that gave the power stage its
+GDS and its extraction in a ``[[cell]]`` entry; ``signoff/rectifier.toml``
+has no such entry, and its benches simulate the schematics. The receiver on
+its drawn core (the power stage and the three comparators extracted) is now
+``signoff/rectifier_drawn.toml``, whose cells name the netlists that ``make
+drawn-views`` builds (``doc/notes/device_voltage.rst``). The runs below are
+of the 400-unit clamps and of the extraction before the fold described
+under Junction areas.
 
 We ran the three points that the layout is expected to move, each once on
 the schematic and once on the extraction as built, from the same build on
