@@ -218,7 +218,10 @@ is listed, with its reason, in ``signoff/pending``.
    * - Undershoot of a load step
      - 3 to 10 mA in 100 ns at 2.2 V, 2.4 us after power-up, tt / ss_cold /
        ff_hot; at 15 us, tt
-     - 31.8 / 25.9 / 34.7 mV; 34.3 mV (800) (at most 3.60 V across a device)
+     - 31.8 / 25.9 / 34.7 mV; 34.3 mV (800) (at most 3.60 V across a
+       device over the 32 cycles after the step at 2.4 us, and over the 3 us
+       after the step at 15 us; at ff_hot a device exceeds 3.6 V once the
+       loop enters State 2 after the step, which these windows do not reach)
      - 120 mV
 
 Start-up time and the conversion ratio of forced 3X have no figure from the

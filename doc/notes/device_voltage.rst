@@ -132,6 +132,15 @@ at most 3.475 V across a device (2.9925 to 3.0273 V, 37.1 mV and 3.562 V with
 What is left
 ------------
 
+State 2 at 2.2 V is not covered. 3X clamps each half-cycle near VREC/3,
+whose fundamental is about 1.3 V, so at 2.2 V of EMF the tank builds far more
+current than at 1.4 V, where a boosted 3X cycle already handed a clamp tens
+of milliamperes, and the clamp then rises further above VREC than anything
+in the tables above. If the loop enters State 2 after a step at 2.2 V, a
+device exceeds 3.6 V. None of our runs shows it: the longstep run at ff_hot
+stayed in State 1 to 15 us, and the load-step windows end 32 cycles after
+the step.
+
 The peak is still set by whatever current the clamp is handed, so a late
 turn-off or a boost at a higher amplitude than these runs would raise it
 again. The direct mend is a turn-off that does not lag on a steep approach,
