@@ -80,6 +80,12 @@ Steps so far
      - 73.2
      - 5,384 / 887
      - 3.29
+   * - the same with Schottky clamps of 800 units instead of 400
+       (2026-12-22, the machine otherwise idle)
+     - 589
+     - 68.3
+     - 5,471 / 951
+     - 3.33
 
 The first three rows are of the first cut, whose loop never ran: its gate
 logic held the stage in the passive doubler (``doc/notes/convergence.rst``),

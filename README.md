@@ -58,7 +58,7 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-22 (cmp_ad, cmp_n1) and 2026-12-21 (the others) |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
 | Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.22, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); a planted layout fault (the YB strap of cmp_ad cut short) is caught by LVS | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-22 (comparators) and 2026-12-21 (power stage) |
-| Simulation speed (60 s a simulated us) | 73.2 s/us with the 0.25 ns steps that regulate, loadstep and settle use, 54.5 s/us with 0.5 ns (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-22 (`doc/notes/sim_speed.rst`) |
+| Simulation speed (60 s a simulated us) | 68.3 s/us with the 0.25 ns steps that regulate, loadstep and settle use and 800-unit clamps (73.2 with 400), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-22 (`doc/notes/sim_speed.rst`) |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
