@@ -32,7 +32,8 @@ $(BUILD)/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 monitor: $(BUILD)/monitor/rectifier_vdev.spice $(BUILD)/monitor/rectifier_vdev_ran.spice \
   $(BUILD)/monitor/clk_cmp_vdev.spice \
   $(BUILD)/monitor/gate_logic_vdev.spice $(BUILD)/monitor/cmp_ad_vdev.spice \
-  $(BUILD)/monitor/cmp_n1_vdev.spice $(BUILD)/monitor/cmp_n2_vdev.spice
+  $(BUILD)/monitor/cmp_n1_vdev.spice $(BUILD)/monitor/cmp_n2_vdev.spice \
+  $(BUILD)/monitor/active_diode_vdev.spice
 
 $(BUILD)/monitor/rectifier_vdev.spice: scripts/vdev_monitor.tcl $(wildcard ip/*.spice)
 	mkdir -p $(BUILD)/monitor
@@ -82,6 +83,11 @@ $(BUILD)/monitor/cmp_n1_vdev.spice: scripts/vdev_monitor.tcl ip/cmp_n1.spice
 $(BUILD)/monitor/cmp_n2_vdev.spice: scripts/vdev_monitor.tcl ip/cmp_n2.spice
 	mkdir -p $(BUILD)/monitor
 	tclsh scripts/vdev_monitor.tcl -o $@ ip/cmp_n2.spice cmp_n2 x1 vdda 0 n2 acp acn sel ib en out
+
+$(BUILD)/monitor/active_diode_vdev.spice: scripts/vdev_monitor.tcl ip/power_stage.spice
+	mkdir -p $(BUILD)/monitor
+	tclsh scripts/vdev_monitor.tcl -o $@ ip/power_stage.spice power_stage xps acp acn vdda n1 n2 0 \
+	  on_mn1 on_mn2 on off off off off off
 
 test: build
 	tclsh tests/run_all.tcl

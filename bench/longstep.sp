@@ -28,18 +28,22 @@
 
 ILOAD VREC 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {iload_step})
 
-* Steps of at most 0.25 ns, as in the regulate deck
-.tran 1n {tstop} 0 0.25n uic
+* Steps of at most 0.25 ns, as in the regulate deck, unless a row sets tmaxstep
+.param tmaxstep=0.25n
+.tran 1n {tstop} 0 {tmaxstep} uic
 .save v(VREC) v(N1) v(N2) v(STATE1) v(STATE0) i(VCOIL)
 
 .include ../build/monitor/rectifier_drawn_vdev.spice
 .csparam tstep_cs={tstep}
+.csparam tbefore_cs={tstep-1u}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
 .csparam tlast_cs={tstop-32/6.78e6}
 
 * A run that stopped early gives no figure and fails. VREC is printed over
-* the new load, over its last 32 cycles, and with the state at the end.
+* the new load, over its last 32 cycles, and with the state at the end. The
+* undershoot is the mean over the microsecond before the step less the lowest
+* VREC after it.
 .control
 let t_end = time[length(time)-1]
 if t_end lt tstop_cs - 1e-9
@@ -50,6 +54,9 @@ end
 meas tran vrec_after_min min v(VREC) from=$&tstep_cs to=$&tstop_cs
 meas tran vrec_after_max max v(VREC) from=$&tstep_cs to=$&tstop_cs
 meas tran vrec_last_mean avg v(VREC) from=$&tlast_cs to=$&tstop_cs
+meas tran vrec_before avg v(VREC) from=$&tbefore_cs to=$&tstep_cs
+let undershoot_mv = 1000*(vrec_before - vrec_after_min)
+echo "undershoot_mv = $&undershoot_mv"
 let last_point = length(time) - 1
 let state_end = 2*(v(STATE1)[last_point] gt vdd_cs/2) + (v(STATE0)[last_point] gt vdd_cs/2)
 echo "state_end = $&state_end"

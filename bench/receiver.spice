@@ -3,7 +3,7 @@
 * Series-tuned coil, EMF of peak amp between its ends, Q of 30
 * A ramp bench moves the peak from amp to amp_end over tramp.
 .param ramp_on=0 ramp_span=0 tramp0=0 tramp=1
-BEMF emf0 ACN V='(amp + ramp_on*ramp_span*min(max((time-tramp0)/tramp,0),1)) * sin(2*pi*6.78e6*max(time-tpower,0))'
+BEMF emf0 ACN V='(amp + ramp_on*ramp_span*min(max((time-tramp0)/tramp,0),1)) * sin(2*pi*6.78e6*max(time-{temf},0))'
 VCOIL emf0 emf 0
 RCOIL emf c1 1.42
 LCOIL c1 c2 1u
@@ -26,15 +26,23 @@ RCF2 xf2 N1 20m
 * way instead. The holds then fade out around tpre through 50 mOhm. The tank
 * starts at the zero crossing of its current, with the tuning capacitor at
 * its peak, from the tank law: the EMF supplies the output power plus the
-* coil loss, at pq of control current. Decks count their times from tpower.
-.param tpower={2/6.78e6}
-.param tpre={tpower+20n} gpre=20 pq=0.4m
-.func itank0() {(amp - sqrt(max(amp*amp - 8*1.42*vrec0*(iload+pq), 0)))/(2*1.42)}
+* coil loss, at pq of control current. With tank_fill at 0 the tank is not
+* held, so it starts empty and builds up from the EMF, which temf may start
+* earlier, and a tcharge above 0 ramps the held levels up over that time.
+* Decks count their times from tpower.
+
+* A ternary inside braces on a B-source line reaches the B-source parser as
+* text and swallows the whole expression, so the switches are parameters.
+.param tpower={2/6.78e6} temf={tpower}
+.param tpre={tpower+20n} gpre=20 pq=0.4m tank_fill=1 tank_hold={min(tank_fill*1e6, 1)}
+.func itank0() {tank_fill*(amp - sqrt(max(amp*amp - 8*1.42*vrec0*(iload+pq), 0)))/(2*1.42)}
+.param tcharge=0 charge_ramp={tcharge > 0 ? 1 : 0} charge_span={max(tcharge, 1n)}
+.func charged() {1 - charge_ramp*(1 - min(time/charge_span, 1))}
 .func fade() {gpre*0.5*(1-tanh((time-tpre)/2n))}
-BPREC VREC 0 I='(v(VREC)-vrec0)*fade()'
-BPRN1 N1 0 I='(v(N1)-n10)*fade()'
-BPRN2 N2 0 I='(v(N2)-n20)*fade()'
-BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*max(time-tpower,0)))*fade()'
+BPREC VREC 0 I='(v(VREC)-vrec0*charged())*fade()'
+BPRN1 N1 0 I='(v(N1)-n10*charged())*fade()'
+BPRN2 N2 0 I='(v(N2)-n20*charged())*fade()'
+BPRT c2 ACP I='(v(c2,ACP)+itank0()/(2*pi*6.78e6*551p)*cos(2*pi*6.78e6*max(time-tpower,0)))*fade()*tank_hold'
 .ic v(VDD)={vdd} v(VREF)=1.2
 
 * Solver

@@ -138,8 +138,11 @@ start from a power-up of the macro over two periods rather than from an
 operating point. The power stage and the comparators are drawn, and one
 whole-receiver bench, ``longstep``, runs on their extracted netlists. The
 Schottky clamps grew from 400 to 800 units on 2026-12-22; a figure marked
-"800" was run with the present clamps, the others with 400. What is not met
-is listed, with its reason, in ``signoff/pending``.
+"800" was run with the present clamps, the others with 400. On 2026-12-23
+cmp_ad's sinks became two fingers each in the schematic, as drawn, and its
+sense sink went from 4.72 to 4.36 um. A figure marked "new cmp_ad" was run
+with that (``signoff sim``, 2026-12-23), the others with the old cmp_ad. What is
+not met is listed, with its reason, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +162,7 @@ is listed, with its reason, in ``signoff/pending``.
      - 3.6 V
    * - Mean VREC
      - 2.2 V, 3 mA, 32 cycles from 0.79 us, tt / ss_cold / ff_hot
-     - 3.007 V (2.993 to 3.026 V, 800) / 3.006 V / 3.011 V
+     - 3.006 V (2.992 to 3.026 V, 800, new cmp_ad) / 3.006 V / 3.011 V
      - 2.85 to 3.15 V
    * - VREC over a long run
      - 2.2 V, 3 mA, tt, 1.5 to 15 us after power-up
@@ -167,7 +170,7 @@ is listed, with its reason, in ``signoff/pending``.
      - 2.85 to 3.15 V
    * - Quiescent VDDA current
      - 2.2 V, 3 mA, tt, 32 cycles
-     - 187 uA (800)
+     - 197 uA (800, new cmp_ad)
      - 500 uA
    * - Largest device voltage while regulating
      - 2.2 V, 3 mA, 32 cycles, tt / ss_cold / ff_hot; the same at tt from
@@ -182,6 +185,12 @@ is listed, with its reason, in ``signoff/pending``.
      - 3.55 V; 3.63 V, missed / 3.58 V; 3.43 V, State 1 throughout;
        3.55 / 3.48 V (all 800)
      - 3.6 V
+   * - Charge left to the clamp when Mp1 first opens
+     - half-sine coil current of 10 / 20 mA peak, block bench with the bias
+       block, tt / ss_cold / ff_hot
+     - 0.0003 / 0.0008 / 0.0026 of a 10 mA half-cycle, 0 of a 20 mA one
+       (new cmp_ad)
+     - 0.1
    * - Worst 3X switch path
      - held low side plus active high side, ss_cold
      - 1.79 Ohm
@@ -218,8 +227,8 @@ is listed, with its reason, in ``signoff/pending``.
    * - Undershoot of a load step
      - 3 to 10 mA in 100 ns at 2.2 V, 2.4 us after power-up, tt / ss_cold /
        ff_hot; at 15 us, tt
-     - 31.8 / 25.9 / 34.7 mV; 34.3 mV (800) (at most 3.60 V across a
-       device over the 32 cycles after the step at 2.4 us, and over the 3 us
+     - 29.4 / 34.0 (new cmp_ad) / 34.7 mV; 34.3 mV (800) (at most 3.52 V
+       across a device over the 32 cycles after the step at 2.4 us, and over the 3 us
        after the step at 15 us; at ff_hot a device exceeds 3.6 V once the
        loop enters State 2 after the step, which these windows do not reach)
      - 120 mV
@@ -233,8 +242,8 @@ Blocks at the hand-over supply
 
 The controller takes over from the passive doubler at about 1.4 V of VDDA,
 so every block that 2X needs is also run at VDDA = VREC = 1.4 V, ss, 0 C, in
-its block bench (``signoff sim``, 2026-12-22 for cmp_ad and cmp_n1,
-2026-12-21 for the others).
+its block bench (``signoff sim``, 2026-12-23 for cmp_ad, 2026-12-22 for
+cmp_n1, 2026-12-21 for the others).
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +252,7 @@ its block bench (``signoff sim``, 2026-12-22 for cmp_ad and cmp_n1,
      - Figure at VDDA 1.4 V, ss_cold
      - Bound
    * - cmp_ad
-     - turns off 6.3 ns ahead of zero current on a 1 mV/ns ramp
+     - turns off 8.5 ns ahead of zero current on a 1 mV/ns ramp
      - ahead of zero current
    * - cmp_n1
      - turns off 1.0 ns after zero current (missed)

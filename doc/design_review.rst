@@ -348,3 +348,10 @@ These came from whole-receiver hand runs, not from a review.
      - Clamps of 800 units instead of 400.
      - ``longstep`` in ``signoff/rectifier_drawn.toml``
        (``doc/notes/device_voltage.rst``)
+   * - W11
+     - serious
+     - On the drawn core, with 10 to 20 mA half-cycles, cmp_ad let Mp1 go
+       while the current rose, and the lockout left the rest to the clamp.
+     - Sinks simulated as two fingers, as drawn; sense sink 4.36 um.
+     - ``hold_10ma``, ``hold_20ma``
+       (``doc/notes/low_current_opening.rst``)

@@ -15,10 +15,12 @@ XMSEN Y VG IN VREC sg13_hv_pmos w=8u l=0.5u ng=2
 * holds VG to VREC against the kick of fast IN edges
 XCVG VREC VG cap_cmim w=8u l=8u
 
-* sinks, 16 uA and 19 uA
-XMKREF VG IB S GND sg13_hv_nmos w=4u l=0.5u
-* 4.72u against 4u: +4 mV, so OUT falls near 5 mA in the switch (tt)
-XMKSEN Y IB S GND sg13_hv_nmos w=4.72u l=0.5u
+* sinks, 16 uA and 17.4 uA
+* Two fingers each, as drawn. As single fingers the pair has a 6 to 9 mV
+* lower offset, so the schematic would hide that of the layout.
+XMKREF VG IB S GND sg13_hv_nmos w=4u l=0.5u ng=2
+* 4.36u against 4u: 1.5 to 2.7 mV, so Mp1 holds a 10 mA half-cycle at ff_hot
+XMKSEN Y IB S GND sg13_hv_nmos w=4.36u l=0.5u ng=2
 
 * output
 * The NAND trips near the top of Y, so a falling Y is caught early. With EN

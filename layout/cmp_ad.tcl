@@ -102,8 +102,8 @@ set pmos_row {
 set nmos_row {
     0  {nmos 2    0.5  GND  GND  GND}
     1  {nmos 2    0.5  IB   VG   S}
-    2  {nmos 2.36 0.5  IB   Y    S}
-    3  {nmos 2.36 0.5  IB   Y    S}
+    2  {nmos 2.18 0.5  IB   Y    S}
+    3  {nmos 2.18 0.5  IB   Y    S}
     4  {nmos 2    0.5  IB   VG   S}
     5  {nmos 2    0.5  GND  GND  GND}
     6  {nmos 0.5  0.5  IB   IB   S}

@@ -6,11 +6,11 @@ above the level it connects to, and opens when the current through it has
 fallen to about zero. Four comparators make that decision. CMP2 and CMP3 are
 ``cmp_ad`` instances against VREC, CMP4 is ``cmp_n1`` against N1 and CMP5 is
 ``cmp_n2`` against N2. OUT is high while the sensed terminal is above its
-level. A small static offset (3 to 8 mV) holds OUT low until the terminal is
-clearly above the level, and the same offset lets OUT fall with a few mA
-still in the switch. On a slow approach the switch therefore opens close to
-zero current, and on a steep one a few nanoseconds after it. With EN low,
-OUT is low and the block draws no current.
+level. A small static offset holds OUT low until the terminal is clearly
+above the level, and the same offset lets OUT fall with a few mA still in
+the switch. On a slow approach the switch therefore opens close to zero
+current, and on a steep one a few nanoseconds after it. With EN low, OUT is
+low and the block draws no current.
 
 Every block must work from VDDA 1.4 V at ss, 0 C, where the controller takes
 over from the passive doubler, up to 3.15 V at ff, 70 C.
@@ -49,8 +49,8 @@ cmp_ad
 cmp_ad is a common-gate comparator. A diode-connected PMOS with its source at
 VREC carries 16 uA and sets the gate line VG, and a PMOS of the same width
 with its source at IN carries whatever the level difference gives it into a
-19 uA sink. The drain Y of the sense device rises once IN is about 4 mV above
-VREC. A NAND of Y and EN, whose slow NMOS stack trips near the top of Y,
+17.4 uA sink. The drain Y of the sense device rises once IN is a few mV
+above VREC. A NAND of Y and EN, whose slow NMOS stack trips near the top of Y,
 and an inverter make OUT. A 96 fF capacitor from VG to VREC holds VG against
 the kick of fast IN edges.
 
@@ -60,9 +60,19 @@ then rises to VDDA because the mirror that feeds it has nowhere to send its
 current, and Y may float, but the NAND's NMOS stack is open, so OUT stays low
 without crowbar current.
 
-The sense sink is 4.72 um against 4 um for the reference, so OUT rises about
-4 mV and falls about 3 mV above VREC (tt). In Mp1 or Mp2 (0.68 Ohm at tt)
-that is about 5 mA. There is no switched turn-off offset
+The sense sink is 4.36 um against 4 um for the reference, each of two
+fingers as in the layout. A DC sweep at VDDA 3.0 V with the receiver's bias
+currents (1.66, 2.02 and 2.58 uA, a hand run that is not kept) puts OUT's
+falling edge 1.5 mV above VREC at ss_cold, 1.75 mV at tt and 2.7 mV at
+ff_hot, the same on the extracted netlist. In Mp1 (about 0.59 Ohm at ff_hot)
+the last is under 5 mA. The first stage has a gain of only about 45, so the
+offset depends on how the devices are drawn. With single-finger sinks, as
+the schematic had them before, the same sweep gives an edge 6 to 9 mV lower
+than with the two fingers of the drawing. The old 4.72 um sink therefore
+looked like +3 mV in the schematic but gave +11 to +13 mV in the layout,
+which let Mp1 go while a 10 or 20 mA half-cycle was still rising
+(``doc/notes/low_current_opening.rst``). ``bench/tb_active_diode.sp`` guards
+this on the real Mp1. There is no switched turn-off offset
 (``doc/notes/turn_off.rst``).
 
 The block has 12 MOS and the VG capacitor.
@@ -147,6 +157,20 @@ measure found its event) and ``vdev_max`` from the generated monitor. The
 benches select corners by their ``.lib`` lines, ``.temp`` and the ``vrec``
 parameter.
 
+``bench/tb_active_diode.sp`` runs cmp_ad in front of the real Mp1. It
+takes IB from the bias block, so the current follows the corner as in the
+receiver (1.66 uA at ss_cold, 2.02 uA at tt, 2.58 uA at ff_hot). OUT reaches
+ON_MP1 through two inverters of the gate logic's sizes, and a half-sine coil
+current flows into ACP, two cycles at 10 mA peak and two at 20 mA, while Mn1
+holds ACP on GND in the negative halves. The inverters have no lockout, so a
+switch that opens early closes again on the clamp. The bench therefore
+takes the first opening in the second cycle of each peak and prints
+``q_left_10ma`` and ``q_left_20ma``, the share of that half-cycle's charge
+that is still to flow when Mp1 first lets go. In the receiver the lockout
+hands all of it to the Schottky clamp. A switch that stays closed to zero
+current or beyond gives 0, one that never closes gives 1. The rows
+``hold_10ma`` and ``hold_20ma`` hold both under 0.1 at every corner.
+
 Results
 -------
 
@@ -155,11 +179,12 @@ The corners are tt (27 C, VREC 3.0 V), ss_cold (mos_ss, res_wcs, cap_wcs,
 hand-over point low (mos_ss, res_wcs, cap_wcs, 0 C, VDDA 1.4 V). In every run
 VDDA equals VREC. The level is VREC for cmp_ad, N1 = VREC/2 for cmp_n1 (2X),
 and N2 = 2 VREC/3 with N1 = VREC/3 for cmp_n2 (3X). Delays are in ns,
-offsets in mV. cmp_ad and cmp_n1 were run with ``signoff sim`` (2026-12-22),
-cmp_n2, which has no sign-off bench, with ``tclsh scripts/ngrun.tcl`` and the
-corner's model lines. Every run printed ``found`` = 1 and ``rises`` = 4. At
-the low point the 14 mV half-cycles of cmp_ad give no edge, since its static
-offset is 17 mV there, so it has no ``t_sine`` figure.
+offsets in mV. cmp_ad was run with ``signoff sim`` on 2026-12-23, cmp_n1 on
+2026-12-22, and cmp_n2, which has no sign-off bench, with ``tclsh
+scripts/ngrun.tcl`` and the corner's model lines. Every run printed
+``found`` = 1 and ``rises`` = 4. At the low point the 14 mV half-cycles of
+cmp_ad give no edge, since its static offset is 19 mV there, so it has no
+``t_sine`` figure.
 
 .. list-table::
    :header-rows: 1
@@ -175,40 +200,40 @@ offset is 17 mV there, so it has no ``t_sine`` figure.
      - iq_ua
    * - tb_cmp_ad
      - tt
-     - 0.86
-     - 1.55
-     - +1.6
-     - -0.7
-     - +3.0
-     - 3.6 / 3.0
-     - 24.2
+     - 0.80
+     - 1.19
+     - +2.5
+     - +1.2
+     - +2.9
+     - 2.0 / 1.5
+     - 28.6
    * - tb_cmp_ad
      - ss_cold
-     - 0.87
-     - 1.62
-     - +1.3
-     - -1.2
-     - +2.9
-     - 4.0 / 3.3
-     - 22.6
+     - 0.81
+     - 1.19
+     - +0.6
+     - -2.1
+     - +2.1
+     - 4.0 / 3.4
+     - 27.9
    * - tb_cmp_ad
      - ff_hot
-     - 0.88
-     - 1.49
-     - +1.3
-     - -1.3
-     - +3.0
-     - 4.0 / 3.4
-     - 26.0
+     - 0.82
+     - 1.20
+     - +4.3
+     - +4.1
+     - +3.8
+     - 0.4 / -0.2
+     - 29.1
    * - tb_cmp_ad
      - low
-     - 1.62
-     - 1.82
-     - -6.3
+     - 1.58
+     - 1.43
+     - -8.5
      - none
      - none
-     - 16.9 / 14.3
-     - 15.5
+     - 18.9 / 16.2
+     - 19.2
    * - tb_cmp_n1
      - tt
      - 6.21
@@ -272,6 +297,28 @@ offset is 17 mV there, so it has no ``t_sine`` figure.
      - +6.4
      - 3.4 / 1.9
      - 57.8
+
+``signoff sim signoff/rectifier.toml active_diode`` (2026-12-23) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - q_left_10ma
+     - q_left_20ma
+     - The same with the sinks as drawn before (4.72 um, two fingers)
+   * - tt
+     - 0.0003
+     - 0
+     - 0.79 / 0.83
+   * - ss_cold
+     - 0.0008
+     - 0
+     - 0.78 / 0.06
+   * - ff_hot
+     - 0.0026
+     - 0
+     - 0.81 / 0.86
 
 The high half-cycles peak near 90 to 100 mA, where the approach is about
 4 mA/ns, so cmp_n1 and cmp_n2 leave some 20 mA of reverse current in the

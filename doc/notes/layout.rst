@@ -141,10 +141,10 @@ two n-wells join the tracks of Y, YB, VG, IB and EN in different channels.
 The NMOS row has eleven devices, its two dummies included.
 
 The input pair (the reference PMOS and the sensing PMOS, 4 um units) and the
-sink mirror (the 4 um reference sink as 2 by 2 um, the 4.72 um sensing sink
-as 2 by 2.36 um) are each placed in the order A B B A with a dummy at both
-ends. A dummy has all its terminals on its rail (VREC or GND). The VREC
-PMOS sit in one n-well ring, the three output PMOS on VDDA in a second, and
+sink mirror (the 4 um reference sink as 2 by 2 um, the 4.36 um sensing sink
+as 2 by 2.18 um, two fingers in the schematic too) are each placed in the
+order A B B A with a dummy at both ends. A dummy has all its terminals on
+its rail (VREC or GND). The VREC PMOS sit in one n-well ring, the three output PMOS on VDDA in a second, and
 the NMOS in one p+ ring on GND.
 
 CVG, a single 8 by 8 um ``cap_cmim``, sits above the upper channel. Its
@@ -152,8 +152,8 @@ bottom plate drops to the VG track and its top plate takes VREC from a tab on
 the left side of the VREC ring. There is no resistor in the block, so its GDS
 goes straight from Magic.
 
-Y is the node that sets the turn-off. It is pulled down by the 19 uA sensing
-sink, so every 50 fF on it adds about 3.5 ns, against 0.9 ns for YB (hand
+Y is the node that sets the turn-off. It is pulled down by the 17.4 uA
+sensing sink, so every 50 fF on it adds about 3.5 ns, against 0.9 ns for YB (hand
 runs of ``bench/cmp_ad_toff.sp`` on the schematic at tt with 50 fF added,
 2026-12-22). The track order keeps Y and YB away from each other. Y runs
 next to VG, which CVG holds, and next to IN, which falls with it. The
@@ -424,16 +424,16 @@ clamps, 2026-12-22)
 switch_path_3x on the extracted        1.4456 Ohm at tt, 1.7909 Ohm at ss_cold,
 netlist, signoff run                   1.4548 Ohm at ff_hot, limit 1.8 (400-unit
                                        clamps); 1.7915 Ohm worst with 800
-cmp_ad DRC (make drc-cmp-ad,           no violated rule
-2026-12-22)
+cmp_ad DRC (signoff run                no violated rule
+signoff/cmp_ad.toml, 2026-12-23)
 cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS (13 devices and 12 nets
-signoff/cmp_ad.toml (2026-12-22)       match), pex, spec and the planted fault, area
+signoff/cmp_ad.toml (2026-12-23)       match), pex, spec and the planted fault, area
                                        2481 um2
-cmp_ad_turn_off on the schematic,      1.5485 ns at tt, 1.6153 ns at ss_cold, 1.4856 ns
+cmp_ad_turn_off on the schematic,      1.1854 ns at tt, 1.1918 ns at ss_cold, 1.1964 ns
 signoff sim signoff/cmp_ad.toml toff   at ff_hot
---schematic (2026-12-22)
-cmp_ad_turn_off on the extracted       2.169 ns at tt, 2.2173 ns at ss_cold, 2.1541 ns
-netlist, signoff run (2026-12-22)      at ff_hot, limit 3 ns
+--schematic (2026-12-23)
+cmp_ad_turn_off on the extracted       2.2477 ns at tt, 2.2972 ns at ss_cold, 2.2332 ns
+netlist, signoff run (2026-12-23)      at ff_hot, limit 3 ns
 cmp_n1 DRC (make drc-cmp-n1,           no violated rule
 2026-12-22)
 cmp_n1, signoff run                    SIGNOFF PASS: DRC, LVS (32 devices and 24 nets

@@ -86,10 +86,16 @@ Steps so far
      - 68.3
      - 5,471 / 951
      - 3.33
+   * - the same with cmp_ad's sinks as two fingers and a 4.36 um sense
+       sink (2026-12-23, six other ngspice runs on the machine)
+     - 589
+     - 64.5
+     - 5,473 / 951
+     - 3.33
 
 The first three rows are of the first cut, whose loop never ran: its gate
 logic held the stage in the passive doubler (``doc/notes/convergence.rst``),
-so those runs had few switching events. The last two rows have the loop
+so those runs had few switching events. The later rows have the loop
 running. With the faster clock comparator the clock no longer slips, so the
 run has twice the time points of a half-cycle end but less than half the
 Newton dives. Neither meets the budget nor the goal.

@@ -37,28 +37,33 @@ of the macro over two periods, not from an operating point
 line names its row, bench, corner and run. The Schottky clamps grew from 400
 to 800 units on 2026-12-22 (`doc/notes/device_voltage.rst`); a figure whose
 run is not marked "800-unit clamps" was run with 400, and this landing's CI
-log holds every figure with 800. The rows that are not met, and the
+log holds every figure with 800. On 2026-12-23 cmp_ad's sinks became two
+fingers each in the schematic, as drawn, and its sense sink went from 4.72 to
+4.36 um (`doc/notes/low_current_opening.rst`); figures of runs dated before
+that were made with the old schematic (single-finger sinks) or the old
+drawing. The rows that are not met, and the
 parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 | Figure (specification's limit) | Result | Row, bench and run |
 |---|---|---|
 | PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.0% at tt, with VREC 2.313 V (VCR 0.77) over 24 cycles from 8 us after power-up (met, schematic, 800-unit clamps). A 25 us hand run with these comparators and 400-unit clamps had VREC wander between 2.29 and 2.35 V from 8 us on, and its 24-cycle windows there gave 79 to 82% | `pce_1x`, `forced`, `signoff sim` 2026-12-22; hand run in `doc/notes/turn_off.rst` |
 | Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.88 V at tt (800-unit clamps), 3.07 V at ss_cold, 2.86 V at ff_hot (met) | `stress_forced_1x`, `forced`, `signoff sim` 2026-12-22 |
-| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 3.007 V at tt (2.993 to 3.026 V over 32 cycles, 800-unit clamps), 3.006 V at ss_cold, 3.011 V at ff_hot (met, schematic) | `function_typical`, `function_corners`, `regulate`, `signoff sim` 2026-12-22 |
+| Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 3.006 V at tt (2.992 to 3.026 V over 32 cycles, 800-unit clamps, 2026-12-23), 3.006 V at ss_cold, 3.011 V at ff_hot (met, schematic) | `function_typical`, `function_corners`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
 | VREC at 2.2 V, 3 mA, from 1.5 to 15 us after power-up, then a 3 to 10 mA step (2.85 to 3.15 V, 120 mV and 3.6 V, own rows) | 2.992 to 3.026 V at tt; undershoot 34.3 mV; largest device voltage 3.475 V (all met, schematic, 800-unit clamps) | `settled_vrec_min`, `settled_vrec_max`, `settled_undershoot`, `settled_stress`, `settle`, `signoff sim` 2026-12-22 |
-| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 187 uA at tt (met, 800-unit clamps); 165 uA at ss_cold, 229 uA at ff_hot; 167 to 228 uA at 2.7 V over the corners | `iq`, `regulate`, `signoff sim` 2026-12-22 |
+| Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 197 uA at tt (met, 800-unit clamps, 2026-12-23); 165 uA at ss_cold, 229 uA at ff_hot; 167 to 228 uA at 2.7 V over the corners | `iq`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
 | VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.980 to 3.068 V at five of six points; at ff_hot, 3 mA VREC drifts by 20.3 mV over the window, above its 20 mV bound, and gives no figure | `vrec_min_handover`, `vrec_max_handover`, `signoff sim` 2026-12-22 (tt and ff_hot with steps of at most 0.25 ns, ss_cold with 0.5 ns) |
-| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 31.8 mV at tt, 25.9 mV at ss_cold and 34.7 mV at ff_hot with the step 2.4 us after power-up, and 34.3 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep` and `settle`, `signoff sim` 2026-12-22 |
-| Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.56, 3.60 and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window, 5 mV to spare at ss_cold); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.60 to 3.75 V at 2.7 V (all but ff_hot, 3 mA, which gave 3.53 V) and 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
+| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 29.4 mV at tt and 34.0 mV at ss_cold (2026-12-23), 34.7 mV at ff_hot (2026-12-22), with the step 2.4 us after power-up, and 34.3 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep` and `settle`, `signoff sim` 2026-12-22 and 2026-12-23 |
+| Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps, 3.45 V again on 2026-12-23), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.48, 3.52 (2026-12-23) and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.60 to 3.75 V at 2.7 V (all but ff_hot, 3 mA, which gave 3.53 V) and 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
 | Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.55 V at tt, 1.4 V (State 2 from 7.45 us); 3.63 V at tt, 3.0 V (missed) and 3.58 V at ff_hot, 3.0 V; 3.43 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 throughout, VREC 2.972 to 3.019 V); forced 3X at 1.2 V, 3 mA: 3.55 and 3.48 V in mismatch samples 1 and 2 (800-unit clamps) | `longstep_stress_*`, `longstep`, `signoff/rectifier_drawn.toml`, `signoff sim` 2026-12-22 (`doc/notes/device_voltage.rst`) |
 | VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | before the comparators changed: 2.325 in ss_cold sample 1 (missed), and the four tt samples drifted by 42 to 63 mV and gave no figure; not run by hand since | `vcr_3x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
+| Share of a 10 mA and of a 20 mA half-cycle left to the clamp when Mp1 first opens (0.1, own rows) | 0.0003, 0.0008 and 0.0026 of a 10 mA half-cycle at tt, ss_cold and ff_hot, 0 of a 20 mA one (met); the sinks as drawn before gave 0.79 to 0.86, but 0.06 at ss_cold, 20 mA | `hold_10ma`, `hold_20ma`, `active_diode`, `signoff sim` 2026-12-23 |
 | Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` and `signoff/power_stage.toml`, 2026-12-21 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 72.8 pF in 1X, 48.0 pF in 3X at tt (800-unit clamps) | `switches`, `signoff sim` 2026-12-22 |
 | Clamp drop at 20 mA (0.45 V, own row) | 0.39 V at ss_cold, 0.36 V at tt (800-unit clamps) | `clamp_drop`, `switches`, `signoff sim` 2026-12-22 |
-| Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 6.3 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-22 (cmp_ad, cmp_n1) and 2026-12-21 (the others) |
+| Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 8.5 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1) and 2026-12-21 (the others) |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
-| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.22, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); a planted layout fault (the YB strap of cmp_ad cut short) is caught by LVS | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-22 (comparators) and 2026-12-21 (power stage) |
-| Simulation speed (60 s a simulated us) | 68.3 s/us with the 0.25 ns steps that regulate, loadstep and settle use and 800-unit clamps (73.2 with 400), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-22 (`doc/notes/sim_speed.rst`) |
+| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.30, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); a planted layout fault (the YB strap of cmp_ad cut short) is caught by LVS | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1, cmp_n2) and 2026-12-21 (power stage) |
+| Simulation speed (60 s a simulated us) | 64.5 s/us with the 0.25 ns steps that regulate, loadstep and settle use, 800-unit clamps and the present cmp_ad (68.3 with the old cmp_ad, 73.2 with 400-unit clamps), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-23 and 2026-12-22 (`doc/notes/sim_speed.rst`) |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
