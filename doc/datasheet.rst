@@ -182,9 +182,14 @@ not met is listed, with its reason, in ``signoff/pending``.
      - 3 mA to 7 us, then 10 mA to 11 us: 1.4 V, tt; 3.0 V, tt / ff_hot;
        2.2 V, ff_hot, to 15 us; forced 3X at 1.2 V, 3 mA, tt, mismatch
        samples 1 / 2
-     - 3.55 V; 3.63 V, missed / 3.58 V; 3.43 V, State 1 throughout;
-       3.55 / 3.48 V (all 800)
+     - 3.54 V; 3.62 V, missed / 3.58 V; 3.48 V, State 1 throughout;
+       3.55 / 3.51 V (all 800, new cmp_ad, CI 2026-12-23)
      - 3.6 V
+   * - Load step after a start with the tank empty, drawn core
+     - 3 to 10 mA at 2.2 V, ff_hot, step at 5.4 / 6.2 us, 10 mA to 11.3 us
+     - 42.2 / 34.3 mV, lowest VREC 2.967 / 2.968 V, State 1 throughout
+       (new cmp_ad, CI 2026-12-23)
+     - 120 mV, 2.85 V
    * - Charge left to the clamp when Mp1 first opens
      - half-sine coil current of 10 / 20 mA peak, block bench with the bias
        block, tt / ss_cold / ff_hot

@@ -107,4 +107,6 @@ single-finger 4.6 um sink the two rows gave 59.0 and 50.9 mV. In that run,
 from 5.0 to 6.5 us, the clamps to VREC carried 0.35 to 0.43 of the coil's
 charge, because Mp2 still opened at 16.6 mA with 9.9 mV across it and Mp3
 (cmp_n1) let go at 17.8 mA in a bottom cycle, which threw ACP from N1 onto
-its clamp to VREC. The CI log holds these rows with the present cmp_ad.
+its clamp to VREC. With the present cmp_ad, CI on a clean clone
+(2026-12-23) gave 42.2 and 34.3 mV, lowest VREC 2.967 and 2.968 V, in State 1
+to the end.
