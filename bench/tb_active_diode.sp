@@ -22,7 +22,7 @@ XBIAS vdda 0 bgood ibcmp2 ibcmp3 ibcmp4 ibcmp5 ibclk ibcmp1 ibwin ibduty ibdly b
 
 * CMP3 and its path to Mp1
 * The gate logic passes the comparator to ON_MP1 through a NAND4 and a NOR3.
-* Two inverters of its sizes stand in for them, without the lockout, so a
+* Two of its inverter cells stand in for them, without the lockout, so a
 * switch that opens early closes again on the clamp and the first opening
 * is the figure.
 X1 vdda 0 vdda ACP ibcmp3 en out cmp_ad
