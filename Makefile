@@ -16,7 +16,7 @@ BESIDE := signoff/rectifier_drawn.toml
 CONFIGS := $(filter-out $(DRAWN) $(BESIDE),$(CONFIGS))
 
 .PHONY: all rtl monitor build test signoff check drawn-views regulate speed sweep-vcr layout drc-power-stage \
-  lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
+  latchup-power-stage lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
   signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 layout-cmp-n2 drc-cmp-n2 signoff-cmp-n2 clean
 
 all: build
@@ -120,7 +120,7 @@ signoff: build $(VIEWS) drawn-views
 	done; \
 	exit $$status
 
-check: test signoff
+check: test latchup-power-stage signoff
 
 # main job: the receiver regulating at 2.2 V and 3 mA, typical corner
 regulate: build
@@ -158,6 +158,11 @@ drc-power-stage: layout
 	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
 	  --path=$(BUILD)/layout/power_stage.gds --topcell=power_stage --mp=1 \
 	  --run_dir=$(BUILD)/layout/drc --no_density
+
+# every part of the N+ active within 20 um of a substrate tie (LU.b), which
+# the kit's deck judges only for whole shapes: layout/latchup.drc, in make check
+latchup-power-stage: layout
+	klayout -b -r layout/latchup.drc -rd gds=$(BUILD)/layout/power_stage.gds -rd topcell=power_stage
 
 lvs-power-stage: layout
 	$(MAGIC) layout/extract.tcl power_stage lvs

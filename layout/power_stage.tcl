@@ -315,7 +315,10 @@ proc chain {kind wn wp left yb xout gndx vrecx port index} {
 # on NMOS rows, whose Mn1 and Mn2 fingers take 2 mA each (2.4 mA for every
 # micron of row), and 6.8 um on PMOS rows (1 mA/um at most), where the ring
 # must stay within 17.5 um of the fingers to keep every part of the row
-# within 20 um of a well tie (LU.a). Every finger column reaches its bar
+# within 20 um of a well tie (LU.a). An NMOS row's ring is 23.2 um below
+# the foot of its fingers, so a contacted substrate tie crosses the row in
+# the gap between its bars, 11.6 um below the fingers, and every part of
+# the row is within 20 um of a tie (LU.b). Every finger column reaches its bar
 # through Metal1 and a column of Via1. The source bar runs left in
 # TopMetal1 to its level spine, the drain bar right to the coil spine, both
 # joined to the TopMetal2 there by TopVia2. The gate bus runs left to the
@@ -364,7 +367,30 @@ proc row_combs {d} {
     }
     strap $sl $sbot $sh $stop
     strap $dl $dbot $dh $dtop
+    if {[dict get $d type] eq "nmos"} {gap_tie $d $stop}
     return [list $sl $sh $dl $dh $dbot $dtop $sbot $stop]
+}
+
+# Substrate tie across an NMOS row in the 1.7 um gap above its source bar
+# (at "stop"): a 0.6 um p+ strip from one side of the ring to the other,
+# contacted under every drain column (which ends above the gap), each
+# contact with a Via1 onto a Metal2 line that runs left past the ring to a
+# Metal1 stub on the ring. The source columns cross it in Metal1 only, so
+# the tie stays on the ring's net (GND) for the N1-sourced rows too.
+proc gap_tie {d stop} {
+    lassign [ring_box $d] x1 y1 x2 y2
+    rect hvpsd [expr {$x1 + 0.6}] [expr {$stop + 0.2}] [expr {$x2 - 0.6}] [expr {$stop + 0.8}]
+    set last 0
+    for {set i 1} {$i <= [dict get $d nf]} {incr i 2} {
+        set x [column $d $i]
+        rect hvpsc [expr {$x - 0.15}] [expr {$stop + 0.35}] [expr {$x + 0.15}] [expr {$stop + 0.65}]
+        rect metal1 [expr {$x - 0.18}] [expr {$stop + 0.3}] [expr {$x + 0.18}] [expr {$stop + 1.2}]
+        rect via1 [expr {$x - 0.13}] [expr {$stop + 0.85}] [expr {$x + 0.13}] [expr {$stop + 1.11}]
+        set last [expr {$x + 0.18}]
+    }
+    rect metal1 [expr {$x1 - 0.95}] [expr {$stop + 0.8}] [expr {$x1 + 0.3}] [expr {$stop + 1.16}]
+    rect via1 [expr {$x1 - 0.9}] [expr {$stop + 0.85}] [expr {$x1 - 0.64}] [expr {$stop + 1.11}]
+    rect metal2 [expr {$x1 - 0.95}] [expr {$stop + 0.8}] $last [expr {$stop + 1.16}]
 }
 
 proc switch_rows {type nf yfirst xleft source bulk gatex coilx} {

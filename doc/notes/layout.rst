@@ -23,6 +23,20 @@ bar right to the coil spine, and TopVia2 joins each bar to the TopMetal2 of
 its spine. The gates leave upwards to a Metal2 bus that runs left to the
 switch's gate strap.
 
+The layout rules hold every part of N+ active in the substrate within 20 um
+of a substrate tie (LU.b) and every part of P+ active in an n-well within
+20 um of a well tie (LU.a). A PMOS row meets LU.a with its ring alone: the
+ring is 2.6 um above its 20 um fingers and 16.8 um below them, under the
+6.8 um bars. The ring of an NMOS row is 23.2 um below the foot of its
+fingers, under the 10 um bars that its current needs, so each NMOS row also
+has a contacted p+ strip 0.6 um wide across it, in the 1.7 um gap between
+its drain and source bars, 11.6 um below the fingers. The strip joins the
+ring at both sides and has a contact under every drain column, which ends
+above the gap; each contact has a Via1 onto a Metal2 line in the gap that
+runs left past the ring and drops onto a Metal1 stub on it. The source
+columns cross the strip in Metal1 without touching it, so the strip stays
+on GND in the NMOS legs of Mp3 and S5, whose sources are N1.
+
 The level spines and the coil spine are TopMetal2 over the original Metal3
 spines, which still take the drivers' rails and the ring ties. The two are
 joined above the last row (and the coil spine also below the first). Four
@@ -382,6 +396,7 @@ Step                Command
 ==================  ==========================================================================
 GDS                 ``make layout`` (power stage), ``make layout-cmp-ad``, ``make layout-cmp-n1``, ``make layout-cmp-n2``
 DRC                 ``make drc-power-stage``, ``make drc-cmp-ad``, ``make drc-cmp-n1``, ``make drc-cmp-n2`` (the kit's KLayout deck, one thread, density left out)
+Substrate ties      ``make latchup-power-stage`` (``layout/latchup.drc``, in ``make check``): every part of the power stage's N+ active within 20 um of a substrate tie, which the kit's deck judges only for whole shapes
 LVS with netgen     ``make lvs-power-stage``
 Extracted netlist   ``make pex-power-stage``: Magic's capacitance extraction with the Schottky clamps added
 Sign-off            ``make signoff-power-stage``, ``make signoff-cmp-ad``, ``make signoff-cmp-n1``, ``make signoff-cmp-n2``
@@ -415,15 +430,18 @@ Results
 Check and run                          Result
 =====================================  ==================================================
 Power stage DRC (kit deck, maximal     no violated rule
-set, density left out)
+set, density left out, make
+drc-power-stage, 2026-12-24)
+Power stage substrate ties (make       no part of the N+ active beyond 20 um of a
+latchup-power-stage, 2026-12-24)       substrate tie
 Power stage LVS (make                  Circuits match uniquely: 82 devices and 48 nets
-lvs-power-stage)                       each, with every width
-Power stage, signoff run               DRC pass, pex pass, spec pass, LVS fail on the
-signoff/power_stage.toml (800-unit     Schottky clamps (below), area 0.9011 mm2
-clamps, 2026-12-22)
-switch_path_3x on the extracted        1.4456 Ohm at tt, 1.7909 Ohm at ss_cold,
-netlist, signoff run                   1.4548 Ohm at ff_hot, limit 1.8 (400-unit
-                                       clamps); 1.7915 Ohm worst with 800
+lvs-power-stage, 2026-12-24)           each, with every width
+Power stage, signoff run               DRC pass, pex pass, spec pass, planted fault
+signoff/power_stage.toml (800-unit     (NMOS rows without their substrate ties)
+clamps, 2026-12-24)                    caught, LVS fail on the Schottky clamps
+                                       (below), area 0.9011 mm2
+switch_path_3x on the extracted        1.4472 Ohm at tt, 1.7915 Ohm at ss_cold,
+netlist, signoff run (2026-12-24)      1.4628 Ohm at ff_hot, limit 1.8
 cmp_ad DRC (signoff run                no violated rule
 signoff/cmp_ad.toml, 2026-12-23)
 cmp_ad, signoff run                    SIGNOFF PASS: DRC, LVS (13 devices and 12 nets
@@ -490,24 +508,27 @@ counts Ny.
 Capacitance
 -----------
 
-Magic's extraction of the final layout (C only, no resistance, the netlist
-that the sign-off row simulates) gives the wiring capacitance of each node,
-to the substrate and to the other nodes. Gate, junction and Schottky
-capacitances are not in it, because the device models carry them. The first
-cut's totals are given for comparison. The TopMetal bars and the row straps
-add 1.1 pF to each coil node and 1.7 pF to VREC.
+Magic's extraction of the present layout (C only, no resistance, the netlist
+that the sign-off row simulates; ``make pex-power-stage``, 2026-12-24) gives
+the wiring capacitance of each node, to the substrate and to the other
+nodes. Gate, junction and Schottky capacitances are not in it, because the
+device models carry them. The first cut's totals are given for comparison:
+the present layout has 2.2 pF more on each coil node and 2.8 pF more on
+VREC. The substrate ties across the NMOS rows add 0.08 pF to GND, 0.03 pF
+to N1 and 0.02 pF to each coil node (against the extraction of the same
+layout without them, 2026-12-24).
 
 ====================  ========  ==========  ==========================================
 Node                  Total     First cut   Largest parts
 ====================  ========  ==========  ==========================================
-VREC                  8.17 pF   6.48 pF     GND 1.37 pF, ACP 1.35 pF, ACN 1.34 pF
-GND                   6.26 pF   4.75 pF     VREC 1.37 pF, ACP 1.29 pF, ACN 1.29 pF
-ACP                   5.53 pF   4.42 pF     VREC 1.35 pF, N2 1.35 pF, GND 1.29 pF,
-                                            N1 0.90 pF
-ACN                   5.50 pF   4.41 pF     VREC 1.34 pF, N2 1.34 pF, GND 1.29 pF,
+VREC                  9.29 pF   6.48 pF     GND 1.87 pF, ACP 1.66 pF, ACN 1.65 pF
+GND                   8.51 pF   4.75 pF     ACP 2.13 pF, ACN 2.12 pF, VREC 1.87 pF
+ACP                   6.67 pF   4.42 pF     GND 2.13 pF, VREC 1.66 pF, N2 1.34 pF,
                                             N1 0.89 pF
-N2                    4.46 pF   3.10 pF     ACP 1.35 pF, ACN 1.34 pF, VREC 0.72 pF
-N1                    3.15 pF   2.05 pF     ACP 0.90 pF, ACN 0.89 pF, GND 0.51 pF
+ACN                   6.63 pF   4.41 pF     GND 2.12 pF, VREC 1.65 pF, N2 1.34 pF,
+                                            N1 0.89 pF
+N2                    4.45 pF   3.10 pF     ACP 1.34 pF, ACN 1.34 pF, VREC 0.72 pF
+N1                    3.21 pF   2.05 pF     ACP 0.89 pF, ACN 0.89 pF, GND 0.58 pF
 g_s6, g_s7            1.25 pF   1.20 pF     VREC 0.61 pF
 g_mp1, g_mp2          0.72 pF   0.69 pF     VREC 0.50 pF
 g_mp3p, g_s5p         0.48 pF   0.47 pF
@@ -616,7 +637,7 @@ We measured the small-signal capacitance of each power node at 6.78 MHz with
 the power stage alone (ACP and ACN at 1.5 V, VREC 3 V, N1 1 V, N2 2 V, every
 ON input low, tt, 27 C), one node driven at a time, in hand runs under
 ``build/run/pex/junction``. The wiring column is Magic's total for the node
-from the Capacitance table.
+in the extraction of those runs (400-unit clamps).
 
 ======  =========  ==========  ========  ===============  ========
 Node    Schematic  As built    Mended    Mended, without  Wiring
@@ -804,6 +825,11 @@ PMOS fingers 20.1 um from the nearest well    to 17.5 um below the fingers.
 tie (LU.a).
 PMOS rows 42 um apart left 0.16 um between    The PMOS row pitch is 43 um.
 their n-wells (NW.b).
+The middle of each NMOS row's fingers was     A contacted p+ strip crosses each NMOS row between its bars,
+23.2 um from its ring, the nearest            11.6 um below the fingers, and ``layout/latchup.drc`` checks
+substrate tie (LU.b). The kit's deck keeps    each part of the N+ active (``make latchup-power-stage``, in
+only N+ active shapes that no grown tie       ``make check``).
+touches, so these rows passed it.
 The first via pattern of the row bars gave    Each 8 um holds wider parts for Via2 to Via4 and TopVia1, and
 the Mn1 drain bar 168 cuts of Via4, 67 mA     NMOS bars are 10 um high: 336 cuts (134 mA) a level.
 against 100 mA, because the cut grid drops

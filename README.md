@@ -58,12 +58,12 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | before the comparators changed: 2.325 in ss_cold sample 1 (missed), and the four tt samples drifted by 42 to 63 mV and gave no figure; not run by hand since | `vcr_3x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
 | Load step at ff_hot, 2.2 V, after a start with the tank empty (120 mV and 2.85 V, own rows on the drawn core) | 42.2 and 34.3 mV, lowest VREC 2.967 and 2.968 V, with the step at 5.4 and 6.2 us, State 1 throughout; 3.48 V on a device (met) | `undershoot_tank_empty`, `vrec_min_tank_empty`, `longstep`, `signoff/rectifier_drawn.toml`, CI on a clean clone 2026-12-23 (`doc/notes/low_current_opening.rst`) |
 | Share of a 10 mA and of a 20 mA half-cycle left to the clamp when Mp1 first opens (0.1, own rows) | 0.0003, 0.0008 and 0.0026 of a 10 mA half-cycle at tt, ss_cold and ff_hot, 0 of a 20 mA one (met); the sinks as drawn before gave 0.79 to 0.86, but 0.06 at ss_cold, 20 mA | `hold_10ma`, `hold_20ma`, `active_diode`, `signoff sim` 2026-12-23 |
-| Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` and `signoff/power_stage.toml`, 2026-12-21 |
+| Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` 2026-12-21 and `signoff/power_stage.toml` 2026-12-24 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 72.8 pF in 1X, 48.0 pF in 3X at tt (800-unit clamps) | `switches`, `signoff sim` 2026-12-22 |
 | Clamp drop at 20 mA (0.45 V, own row) | 0.39 V at ss_cold, 0.36 V at tt (800-unit clamps) | `clamp_drop`, `switches`, `signoff sim` 2026-12-22 |
 | Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 8.5 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1) and 2026-12-21 (the others) |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
-| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.30, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); a planted layout fault (the YB strap of cmp_ad cut short) is caught by LVS | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1, cmp_n2) and 2026-12-21 (power stage) |
+| Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.30, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); every part of the power stage's N+ active within 20 um of a substrate tie (LU.b); planted layout faults are caught: the YB strap of cmp_ad cut short by LVS, the power stage's NMOS rows without their substrate ties by `make latchup-power-stage` | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-24 (power stage), 2026-12-23 (cmp_ad) and 2026-12-22 (cmp_n1, cmp_n2); `make latchup-power-stage` 2026-12-24 |
 | Simulation speed (60 s a simulated us) | 64.5 s/us with the 0.25 ns steps that regulate, loadstep and settle use, 800-unit clamps and the present cmp_ad (68.3 with the old cmp_ad, 73.2 with 400-unit clamps), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-23 and 2026-12-22 (`doc/notes/sim_speed.rst`) |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
@@ -79,15 +79,16 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests, then `signoff run` on every configuration in `signoff/`, the drawn blocks' and the receiver's on its drawn core beside the receiver's |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' and the receiver's on its drawn core beside the receiver's |
 | `make drawn-views` | The netlists that `signoff/rectifier_drawn.toml` reads: the power stage's extraction with probe-safe net names, the comparators' extractions (`signoff extract`) and the device-voltage monitor built from them |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
 | `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
+| `make latchup-power-stage` | Every part of the power stage's N+ active within 20 um of a substrate tie (the layout rules' LU.b, which the kit's DRC deck judges only for whole shapes), with `layout/latchup.drc` in KLayout |
 | `make signoff-power-stage`, `make signoff-cmp-ad`, `make signoff-cmp-n1`, `make signoff-cmp-n2` | A drawn block's GDS (and for the power stage its extraction with the Schottky clamps), then `signoff run` on its own configuration |
 
 Tools: ngspice 45 with the IHP OSDI models, Icarus Verilog 13 (its `ivlng`
 library for `d_cosim`), tclsh 8.6, Magic and netgen with the kit's setup, a
-Python named by `PYTHON_EXE` with the `klayout` module, and `signoff`, the project's sign-off
+Python named by `PYTHON_EXE` with the `klayout` module, KLayout's `klayout` command, and `signoff`, the project's sign-off
 command, which this project needs and does not contain. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -105,7 +106,7 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 | `ip/` | One SPICE subcircuit a block; `rectifier.spice` is the top level, `controller.spice` the co-simulated controller |
 | `rtl/` | The state controller in SystemVerilog and its `d_cosim` wrapper |
 | `bench/` | Whole-receiver benches (`regulate`, `settle`, `startup`, `forced`, `loadstep`, `longstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, one block bench a block (`tb_*.sp`), and the sign-off benches of the drawn blocks (`power_stage_ron.sp`, `cmp_ad_toff.sp`, `cmp_n1_toff.sp`, `cmp_n2_toff.sp`) |
-| `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad, cmp_n1 and cmp_n2 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding |
+| `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad, cmp_n1 and cmp_n2 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding; `latchup.drc`, a KLayout rule deck for the substrate ties |
 | `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
 | `signoff/` | The sign-off configurations (the macro's, the macro's on its drawn core, and one for each drawn block), the locked limits (a copy) and the pending list |
