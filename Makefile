@@ -11,8 +11,9 @@ VIEWS := $(BUILD)/layout/power_stage_pex.spice $(BUILD)/layout/cmp_ad.gds $(BUIL
 # the whole receiver on its drawn core (signoff/rectifier_drawn.toml)
 DRAWN_CORE := $(BUILD)/layout/power_stage_rx.spice $(BUILD)/extracted/cmp_ad.spice \
   $(BUILD)/extracted/cmp_n1.spice $(BUILD)/extracted/cmp_n2.spice
-# the receiver on its drawn core, beside the receiver on its schematics
-BESIDE := signoff/rectifier_drawn.toml
+# the receiver on its drawn core, and its long settling run, beside the
+# receiver on its schematics
+BESIDE := signoff/rectifier_drawn.toml signoff/rectifier_settle.toml
 CONFIGS := $(filter-out $(DRAWN) $(BESIDE),$(CONFIGS))
 
 .PHONY: all rtl monitor build test signoff check drawn-views regulate speed sweep-vcr layout drc-power-stage \
@@ -94,8 +95,9 @@ test: build
 
 # The drawn blocks take a core each for a few minutes, so they run beside
 # the receiver and their logs are printed after it. The receiver on its drawn
-# core runs beside it too, on three cores, and fills the cores that the
-# receiver's last long runs leave idle.
+# core runs beside it too, on three cores, and so does the settling run on
+# one, which would otherwise start after every other run of the receiver and
+# end CI alone.
 signoff: build $(VIEWS) drawn-views
 	@status=0; \
 	for config in $(DRAWN); do \
@@ -104,12 +106,12 @@ signoff: build $(VIEWS) drawn-views
 	done; \
 	for config in $(BESIDE); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run -j 3 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
+	  case $$name in rectifier_drawn) cores=3 ;; *) cores=1 ;; esac; \
+	  ( signoff run -j $$cores $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
 	done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	  tclsh scripts/bench_times.tcl build/signoff || true; \
 	done; \
 	wait; \
 	for config in $(BESIDE) $(DRAWN); do \
@@ -118,6 +120,7 @@ signoff: build $(VIEWS) drawn-views
 	  cat $(BUILD)/signoff-$$name.log; \
 	  [ "$$(cat $(BUILD)/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
+	tclsh scripts/bench_times.tcl build/signoff || true; \
 	exit $$status
 
 check: test latchup-power-stage signoff

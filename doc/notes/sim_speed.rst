@@ -122,13 +122,37 @@ Levers
 CI time
 -------
 
-Runs are bounded by simulated time. The time limits in
-``signoff/rectifier.toml`` are guards of about three times a run's wall time
-on a machine half as fast with every core busy. ``scripts/bench_times.tcl``
-prints the wall time of every run after each ``signoff run`` in the CI log.
-At 79 s/us the runs of the sign-off configuration add up to about ten
-CPU-hours, so CI on eight cores takes well over the 30-minute aim, and a
-2-core machine would need the goal of 30 s/us.
+Runs are bounded by simulated time, and the ``minutes`` of each bench only
+guard against a hung run. ``scripts/bench_times.tcl`` prints the wall time of
+every run at the end of ``make signoff``.
+
+The speed of the machine itself varies. On 2026-12-24 ``make speed`` gave
+142.1 s/us with the same time points and iterations as the 64.5 s/us of
+2026-12-23 (5,473 / 951 points a microsecond, 3.33 iterations a point), the
+machine otherwise idle. Eight copies of a 1 us regulate run side by side took
+1.1 times as long as one alone (142 to 149 s against 132 s of CPU), so the
+eight cores are real and the whole machine ran at half its earlier speed.
+
+``.ci/run`` on a clean clone took about 3 h 12 min that day, against 96
+minutes on 2026-12-23. The wall times of its runs add up to 87,600 s, of
+which the regulate runs take 36%, the drawn-core runs 24% and the forced runs
+22%. Two things stretched it beyond the work itself:
+
+* The settling run (18 us) was the last run that the receiver's configuration
+  started, because ``signoff`` starts runs in the order of their rows, and
+  own rows come after the specification's. It ran alone for its last 36
+  minutes. It now has a configuration of its own,
+  ``signoff/rectifier_settle.toml``, which starts with CI on one core beside
+  the receiver.
+* Four drawn-core runs were stopped by their 45-minute guard just before
+  their ends. The guards are now about twice the wall times of that run:
+  70 minutes for regulate, 80 for forced, 60 for the load step, 90 for the
+  settling and drawn-core runs.
+
+At the speed of that day the runs of CI need an estimated 16 hours of one
+core, more than two hours of all eight, so CI ends inside its two hours only
+on a machine that runs the regulate deck below about 100 s/us. The 2-core
+machine needs the goal of 30 s/us.
 
 Steps of at most 0.5 ns
 -----------------------

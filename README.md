@@ -64,7 +64,7 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 8.5 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1) and 2026-12-21 (the others) |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
 | Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.30, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); every part of the power stage's N+ active within 20 um of a substrate tie (LU.b); planted layout faults are caught: the YB strap of cmp_ad cut short by LVS, the power stage's NMOS rows without their substrate ties by `make latchup-power-stage` | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-24 (power stage), 2026-12-23 (cmp_ad) and 2026-12-22 (cmp_n1, cmp_n2); `make latchup-power-stage` 2026-12-24 |
-| Simulation speed (60 s a simulated us) | 64.5 s/us with the 0.25 ns steps that regulate, loadstep and settle use, 800-unit clamps and the present cmp_ad (68.3 with the old cmp_ad, 73.2 with 400-unit clamps), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-23 and 2026-12-22 (`doc/notes/sim_speed.rst`) |
+| Simulation speed (60 s a simulated us) | 64.5 s/us with the 0.25 ns steps that regulate, loadstep and settle use, 800-unit clamps and the present cmp_ad (68.3 with the old cmp_ad, 73.2 with 400-unit clamps), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-23 and 2026-12-22; 142.1 s/us with the same points and iterations on 2026-12-24, when the machine ran at half its earlier speed (`doc/notes/sim_speed.rst`) |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
@@ -79,7 +79,7 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' and the receiver's on its drawn core beside the receiver's |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`, the drawn blocks', the receiver's on its drawn core and its settling run (`signoff/rectifier_settle.toml`) beside the receiver's |
 | `make drawn-views` | The netlists that `signoff/rectifier_drawn.toml` reads: the power stage's extraction with probe-safe net names, the comparators' extractions (`signoff extract`) and the device-voltage monitor built from them |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
 | `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
