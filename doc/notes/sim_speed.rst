@@ -149,6 +149,13 @@ which the regulate runs take 36%, the drawn-core runs 24% and the forced runs
   70 minutes for regulate, 80 for forced, 60 for the load step, 90 for the
   settling and drawn-core runs.
 
+``.ci/run`` on a clean clone after this change (28e875f, the same day and
+machine) exited 0 after 10,295 s. The settling run took 4,208 s beside the
+receiver and passed, the drawn-core runs all ended (9,261 s for their
+configuration, no time-out) and the receiver's spec check took 9,456 s. The
+wall times of the runs added up to 101,765 s, more than before, because
+twelve to sixteen runs shared the eight cores.
+
 At the speed of that day the runs of CI need an estimated 16 hours of one
 core, more than two hours of all eight, so CI ends inside its two hours only
 on a machine that runs the regulate deck below about 100 s/us. The 2-core
