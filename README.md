@@ -109,5 +109,5 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 | `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad, cmp_n1 and cmp_n2 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding; `latchup.drc`, a KLayout rule deck for the substrate ties |
 | `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
-| `signoff/` | The sign-off configurations (the macro's, the macro's on its drawn core, and one for each drawn block), the locked limits (a copy) and the pending list |
+| `signoff/` | The sign-off configurations (the macro's, the macro's on its drawn core, its settling run, and one for each drawn block), the locked limits (a copy), the cells, simulator settings and corners that the drawn-core and settling configurations share (`parts/receiver.toml`) and the pending list |
 | `doc/` | Design review, datasheet, design notes |
