@@ -8,15 +8,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := signoff/power_stage.toml signoff/cmp_ad.toml signoff/cmp_n1.toml signoff/cmp_n2.toml
 VIEWS := $(BUILD)/layout/power_stage_pex.spice $(BUILD)/layout/cmp_ad.gds $(BUILD)/layout/cmp_n1.gds \
   $(BUILD)/layout/cmp_n2.gds
-# the whole receiver on its drawn core (signoff/rectifier_drawn.toml)
+# the whole receiver on its drawn core (long/rectifier_drawn.toml)
 DRAWN_CORE := $(BUILD)/layout/power_stage_rx.spice $(BUILD)/extracted/cmp_ad.spice \
   $(BUILD)/extracted/cmp_n1.spice $(BUILD)/extracted/cmp_n2.spice
-# the receiver on its drawn core, and its long settling run, beside the
-# receiver on its schematics
-BESIDE := signoff/rectifier_drawn.toml signoff/rectifier_settle.toml
-CONFIGS := $(filter-out $(DRAWN) $(BESIDE),$(CONFIGS))
+CONFIGS := $(filter-out $(DRAWN),$(CONFIGS))
+# The project's own long runs of the whole receiver: on its drawn core, past
+# its first state changes, and at 2.7 V. They take some 25,000 CPU seconds
+# where the regulate deck runs at 140 s a simulated microsecond, which CI's
+# two hours cannot hold beside the specification's rows, so they run outside
+# CI and their results are kept in doc/notes/long_runs.rst.
+LONG := long/rectifier_drawn.toml long/rectifier_handover.toml long/rectifier_settle.toml
 
-.PHONY: all rtl monitor build test signoff check drawn-views regulate speed sweep-vcr layout drc-power-stage \
+.PHONY: all rtl monitor build test signoff signoff-long check drawn-views regulate speed sweep-vcr layout drc-power-stage \
   latchup-power-stage lvs-power-stage pex-power-stage layout-png signoff-power-stage layout-cmp-ad drc-cmp-ad \
   signoff-cmp-ad layout-cmp-n1 drc-cmp-n1 signoff-cmp-n1 layout-cmp-n2 drc-cmp-n2 signoff-cmp-n2 clean
 
@@ -93,37 +96,48 @@ $(BUILD)/monitor/active_diode_vdev.spice: scripts/vdev_monitor.tcl ip/power_stag
 test: build
 	tclsh tests/run_all.tcl
 
+# signoff run of $config on $cores in the background, its log and exit code
+# in the build folder
+BACKGROUND = name=$$(basename $$config .toml); \
+  ( signoff run -j $$cores $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) &
+# the logs of those runs, and status 1 for any that did not pass
+REPORT = for config in $(1); do \
+  name=$$(basename $$config .toml); \
+  echo "== signoff run $$config"; \
+  cat $(BUILD)/signoff-$$name.log; \
+  [ "$$(cat $(BUILD)/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+  done
+
 # The drawn blocks take a core each for a few minutes, so they run beside
-# the receiver and their logs are printed after it. The receiver on its drawn
-# core runs beside it too, on three cores, and so does the settling run on
-# one, which would otherwise start after every other run of the receiver and
-# end CI alone.
-signoff: build $(VIEWS) drawn-views
+# the receiver and their logs are printed after it.
+signoff: build $(VIEWS)
 	@status=0; \
-	for config in $(DRAWN); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run -j 1 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
-	done; \
-	for config in $(BESIDE); do \
-	  name=$$(basename $$config .toml); \
-	  case $$name in rectifier_drawn) cores=3 ;; *) cores=1 ;; esac; \
-	  ( signoff run -j $$cores $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.rc ) & \
-	done; \
+	for config in $(DRAWN); do cores=1; $(BACKGROUND) done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
 	wait; \
-	for config in $(BESIDE) $(DRAWN); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  cat $(BUILD)/signoff-$$name.log; \
-	  [ "$$(cat $(BUILD)/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
-	done; \
+	$(call REPORT,$(DRAWN)); \
 	tclsh scripts/bench_times.tcl build/signoff || true; \
 	exit $$status
 
+# The long runs side by side on eight cores: the drawn core's eight runs on
+# four, the six runs at 2.7 V on three and the settling run on one.
+signoff-long: build drawn-views
+	@status=0; \
+	for config in $(LONG); do \
+	  case $$config in *drawn*) cores=4 ;; *handover*) cores=3 ;; *) cores=1 ;; esac; \
+	  $(BACKGROUND) \
+	done; \
+	wait; \
+	$(call REPORT,$(LONG)); \
+	tclsh scripts/bench_times.tcl build/signoff || true; \
+	exit $$status
+
+# The open items, those of the long runs too
 check: test latchup-power-stage signoff
+	@echo "== signoff/pending"; grep -v '^#' signoff/pending | grep .
 
 # main job: the receiver regulating at 2.2 V and 3 mA, typical corner
 regulate: build

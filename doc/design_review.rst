@@ -163,8 +163,9 @@ the run that shows it. The hand runs named there are listed in
      - At 3.0 V one 2X pair overshoots VREC by about 140 mV (3.356 V in the
        first cut).
      - State 0 pairs 1X with boosted 1X; reset state is State 1.
-     - Controller, gate logic ``boost_1x``; ``regulate`` at 2.7 and 3.0 V
-       (``vrec_min_handover``, ``vrec_max_handover``, ``vrec_max``) in CI
+     - Controller, gate logic ``boost_1x``; ``regulate`` at 3.0 V
+       (``vrec_max``) in CI, and at 2.7 V (``vrec_min_handover``,
+       ``vrec_max_handover``) in ``make signoff-long``
    * - R3-3
      - serious
      - The 3X paths measured 2.0 to 3.3 Ohm at ss_cold.
@@ -233,7 +234,8 @@ the run that shows it. The hand runs named there are listed in
      - minor
      - Two ripple budgets.
      - One, 120 mV.
-     - Row ``ripple`` in CI
+     - Row ``ripple`` in CI, and ``ripple_handover`` at 2.7 V in ``make
+       signoff-long``
    * - C8
      - serious
      - Boosted 1X at 37 ns pushes as hard as 2X.
@@ -339,14 +341,15 @@ These came from whole-receiver hand runs, not from a review.
      - At 2.2 V, 3 mA the switched turn-off offsets (16 and 32 mA) opened
        the high sides early, so VREC sagged in State 1.
      - Switched offsets removed; static offsets of a few mA.
-     - ``settle`` (``doc/notes/turn_off.rst``)
+     - ``settle`` in ``long/rectifier_settle.toml``
+       (``doc/notes/turn_off.rst``)
    * - W10
      - minor
      - Without those offsets a switch opens after zero current, and its
        current, grown further by a boost, meets a Schottky clamp: 3.78 V at
        3.0 V, tt, on the drawn core.
      - Clamps of 800 units instead of 400.
-     - ``longstep`` in ``signoff/rectifier_drawn.toml``
+     - ``longstep`` in ``long/rectifier_drawn.toml``
        (``doc/notes/device_voltage.rst``)
    * - W11
      - serious

@@ -15,7 +15,7 @@ from the regulated levels (VREC 3.0 V, N1 1.5 V, N2 2.0 V); in a forced mode
 it starts from the tank law as the forced deck does. Steps are at most
 0.25 ns. It prints ``vdev_max`` from 0.3 us, VREC over the new load, the state
 at the end and the first time after the step that STATE1 is high.
-``signoff/rectifier_drawn.toml`` runs it on the drawn core: the power stage
+``long/rectifier_drawn.toml`` runs it on the drawn core: the power stage
 from ``make pex-power-stage`` and the three comparators from ``signoff
 extract`` of their own configurations, the other blocks from their
 schematics. Its device-voltage monitor is generated from the same extracted

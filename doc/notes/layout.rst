@@ -545,7 +545,7 @@ The runs of this section used a configuration that gave the power stage its
 GDS and its extraction in a ``[[cell]]`` entry; ``signoff/rectifier.toml``
 has no such entry, and its benches simulate the schematics. The receiver on
 its drawn core (the power stage and the three comparators extracted) is now
-``signoff/rectifier_drawn.toml``, whose cells name the netlists that ``make
+``long/rectifier_drawn.toml``, whose cells name the netlists that ``make
 drawn-views`` builds (``doc/notes/device_voltage.rst``). The runs below are
 of the 400-unit clamps and of the extraction before the fold described
 under Junction areas.

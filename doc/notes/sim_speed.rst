@@ -132,34 +132,24 @@ The speed of the machine itself varies. On 2026-12-24 ``make speed`` gave
 machine otherwise idle. Eight copies of a 1 us regulate run side by side took
 1.1 times as long as one alone (142 to 149 s against 132 s of CPU), so the
 eight cores are real and the whole machine ran at half its earlier speed.
+Later that day it gave 140.7 s/us.
 
-``.ci/run`` on a clean clone took about 3 h 12 min that day, against 96
-minutes on 2026-12-23. The wall times of its runs add up to 87,600 s, of
-which the regulate runs take 36%, the drawn-core runs 24% and the forced runs
-22%. Two things stretched it beyond the work itself:
+``.ci/run`` on a clean clone took 10,295 s that day (28e875f), against 96
+minutes on 2026-12-23. Twelve runs shared the eight cores for most of it.
+Estimated from their wall times and the number of runs beside each, the runs
+needed some 70,000 s of CPU, and 25,000 s of it went to the receiver's own
+long runs: the eight runs on the drawn core (17,000 s), the six runs at 2.7 V
+(5,600 s) and the 18 us settling run (2,600 s). CI cannot hold them inside
+its two hours at that speed, so ``make signoff-long`` runs them outside CI,
+side by side on the eight cores, from the configurations in ``long/``. Their
+last results are kept in ``doc/notes/long_runs.rst``. What stays in CI needs
+some 45,000 s of CPU at that speed, about 95 minutes of all eight cores, and
+half of that at the speed of 2026-12-23. The 2-core machine needs the goal of
+30 s/us.
 
-* The settling run (18 us) was the last run that the receiver's configuration
-  started, because ``signoff`` starts runs in the order of their rows, and
-  own rows come after the specification's. It ran alone for its last 36
-  minutes. It now has a configuration of its own,
-  ``signoff/rectifier_settle.toml``, which starts with CI on one core beside
-  the receiver.
-* Four drawn-core runs were stopped by their 45-minute guard just before
-  their ends. The guards are now about twice the wall times of that run:
-  70 minutes for regulate, 80 for forced, 60 for the load step, 90 for the
-  settling and drawn-core runs.
-
-``.ci/run`` on a clean clone after this change (28e875f, the same day and
-machine) exited 0 after 10,295 s. The settling run took 4,208 s beside the
-receiver and passed, the drawn-core runs all ended (9,261 s for their
-configuration, no time-out) and the receiver's spec check took 9,456 s. The
-wall times of the runs added up to 101,765 s, more than before, because
-twelve to sixteen runs shared the eight cores.
-
-At the speed of that day the runs of CI need an estimated 16 hours of one
-core, more than two hours of all eight, so CI ends inside its two hours only
-on a machine that runs the regulate deck below about 100 s/us. The 2-core
-machine needs the goal of 30 s/us.
+The guards are 70 minutes for regulate, 80 for forced, 60 for the load step
+and 90 for the settling and drawn-core runs, against wall times of up to 40,
+44, 33, 70 and 65 minutes in that CI run.
 
 Steps of at most 0.5 ns
 -----------------------

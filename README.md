@@ -30,8 +30,10 @@ and 4, reworked for a series-tuned coil.
 Figures come from the schematic netlists with the kit's models. The power
 stage, cmp_ad, cmp_n1 and cmp_n2 are drawn (`doc/notes/layout.rst`). Their own
 sign-off benches run on their extracted netlists, and so does one
-whole-receiver bench, `longstep` in `signoff/rectifier_drawn.toml`, with the
-other blocks from their schematics. The closed-loop benches start from a power-up
+whole-receiver bench, `longstep` in `long/rectifier_drawn.toml`, with the
+other blocks from their schematics. That configuration, the settling run and
+the runs at 2.7 V are too long for CI beside the specification's rows, so
+`make signoff-long` runs them outside CI (`doc/notes/long_runs.rst`). The closed-loop benches start from a power-up
 of the macro over two periods, not from an operating point
 (`doc/notes/convergence.rst`). Each
 line names its row, bench, corner and run. The Schottky clamps grew from 400
@@ -49,14 +51,14 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.0% at tt, with VREC 2.313 V (VCR 0.77) over 24 cycles from 8 us after power-up (met, schematic, 800-unit clamps). A 25 us hand run with these comparators and 400-unit clamps had VREC wander between 2.29 and 2.35 V from 8 us on, and its 24-cycle windows there gave 79 to 82% | `pce_1x`, `forced`, `signoff sim` 2026-12-22; hand run in `doc/notes/turn_off.rst` |
 | Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.88 V at tt (800-unit clamps), 3.07 V at ss_cold, 2.86 V at ff_hot (met) | `stress_forced_1x`, `forced`, `signoff sim` 2026-12-22 |
 | Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 3.006 V at tt (2.992 to 3.026 V over 32 cycles, 800-unit clamps, 2026-12-23), 3.006 V at ss_cold, 3.011 V at ff_hot (met, schematic) | `function_typical`, `function_corners`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
-| VREC at 2.2 V, 3 mA, from 1.5 to 15 us after power-up, then a 3 to 10 mA step (2.85 to 3.15 V, 120 mV and 3.6 V, own rows) | 2.992 to 3.026 V at tt; undershoot 34.3 mV; largest device voltage 3.475 V (all met, schematic, 800-unit clamps) | `settled_vrec_min`, `settled_vrec_max`, `settled_undershoot`, `settled_stress`, `settle`, `signoff sim` 2026-12-22 |
+| VREC at 2.2 V, 3 mA, from 1.5 to 15 us after power-up, then a 3 to 10 mA step (2.85 to 3.15 V, 120 mV and 3.6 V, own rows) | 2.992 to 3.026 V at tt; undershoot 31.7 mV; largest device voltage 3.476 V (all met, schematic, 800-unit clamps) | `settled_vrec_min`, `settled_vrec_max`, `settled_undershoot`, `settled_stress`, `settle`, `long/rectifier_settle.toml`, CI on a clean clone 2026-12-24 (`doc/notes/long_runs.rst`) |
 | Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 197 uA at tt (met, 800-unit clamps, 2026-12-23); 165 uA at ss_cold, 229 uA at ff_hot; 167 to 228 uA at 2.7 V over the corners | `iq`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
-| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.980 to 3.068 V at five of six points; at ff_hot, 3 mA VREC drifts by 20.3 mV over the window, above its 20 mV bound, and gives no figure | `vrec_min_handover`, `vrec_max_handover`, `signoff sim` 2026-12-22 (tt and ff_hot with steps of at most 0.25 ns, ss_cold with 0.5 ns) |
-| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 29.4 mV at tt and 34.0 mV at ss_cold (2026-12-23), 34.7 mV at ff_hot (2026-12-22), with the step 2.4 us after power-up, and 34.3 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep` and `settle`, `signoff sim` 2026-12-22 and 2026-12-23 |
+| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.977 to 3.098 V at the six points (met); ripple 53 to 115 mV, but 121.5 mV at ff_hot, 10 mA (missed, 120 mV) | `vrec_min_handover`, `vrec_max_handover`, `ripple_handover`, `regulate`, CI on a clean clone 2026-12-24, in `long/rectifier_handover.toml` since (`doc/notes/long_runs.rst`) |
+| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 29.4 mV at tt and 34.0 mV at ss_cold (2026-12-23), 34.7 mV at ff_hot (2026-12-22), with the step 2.4 us after power-up, and 31.7 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep`, `signoff sim` 2026-12-22 and 2026-12-23; `settle`, CI on a clean clone 2026-12-24 |
 | Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps, 3.45 V again on 2026-12-23), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.48, 3.52 (2026-12-23) and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.60 to 3.75 V at 2.7 V (all but ff_hot, 3 mA, which gave 3.53 V) and 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
-| Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.54 V at tt, 1.4 V (State 2 at the end); 3.62 V at tt, 3.0 V (missed) and 3.58 V at ff_hot, 3.0 V; 3.48 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 throughout); forced 3X at 1.2 V, 3 mA: 3.55 and 3.51 V in mismatch samples 1 and 2 (800-unit clamps, present cmp_ad) | `longstep_stress_*`, `longstep`, `signoff/rectifier_drawn.toml`, CI on a clean clone 2026-12-23 (`doc/notes/device_voltage.rst`) |
+| Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.54 V at tt, 1.4 V (State 2 at the end); 3.62 V at tt, 3.0 V (missed) and 3.57 V at ff_hot, 3.0 V; 3.48 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 at the end, never State 2); forced 3X at 1.2 V, 3 mA: 3.55 and 3.51 V in mismatch samples 1 and 2 (800-unit clamps, present cmp_ad) | `longstep_stress_*`, `longstep`, `long/rectifier_drawn.toml`, CI on a clean clone 2026-12-24 (`doc/notes/device_voltage.rst`, `doc/notes/long_runs.rst`) |
 | VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | before the comparators changed: 2.325 in ss_cold sample 1 (missed), and the four tt samples drifted by 42 to 63 mV and gave no figure; not run by hand since | `vcr_3x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
-| Load step at ff_hot, 2.2 V, after a start with the tank empty (120 mV and 2.85 V, own rows on the drawn core) | 42.2 and 34.3 mV, lowest VREC 2.967 and 2.968 V, with the step at 5.4 and 6.2 us, State 1 throughout; 3.48 V on a device (met) | `undershoot_tank_empty`, `vrec_min_tank_empty`, `longstep`, `signoff/rectifier_drawn.toml`, CI on a clean clone 2026-12-23 (`doc/notes/low_current_opening.rst`) |
+| Load step at ff_hot, 2.2 V, after a start with the tank empty (120 mV and 2.85 V, own rows on the drawn core) | 42.2 and 26.9 mV, lowest VREC 2.967 and 2.975 V, with the step at 5.4 and 6.2 us, State 1 at the end, never State 2; 3.48 V on a device (met) | `undershoot_tank_empty`, `vrec_min_tank_empty`, `longstep`, `long/rectifier_drawn.toml`, CI on a clean clone 2026-12-24 (`doc/notes/low_current_opening.rst`, `doc/notes/long_runs.rst`) |
 | Share of a 10 mA and of a 20 mA half-cycle left to the clamp when Mp1 first opens (0.1, own rows) | 0.0003, 0.0008 and 0.0026 of a 10 mA half-cycle at tt, ss_cold and ff_hot, 0 of a 20 mA one (met); the sinks as drawn before gave 0.79 to 0.86, but 0.06 at ss_cold, 20 mA | `hold_10ma`, `hold_20ma`, `active_diode`, `signoff sim` 2026-12-23 |
 | Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` 2026-12-21 and `signoff/power_stage.toml` 2026-12-24 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 72.8 pF in 1X, 48.0 pF in 3X at tt (800-unit clamps) | `switches`, `signoff sim` 2026-12-22 |
@@ -79,8 +81,9 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`, the drawn blocks', the receiver's on its drawn core and its settling run (`signoff/rectifier_settle.toml`) beside the receiver's |
-| `make drawn-views` | The netlists that `signoff/rectifier_drawn.toml` reads: the power stage's extraction with probe-safe net names, the comparators' extractions (`signoff extract`) and the device-voltage monitor built from them |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the receiver's, and prints `signoff/pending` |
+| `make signoff-long` | The receiver's own long runs, outside CI: `signoff run` on the configurations in `long/` (the receiver on its drawn core, its settling run and its runs at 2.7 V) side by side, about an hour of all eight cores at 140 s/us (`doc/notes/long_runs.rst`) |
+| `make drawn-views` | The netlists that `long/rectifier_drawn.toml` reads: the power stage's extraction with probe-safe net names, the comparators' extractions (`signoff extract`) and the device-voltage monitor built from them |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
 | `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
 | `make latchup-power-stage` | Every part of the power stage's N+ active within 20 um of a substrate tie (the layout rules' LU.b, which the kit's DRC deck judges only for whole shapes), with `layout/latchup.drc` in KLayout |
@@ -109,5 +112,6 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 | `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad, cmp_n1 and cmp_n2 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding; `latchup.drc`, a KLayout rule deck for the substrate ties |
 | `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
-| `signoff/` | The sign-off configurations (the macro's, the macro's on its drawn core, its settling run, and one for each drawn block), the locked limits (a copy), the cells, simulator settings and corners that the drawn-core and settling configurations share (`parts/receiver.toml`) and the pending list |
+| `signoff/` | The sign-off configurations that CI runs (the macro's and one for each drawn block), the locked limits (a copy) and the pending list |
+| `long/` | The configurations of the receiver's long runs (on its drawn core, its settling run, at 2.7 V), which `make signoff-long` runs outside CI, and the cells, simulator settings and corners that they share (`parts/receiver.toml`) |
 | `doc/` | Design review, datasheet, design notes |
