@@ -108,16 +108,20 @@ REPORT = for config in $(1); do \
   [ "$$(cat $(BUILD)/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
   done
 
-# The drawn blocks take a core each for a few minutes, so they run beside
-# the receiver and their logs are printed after it.
-signoff: build $(VIEWS)
+# The receiver starts at once. The drawn blocks' GDS and extraction are built
+# beside it, then each block takes a core for a few minutes, and their logs
+# are printed after the receiver's.
+signoff: build
 	@status=0; \
-	for config in $(DRAWN); do cores=1; $(BACKGROUND) done; \
+	for config in $(DRAWN); do rm -f $(BUILD)/signoff-$$(basename $$config .toml).*; done; \
+	( $(MAKE) --no-print-directory $(VIEWS) > $(BUILD)/views.log 2>&1 && \
+	  for config in $(DRAWN); do cores=1; $(BACKGROUND) done; wait ) & \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
 	wait; \
+	echo "== drawn views"; cat $(BUILD)/views.log; \
 	$(call REPORT,$(DRAWN)); \
 	tclsh scripts/bench_times.tcl build/signoff || true; \
 	exit $$status

@@ -1,4 +1,4 @@
-* Switches: on-resistance of each path at its node voltages, clamp drop and leakage, switching charge
+* Switches: on-resistance of each path at its node voltages, switching charge
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -40,18 +40,6 @@ XLMP3 a8 b8 r2 nl q8 0 0 0 0 0 r2 0 0 0 power_stage
 ILMP3 0 a8 {itest}
 XLMP a9 b9 r2 nl q9 0 0 0 r2 0 0 0 0 0 power_stage
 ILMP a9 0 {itest}
-
-* Clamps of two stages with every switch off, 20 mA past each rail
-XCLA cla clb r1 m10 q10 0 0 0 0 0 0 0 0 0 power_stage
-ICLA cla 0 20m
-ICLB 0 clb 20m
-XCLC clc cld r1 m11 q11 0 0 0 0 0 0 0 0 0 power_stage
-ICLC 0 clc 20m
-ICLD cld 0 20m
-
-* One clamp reverse-biased at VREC
-VCR cr 0 {vrec}
-XCR 0 cr 0 schottky_nbl1 Nx=20 Ny=20
 
 * Switching charge of 1X: one low side and one high side a phase, with
 * 2 ns between them, terminals free
@@ -111,20 +99,8 @@ let path_2x_low_ohm = ron_mn_low + ron_mp3_low
 if ron_mp3_low + ron_mp_low gt path_2x_low_ohm
   let path_2x_low_ohm = ron_mp3_low + ron_mp_low
 end
-let clamp_drop_v = -v(cla)
-if v(clb) - v(r1) gt clamp_drop_v
-  let clamp_drop_v = v(clb) - v(r1)
-end
-if v(clc) - v(r1) gt clamp_drop_v
-  let clamp_drop_v = v(clc) - v(r1)
-end
-if -v(cld) gt clamp_drop_v
-  let clamp_drop_v = -v(cld)
-end
-let clamp_leak_ua = -1e6*i(vcr)
 print ron_mn ron_mp ron_mp3_2x ron_mp3_3x ron_s5_3x ron_s6_3x
 print path_3x_ohm path_2x_low_ohm ron_mn_low ron_mp3_low ron_mp_low
-print clamp_drop_v clamp_leak_ua
 
 let t3 = 6*tclk_cs
 tran 0.2n $&t3

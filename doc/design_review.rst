@@ -181,7 +181,8 @@ the run that shows it. The hand runs named there are listed in
      - 1600-unit clamps leak 111 uA at tt; 51 to 82 units drop up to 0.99 V.
      - 400 units.
      - ``switches`` bench: 0.41 V at 20 mA on the power stage's own clamps
-       (tt), row ``clamp_drop``; planted fault ``clamp_units``
+       (tt); now the ``clamps`` bench, row ``clamp_drop``; planted fault
+       ``clamp_units``
    * - R3-5, C6
      - serious
      - ``iq`` was 654 uA at tt, and missed the sense legs.

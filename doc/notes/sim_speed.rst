@@ -142,14 +142,22 @@ long runs: the eight runs on the drawn core (17,000 s), the six runs at 2.7 V
 (5,600 s) and the 18 us settling run (2,600 s). CI cannot hold them inside
 its two hours at that speed, so ``make signoff-long`` runs them outside CI,
 side by side on the eight cores, from the configurations in ``long/``. Their
-last results are kept in ``doc/notes/long_runs.rst``. What stays in CI needs
-some 45,000 s of CPU at that speed, about 95 minutes of all eight cores, and
-half of that at the speed of 2026-12-23. The 2-core machine needs the goal of
+last results are kept in ``doc/notes/long_runs.rst``.
+
+Without them, ``.ci/run`` on a clean clone of 7a25349 still took 7,250 s on
+the same machine. The receiver's spec check took 6,496 s and started only
+after 400 s of building the drawn blocks' views, which it does not read, and
+its planted fault then ran the whole switch bench again at three corners for
+355 s, with five cores idle. The three start-ups at 1.8 V spent their
+20-minute guards although they cannot end. So the receiver's runs now start
+at once, with the drawn blocks' views built beside them, the clamp drop that
+the fault moves has a bench of its own (``clamps``, one operating point), and
+the start-up is stopped after 5 minutes. The 2-core machine needs the goal of
 30 s/us.
 
 The guards are 70 minutes for regulate, 80 for forced, 60 for the load step
 and 90 for the settling and drawn-core runs, against wall times of up to 40,
-44, 33, 70 and 65 minutes in that CI run.
+44, 33, 70 and 65 minutes in the CI run of 28e875f.
 
 Steps of at most 0.5 ns
 -----------------------

@@ -62,7 +62,7 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | Share of a 10 mA and of a 20 mA half-cycle left to the clamp when Mp1 first opens (0.1, own rows) | 0.0003, 0.0008 and 0.0026 of a 10 mA half-cycle at tt, ss_cold and ff_hot, 0 of a 20 mA one (met); the sinks as drawn before gave 0.79 to 0.86, but 0.06 at ss_cold, 20 mA | `hold_10ma`, `hold_20ma`, `active_diode`, `signoff sim` 2026-12-23 |
 | Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` 2026-12-21 and `signoff/power_stage.toml` 2026-12-24 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 72.8 pF in 1X, 48.0 pF in 3X at tt (800-unit clamps) | `switches`, `signoff sim` 2026-12-22 |
-| Clamp drop at 20 mA (0.45 V, own row) | 0.39 V at ss_cold, 0.36 V at tt (800-unit clamps) | `clamp_drop`, `switches`, `signoff sim` 2026-12-22 |
+| Clamp drop at 20 mA (0.45 V, own row) | 0.39 V at ss_cold, 0.36 V at tt, 0.31 V at ff_hot (800-unit clamps); 0.61 V at ss_cold with the planted fault `clamp_units` | `clamp_drop`, `clamps`, `signoff sim` 2026-12-25 |
 | Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 8.5 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1) and 2026-12-21 (the others) |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
 | Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.30, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); every part of the power stage's N+ active within 20 um of a substrate tie (LU.b); planted layout faults are caught: the YB strap of cmp_ad cut short by LVS, the power stage's NMOS rows without their substrate ties by `make latchup-power-stage` | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-24 (power stage), 2026-12-23 (cmp_ad) and 2026-12-22 (cmp_n1, cmp_n2); `make latchup-power-stage` 2026-12-24 |
@@ -81,7 +81,7 @@ the kits (`/opt/pdk` on this machine):
 | Command | What it does |
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
-| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the receiver's, and prints `signoff/pending` |
+| `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`: the receiver's at once, and each drawn block's beside it once the GDS and extractions are built; it ends by printing `signoff/pending` |
 | `make signoff-long` | The receiver's own long runs, outside CI: `signoff run` on the configurations in `long/` (the receiver on its drawn core, its settling run and its runs at 2.7 V) side by side, about an hour of all eight cores at 140 s/us (`doc/notes/long_runs.rst`) |
 | `make drawn-views` | The netlists that `long/rectifier_drawn.toml` reads: the power stage's extraction with probe-safe net names, the comparators' extractions (`signoff extract`) and the device-voltage monitor built from them |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
@@ -108,7 +108,7 @@ or by hand `make build` once and then `tclsh scripts/ngrun.tcl bench/regulate.sp
 |---|---|
 | `ip/` | One SPICE subcircuit a block; `rectifier.spice` is the top level, `controller.spice` the co-simulated controller |
 | `rtl/` | The state controller in SystemVerilog and its `d_cosim` wrapper |
-| `bench/` | Whole-receiver benches (`regulate`, `settle`, `startup`, `forced`, `loadstep`, `longstep`, `ramp`) on the fixture `receiver.spice`, the switch and bias benches, one block bench a block (`tb_*.sp`), and the sign-off benches of the drawn blocks (`power_stage_ron.sp`, `cmp_ad_toff.sp`, `cmp_n1_toff.sp`, `cmp_n2_toff.sp`) |
+| `bench/` | Whole-receiver benches (`regulate`, `settle`, `startup`, `forced`, `loadstep`, `longstep`, `ramp`) on the fixture `receiver.spice`, the switch, clamp and bias benches, one block bench a block (`tb_*.sp`), and the sign-off benches of the drawn blocks (`power_stage_ron.sp`, `cmp_ad_toff.sp`, `cmp_n1_toff.sp`, `cmp_n2_toff.sp`) |
 | `layout/` | One Magic Tcl script a drawn block (the power stage, cmp_ad, cmp_n1 and cmp_n2 so far) and the extraction script; the Schottky terminals for LVS and the rhigh implant layers are added with KLayout, scripted in Python because KLayout has no Tcl binding; `latchup.drc`, a KLayout rule deck for the substrate ties |
 | `scripts/` | Tcl: the device-voltage monitor generator, the hand-run helper, the speed report and the bench-time report; `layout_png.py` draws a block's picture with KLayout |
 | `tests/` | Tests of the Tcl measurement code; inputs in `tests/cases/` |
