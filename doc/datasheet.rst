@@ -175,20 +175,22 @@ not met is listed, with its reason, in ``signoff/pending``.
    * - Largest device voltage while regulating
      - 2.2 V, 3 mA, 32 cycles, tt / ss_cold / ff_hot; the same at tt from
        1.5 to 18 us; 2.7 V, every corner; 3.0 V, tt
-     - 3.45 (800) / 3.58 / 3.48 V; 3.48 V (800); up to 3.75 V, missed; up
-       to 3.72 V, missed
+     - 3.45 (800) / 3.58 / 3.48 V; 3.48 V (800); 3.47 to 3.61 V (800,
+       ``make signoff-long`` 2026-12-25), missed at ss_cold, 10 mA; up to
+       3.72 V, missed
      - 3.6 V
    * - Largest device voltage on the drawn core
      - 3 mA to 7 us, then 10 mA to 11 us: 1.4 V, tt; 3.0 V, tt / ff_hot;
        2.2 V, ff_hot, to 15 us; forced 3X at 1.2 V, 3 mA, tt, mismatch
        samples 1 / 2
      - 3.54 V; 3.62 V, missed / 3.58 V; 3.48 V, State 1 throughout;
-       3.55 / 3.51 V (all 800, new cmp_ad, CI 2026-12-23)
+       3.55 / 3.51 V (all 800, new cmp_ad, ``make signoff-long``
+       2026-12-25)
      - 3.6 V
    * - Load step after a start with the tank empty, drawn core
      - 3 to 10 mA at 2.2 V, ff_hot, step at 5.4 / 6.2 us, 10 mA to 11.3 us
-     - 42.2 / 34.3 mV, lowest VREC 2.967 / 2.968 V, State 1 throughout
-       (new cmp_ad, CI 2026-12-23)
+     - 42.3 / 34.3 mV, lowest VREC 2.967 / 2.968 V, State 1 throughout
+       (800, new cmp_ad, ``make signoff-long`` 2026-12-25)
      - 120 mV, 2.85 V
    * - Charge left to the clamp when Mp1 first opens
      - half-sine coil current of 10 / 20 mA peak, block bench with the bias
@@ -222,12 +224,13 @@ not met is listed, with its reason, in ``signoff/pending``.
      - 2
    * - VREC where State 0 takes over
      - 2.7 V, 3 and 10 mA, 32 cycles, tt / ss_cold / ff_hot
-     - 2.986 to 3.048 V / 2.980 to 3.068 V / 2.984 to 3.050 V at 10 mA,
-       no figure at ff_hot, 3 mA (drift of 20.3 mV)
+     - 2.980 to 3.095 V / 2.982 to 3.087 V / 2.977 to 3.098 V (800, new
+       cmp_ad, ``make signoff-long`` 2026-12-25)
      - 2.85 to 3.15 V
    * - Ripple while regulating
-     - 2.7 V, 3 / 10 mA, tt
-     - 53.9 / 60.8 mV
+     - 2.7 V, 3 / 10 mA, 32 cycles, tt / ss_cold / ff_hot
+     - 54.6 / 115.4 mV; 53.0 / 104.9 mV; 67.5 / 121.5 mV, missed (800, new
+       cmp_ad, ``make signoff-long`` 2026-12-25)
      - 120 mV
    * - Undershoot of a load step
      - 3 to 10 mA in 100 ns at 2.2 V, 2.4 us after power-up, tt / ss_cold /

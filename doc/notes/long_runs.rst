@@ -35,12 +35,11 @@ which ``make signoff-long`` builds first.
 Last results
 ------------
 
-All of these rows ran in ``.ci/run`` on a clean clone of 28e875f on
-2026-12-24. The drawn-core and settling rows ran there from the same
-configurations, then under ``signoff/``. The 2.7 V rows ran as rows of
-``signoff/rectifier.toml``, from the same regulate runs, with the 2.7 V
-points of the ripple row standing for ``ripple_handover``. ``make
-signoff-long`` itself has not been run yet.
+``make signoff-long`` on a clean clone of 18dcc7c on 2026-12-25 ran the
+fifteen runs in 46 minutes (2,752 s, exit 0; 14,010 s of wall time over the
+runs, the drawn-core runs 1,012 to 1,423 s each), with ``make speed`` at
+64.9 s/us that day. rectifier_drawn and rectifier_handover ended OPEN, on
+their pending rows only, and rectifier_settle PASS.
 
 .. list-table::
    :header-rows: 1
@@ -52,13 +51,13 @@ signoff-long`` itself has not been run yet.
    * - ``longstep_stress_2v2`` (3.6 V)
      - 3.477 V at ff_hot, 10 mA held to 15 us (met)
    * - ``longstep_stress_3v0`` (3.6 V)
-     - 3.617 V at tt (missed, pending) and 3.568 V at ff_hot
+     - 3.619 V at tt (missed, pending) and 3.576 V at ff_hot
    * - ``longstep_stress_forced_3x`` (3.6 V)
-     - 3.547 and 3.506 V in mismatch samples 1 and 2 (met)
+     - 3.548 and 3.506 V in mismatch samples 1 and 2 (met)
    * - ``undershoot_tank_empty`` (120 mV)
-     - 42.2 and 26.9 mV with the step at 5.4 and 6.2 us (met)
+     - 42.3 and 34.3 mV with the step at 5.4 and 6.2 us (met)
    * - ``vrec_min_tank_empty`` (2.85 V)
-     - 2.967 and 2.975 V (met)
+     - 2.967 and 2.968 V (met)
    * - ``settled_vrec_min``, ``settled_vrec_max`` (2.85 to 3.15 V)
      - 2.992 to 3.026 V (met)
    * - ``settled_stress`` (3.6 V)
@@ -73,3 +72,15 @@ signoff-long`` itself has not been run yet.
 
 The 2.7 V runs also printed the largest device voltage, which no row judges
 at that amplitude: 3.474 to 3.613 V, and above 3.6 V at ss_cold, 10 mA.
+
+The drawn-core figures are not repeatable to the last digit. Magic writes
+the power stage's coupling capacitors in a different order in each
+extraction: two extractions of the same GDS here on 2026-12-25 held the same
+devices and the same capacitors, between the same nodes and of the same
+values, in a different order. The netlist that the runs read changes with
+it, and so does the order of ngspice's sums. The cells, the layouts and the
+benches did not change between 28e875f and 18dcc7c, and the CI of 28e875f on
+2026-12-24 gave the tank-empty load step at 6.2 us 26.9 mV and 2.975 V
+against 34.3 mV and 2.968 V above, and ``longstep_stress_3v0`` 3.617 and
+3.568 V against 3.619 and 3.576 V; the other drawn-core figures agree within
+1 mV.

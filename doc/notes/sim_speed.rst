@@ -126,34 +126,33 @@ Runs are bounded by simulated time, and the ``minutes`` of each bench only
 guard against a hung run. ``scripts/bench_times.tcl`` prints the wall time of
 every run at the end of ``make signoff``.
 
-The speed of the machine itself varies. On 2026-12-24 ``make speed`` gave
-142.1 s/us with the same time points and iterations as the 64.5 s/us of
-2026-12-23 (5,473 / 951 points a microsecond, 3.33 iterations a point), the
-machine otherwise idle. Eight copies of a 1 us regulate run side by side took
-1.1 times as long as one alone (142 to 149 s against 132 s of CPU), so the
-eight cores are real and the whole machine ran at half its earlier speed.
-Later that day it gave 140.7 s/us.
+The speed of the machine varies. ``make speed`` gave 64.5 s/us on
+2026-12-23, 142.1 and 140.7 s/us on 2026-12-24 with the same time points and
+iterations (5,473 / 951 points a microsecond, 3.33 iterations a point), the
+machine otherwise idle, and 64.9 s/us on 2026-12-25. On 2026-12-24 eight
+copies of a 1 us regulate run side by side took 1.1 times as long as one
+alone (142 to 149 s against 132 s of CPU), so the eight cores are real and
+the whole machine ran at half its speed.
 
-``.ci/run`` on a clean clone took 10,295 s that day (28e875f), against 96
-minutes on 2026-12-23. Twelve runs shared the eight cores for most of it.
-Estimated from their wall times and the number of runs beside each, the runs
-needed some 70,000 s of CPU, and 25,000 s of it went to the receiver's own
-long runs: the eight runs on the drawn core (17,000 s), the six runs at 2.7 V
-(5,600 s) and the 18 us settling run (2,600 s). CI cannot hold them inside
-its two hours at that speed, so ``make signoff-long`` runs them outside CI,
-side by side on the eight cores, from the configurations in ``long/``. Their
-last results are kept in ``doc/notes/long_runs.rst``.
+CI is sized for the slow machine. At 140 s/us ``.ci/run`` on a clean clone
+of 28e875f took 10,295 s. Estimated from their wall times and the number of
+runs beside each, its runs needed some 70,000 s of CPU, 25,000 s of it in
+the receiver's own long runs: the eight runs on the drawn core (17,000 s),
+the six runs at 2.7 V (5,600 s) and the 18 us settling run (2,600 s).
+``make signoff-long`` runs these outside CI, side by side on the eight
+cores, from the configurations in ``long/``; it took 46 minutes at
+64.9 s/us on 2026-12-25 (``doc/notes/long_runs.rst``).
 
-Without them, ``.ci/run`` on a clean clone of 7a25349 still took 7,250 s on
-the same machine. The receiver's spec check took 6,496 s and started only
-after 400 s of building the drawn blocks' views, which it does not read, and
-its planted fault then ran the whole switch bench again at three corners for
-355 s, with five cores idle. The three start-ups at 1.8 V spent their
-20-minute guards although they cannot end. So the receiver's runs now start
-at once, with the drawn blocks' views built beside them, the clamp drop that
-the fault moves has a bench of its own (``clamps``, one operating point), and
-the start-up is stopped after 5 minutes. The 2-core machine needs the goal of
-30 s/us.
+In CI the receiver's runs start at once, with the drawn blocks' views built
+beside them, since only the drawn blocks' configurations read those views.
+The clamp drop that the planted fault ``clamp_units`` moves has a bench of
+its own (``clamps``, one operating point), so the fault does not run the
+switch bench's transients again. The three start-ups at 1.8 V need up to
+62 us, some two and a half hours of one core, and stop at a 5-minute guard.
+``.ci/run`` on a clean clone of 7a25349, with the long runs out of CI but
+none of these three changes, took 7,250 s on 2026-12-24; on a clean clone of
+18dcc7c, with all of them, it took 5,451 s on 2026-12-25. The 2-core machine
+needs the goal of 30 s/us.
 
 The guards are 70 minutes for regulate, 80 for forced, 60 for the load step
 and 90 for the settling and drawn-core runs, against wall times of up to 40,

@@ -51,14 +51,14 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | PCE, forced 1X, 3.0 V, 6 mA (72%) | 82.0% at tt, with VREC 2.313 V (VCR 0.77) over 24 cycles from 8 us after power-up (met, schematic, 800-unit clamps). A 25 us hand run with these comparators and 400-unit clamps had VREC wander between 2.29 and 2.35 V from 8 us on, and its 24-cycle windows there gave 79 to 82% | `pce_1x`, `forced`, `signoff sim` 2026-12-22; hand run in `doc/notes/turn_off.rst` |
 | Largest device voltage, forced 1X, 3.0 V, 6 mA (3.6 V) | 2.88 V at tt (800-unit clamps), 3.07 V at ss_cold, 2.86 V at ff_hot (met) | `stress_forced_1x`, `forced`, `signoff sim` 2026-12-22 |
 | Mean VREC, 2.2 V, 3 mA (2.85 to 3.15 V) | 3.006 V at tt (2.992 to 3.026 V over 32 cycles, 800-unit clamps, 2026-12-23), 3.006 V at ss_cold, 3.011 V at ff_hot (met, schematic) | `function_typical`, `function_corners`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
-| VREC at 2.2 V, 3 mA, from 1.5 to 15 us after power-up, then a 3 to 10 mA step (2.85 to 3.15 V, 120 mV and 3.6 V, own rows) | 2.992 to 3.026 V at tt; undershoot 31.7 mV; largest device voltage 3.476 V (all met, schematic, 800-unit clamps) | `settled_vrec_min`, `settled_vrec_max`, `settled_undershoot`, `settled_stress`, `settle`, `long/rectifier_settle.toml`, CI on a clean clone 2026-12-24 (`doc/notes/long_runs.rst`) |
+| VREC at 2.2 V, 3 mA, from 1.5 to 15 us after power-up, then a 3 to 10 mA step (2.85 to 3.15 V, 120 mV and 3.6 V, own rows) | 2.992 to 3.026 V at tt; undershoot 31.7 mV; largest device voltage 3.476 V (all met, schematic, 800-unit clamps) | `settled_vrec_min`, `settled_vrec_max`, `settled_undershoot`, `settled_stress`, `settle`, `long/rectifier_settle.toml`, `make signoff-long` 2026-12-25 (`doc/notes/long_runs.rst`) |
 | Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 197 uA at tt (met, 800-unit clamps, 2026-12-23); 165 uA at ss_cold, 229 uA at ff_hot; 167 to 228 uA at 2.7 V over the corners | `iq`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
-| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.977 to 3.098 V at the six points (met); ripple 53 to 115 mV, but 121.5 mV at ff_hot, 10 mA (missed, 120 mV) | `vrec_min_handover`, `vrec_max_handover`, `ripple_handover`, `regulate`, CI on a clean clone 2026-12-24, in `long/rectifier_handover.toml` since (`doc/notes/long_runs.rst`) |
-| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 29.4 mV at tt and 34.0 mV at ss_cold (2026-12-23), 34.7 mV at ff_hot (2026-12-22), with the step 2.4 us after power-up, and 31.7 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep`, `signoff sim` 2026-12-22 and 2026-12-23; `settle`, CI on a clean clone 2026-12-24 |
-| Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps, 3.45 V again on 2026-12-23), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.48, 3.52 (2026-12-23) and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.60 to 3.75 V at 2.7 V (all but ff_hot, 3 mA, which gave 3.53 V) and 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
-| Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.54 V at tt, 1.4 V (State 2 at the end); 3.62 V at tt, 3.0 V (missed) and 3.57 V at ff_hot, 3.0 V; 3.48 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 at the end, never State 2); forced 3X at 1.2 V, 3 mA: 3.55 and 3.51 V in mismatch samples 1 and 2 (800-unit clamps, present cmp_ad) | `longstep_stress_*`, `longstep`, `long/rectifier_drawn.toml`, CI on a clean clone 2026-12-24 (`doc/notes/device_voltage.rst`, `doc/notes/long_runs.rst`) |
+| VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.977 to 3.098 V at the six points (met); ripple 53 to 115 mV, but 121.5 mV at ff_hot, 10 mA (missed, 120 mV) | `vrec_min_handover`, `vrec_max_handover`, `ripple_handover`, `regulate`, `long/rectifier_handover.toml`, `make signoff-long` 2026-12-25 (`doc/notes/long_runs.rst`) |
+| Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 29.4 mV at tt and 34.0 mV at ss_cold (2026-12-23), 34.7 mV at ff_hot (2026-12-22), with the step 2.4 us after power-up, and 31.7 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep`, `signoff sim` 2026-12-22 and 2026-12-23; `settle`, `make signoff-long` 2026-12-25 |
+| Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps, 3.45 V again on 2026-12-23), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.48, 3.52 (2026-12-23) and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.47 to 3.61 V at 2.7 V over the corners with 3 and 10 mA, above 3.6 V at ss_cold, 10 mA, which no row judges (800-unit clamps, `make signoff-long` 2026-12-25) and 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
+| Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.54 V at tt, 1.4 V (State 2 at the end); 3.62 V at tt, 3.0 V (missed) and 3.57 V at ff_hot, 3.0 V; 3.48 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 at the end, never State 2); forced 3X at 1.2 V, 3 mA: 3.55 and 3.51 V in mismatch samples 1 and 2 (800-unit clamps, present cmp_ad) | `longstep_stress_*`, `longstep`, `long/rectifier_drawn.toml`, `make signoff-long` 2026-12-25 (`doc/notes/device_voltage.rst`, `doc/notes/long_runs.rst`) |
 | VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | before the comparators changed: 2.325 in ss_cold sample 1 (missed), and the four tt samples drifted by 42 to 63 mV and gave no figure; not run by hand since | `vcr_3x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
-| Load step at ff_hot, 2.2 V, after a start with the tank empty (120 mV and 2.85 V, own rows on the drawn core) | 42.2 and 26.9 mV, lowest VREC 2.967 and 2.975 V, with the step at 5.4 and 6.2 us, State 1 at the end, never State 2; 3.48 V on a device (met) | `undershoot_tank_empty`, `vrec_min_tank_empty`, `longstep`, `long/rectifier_drawn.toml`, CI on a clean clone 2026-12-24 (`doc/notes/low_current_opening.rst`, `doc/notes/long_runs.rst`) |
+| Load step at ff_hot, 2.2 V, after a start with the tank empty (120 mV and 2.85 V, own rows on the drawn core) | 42.3 and 34.3 mV, lowest VREC 2.967 and 2.968 V, with the step at 5.4 and 6.2 us, State 1 at the end, never State 2; 3.48 V on a device (met) | `undershoot_tank_empty`, `vrec_min_tank_empty`, `longstep`, `long/rectifier_drawn.toml`, `make signoff-long` 2026-12-25 (`doc/notes/low_current_opening.rst`, `doc/notes/long_runs.rst`) |
 | Share of a 10 mA and of a 20 mA half-cycle left to the clamp when Mp1 first opens (0.1, own rows) | 0.0003, 0.0008 and 0.0026 of a 10 mA half-cycle at tt, ss_cold and ff_hot, 0 of a 20 mA one (met); the sinks as drawn before gave 0.79 to 0.86, but 0.06 at ss_cold, 20 mA | `hold_10ma`, `hold_20ma`, `active_diode`, `signoff sim` 2026-12-23 |
 | Worst 3X switch path (1.8 Ohm, own row) | 1.79 Ohm at ss_cold, 1.45 at tt, schematic and extracted alike | `switch_path_3x`, `switches` 2026-12-21 and `signoff/power_stage.toml` 2026-12-24 |
 | Switching capacitance a cycle (50 pF in 1X, 80 pF in 3X, plan) | 72.8 pF in 1X, 48.0 pF in 3X at tt (800-unit clamps) | `switches`, `signoff sim` 2026-12-22 |
@@ -66,7 +66,7 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | Blocks at VDDA 1.4 V, ss_cold (own rows) | cmp_ad turns off 8.5 ns ahead of zero current, clk_cmp gives 2 edges a cycle, the gate logic no overlap; cmp_n1 turns off 1.0 ns late (missed); level shifters 1.65 ns up and 1.18 ns down, cmp1 and the window no wrong output, the duty-ratio detector no wrong read of ten, the bias 0.889 of its current at 3.0 V with bias-good at 0.915 V, St rising at 1.519 V | `low_supply_*`, block benches, `signoff sim` 2026-12-23 (cmp_ad), 2026-12-22 (cmp_n1) and 2026-12-21 (the others) |
 | Bias loop gain (0.8) | 0.556 to 0.558 over the corners | `bias_loop_gain`, `bias`, `signoff sim` 2026-12-21 |
 | Drawn blocks | DRC clean and LVS matched: power stage (netgen; the sign-off LVS miscounts its Schottky clamps), cmp_ad, cmp_n1 and cmp_n2 (all three signed off; turn-off at 1 V/ns at most 2.30, 2.98 and 2.44 ns extracted against 3.0, 4.0 and 3.3 ns); every part of the power stage's N+ active within 20 um of a substrate tie (LU.b); planted layout faults are caught: the YB strap of cmp_ad cut short by LVS, the power stage's NMOS rows without their substrate ties by `make latchup-power-stage` | `signoff/*.toml` of each block, `doc/notes/layout.rst`, `signoff run` 2026-12-24 (power stage), 2026-12-23 (cmp_ad) and 2026-12-22 (cmp_n1, cmp_n2); `make latchup-power-stage` 2026-12-24 |
-| Simulation speed (60 s a simulated us) | 64.5 s/us with the 0.25 ns steps that regulate, loadstep and settle use, 800-unit clamps and the present cmp_ad (68.3 with the old cmp_ad, 73.2 with 400-unit clamps), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-23 and 2026-12-22; 142.1 s/us with the same points and iterations on 2026-12-24, when the machine ran at half its earlier speed (`doc/notes/sim_speed.rst`) |
+| Simulation speed (60 s a simulated us) | 64.9 s/us (64.5 on 2026-12-23) with the 0.25 ns steps that regulate, loadstep and settle use, 800-unit clamps and the present cmp_ad (68.3 with the old cmp_ad, 73.2 with 400-unit clamps), 54.5 s/us with 0.5 ns and 400-unit clamps (123.3 before the comparators changed), 589 MOS | `make speed`, 2026-12-25, 2026-12-23 and 2026-12-22; 142.1 s/us with the same points and iterations on 2026-12-24, when the machine ran at half its earlier speed (`doc/notes/sim_speed.rst`) |
 
 The first cut's figures (`doc/notes/first_runs.rst`) came from a receiver that
 never left its passive doubler; the cause and the repairs since are in
@@ -82,7 +82,7 @@ the kits (`/opt/pdk` on this machine):
 |---|---|
 | `make regulate` | The main job: the whole receiver at 2.2 V amplitude and 3 mA at the typical corner, printing VREC |
 | `make check` | What CI runs (`.ci/run` installs and calls it): builds the controller image, the device-voltage monitors and the drawn blocks' GDS and extraction, runs the project's tests and `make latchup-power-stage`, then `signoff run` on every configuration in `signoff/`: the receiver's at once, and each drawn block's beside it once the GDS and extractions are built; it ends by printing `signoff/pending` |
-| `make signoff-long` | The receiver's own long runs, outside CI: `signoff run` on the configurations in `long/` (the receiver on its drawn core, its settling run and its runs at 2.7 V) side by side, about an hour of all eight cores at 140 s/us (`doc/notes/long_runs.rst`) |
+| `make signoff-long` | The receiver's own long runs, outside CI: `signoff run` on the configurations in `long/` (the receiver on its drawn core, its settling run and its runs at 2.7 V) side by side: 46 minutes on eight cores with `make speed` at 64.9 s/us (2026-12-25) (`doc/notes/long_runs.rst`) |
 | `make drawn-views` | The netlists that `long/rectifier_drawn.toml` reads: the power stage's extraction with probe-safe net names, the comparators' extractions (`signoff extract`) and the device-voltage monitor built from them |
 | `make speed` | CPU seconds a simulated microsecond of the regulate deck at tt, one thread, with its time points, iterations and MOS count |
 | `make sweep-vcr` | Forced-mode conversion ratio against amplitude, load, mode and boost interval at tt, several CPU-hours; its tables go to `doc/sweep/` |
