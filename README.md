@@ -55,8 +55,8 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 | Quiescent VDDA current, 2.2 V, 3 mA (500 uA) | 197 uA at tt (met, 800-unit clamps, 2026-12-23); 165 uA at ss_cold, 229 uA at ff_hot; 167 to 228 uA at 2.7 V over the corners | `iq`, `regulate`, `signoff sim` 2026-12-22 and 2026-12-23 |
 | VREC at 2.7 V, where State 0 takes over (2.85 to 3.15 V, own rows) | 2.977 to 3.098 V at the six points (met); ripple 53 to 115 mV, but 121.5 mV at ff_hot, 10 mA (missed, 120 mV) | `vrec_min_handover`, `vrec_max_handover`, `ripple_handover`, `regulate`, `long/rectifier_handover.toml`, `make signoff-long` 2026-12-25 (`doc/notes/long_runs.rst`) |
 | Undershoot, 3 to 10 mA at 2.2 V (120 mV) | 29.4 mV at tt and 34.0 mV at ss_cold (2026-12-23), 34.7 mV at ff_hot (2026-12-22), with the step 2.4 us after power-up, and 31.7 mV at tt with the step at 15 us, after the loop has run on its own (800-unit clamps) (all met) | `undershoot`, `loadstep`, `signoff sim` 2026-12-22 and 2026-12-23; `settle`, `make signoff-long` 2026-12-25 |
-| Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps, 3.45 V again on 2026-12-23), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.48, 3.52 (2026-12-23) and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.47 to 3.61 V at 2.7 V over the corners with 3 and 10 mA, above 3.6 V at ss_cold, 10 mA, which no row judges (800-unit clamps, `make signoff-long` 2026-12-25) and 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
-| Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.54 V at tt, 1.4 V (State 2 at the end); 3.62 V at tt, 3.0 V (missed) and 3.57 V at ff_hot, 3.0 V; 3.48 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 at the end, never State 2); forced 3X at 1.2 V, 3 mA: 3.55 and 3.51 V in mismatch samples 1 and 2 (800-unit clamps, present cmp_ad) | `longstep_stress_*`, `longstep`, `long/rectifier_drawn.toml`, `make signoff-long` 2026-12-25 (`doc/notes/device_voltage.rst`, `doc/notes/long_runs.rst`) |
+| Largest device voltage (3.6 V) | 2.2 V, 3 mA: 3.45 V (800-unit clamps, 3.45 V again on 2026-12-23), 3.58 and 3.48 V while regulating at tt, ss_cold and ff_hot, and 3.48, 3.52 (2026-12-23) and 3.50 V over the 32 cycles after a 3 to 10 mA step 2.4 us after power-up, a window that ends before the loop can change its state after the step (met in that window); at 2.2 V and 10 mA at ff_hot a device exceeds 3.6 V once the loop enters State 2 after the step (fails): its boosted 3X cycles hand a clamp more than the 145 mA that lifted a terminal 0.75 V above VREC through 400 units (reasoning from `doc/notes/device_voltage.rst`; the longstep run of that point stayed in State 1 to 15 us, 3.43 V); 3.47 to 3.61 V at 2.7 V over the corners with 3 and 10 mA, above 3.6 V at ss_cold, 10 mA, which no row judges (800-unit clamps, `make signoff-long` 2026-12-25); 3.68 to 3.72 V at 3.0 V, tt (missed); at tt, 2.2 V, 10 mA the run stopped at a clamp at 1.62 us with steps of 0.5 ns | `stress_regulate`, `stress_loadstep`, `signoff sim` 2026-12-22 |
+| Largest device voltage on the drawn core: 3 mA to 7 us, then 10 mA to 11 us (3.6 V, own rows) | 3.54 V at tt, 1.4 V (State 2 at the end); 3.62 V at tt, 3.0 V (missed) and 3.58 V at ff_hot, 3.0 V; 3.48 V at ff_hot, 2.2 V with 10 mA held to 15 us (State 1 at the end, never State 2); forced 3X at 1.2 V, 3 mA: 3.55 and 3.51 V in mismatch samples 1 and 2 (800-unit clamps, present cmp_ad) | `longstep_stress_*`, `longstep`, `long/rectifier_drawn.toml`, `make signoff-long` 2026-12-25 (`doc/notes/device_voltage.rst`, `doc/notes/long_runs.rst`) |
 | VREC over amplitude, forced 3X, 1.2 V, 3 mA (2.4) | before the comparators changed: 2.325 in ss_cold sample 1 (missed), and the four tt samples drifted by 42 to 63 mV and gave no figure; not run by hand since | `vcr_3x`, `forced`, CI on a clean clone (stopped after 54 minutes), 2026-12-21 |
 | Load step at ff_hot, 2.2 V, after a start with the tank empty (120 mV and 2.85 V, own rows on the drawn core) | 42.3 and 34.3 mV, lowest VREC 2.967 and 2.968 V, with the step at 5.4 and 6.2 us, State 1 at the end, never State 2; 3.48 V on a device (met) | `undershoot_tank_empty`, `vrec_min_tank_empty`, `longstep`, `long/rectifier_drawn.toml`, `make signoff-long` 2026-12-25 (`doc/notes/low_current_opening.rst`, `doc/notes/long_runs.rst`) |
 | Share of a 10 mA and of a 20 mA half-cycle left to the clamp when Mp1 first opens (0.1, own rows) | 0.0003, 0.0008 and 0.0026 of a 10 mA half-cycle at tt, ss_cold and ff_hot, 0 of a 20 mA one (met); the sinks as drawn before gave 0.79 to 0.86, but 0.06 at ss_cold, 20 mA | `hold_10ma`, `hold_20ma`, `active_diode`, `signoff sim` 2026-12-23 |
