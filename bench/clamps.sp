@@ -18,9 +18,10 @@ XCLC clc cld r1 m11 q11 0 0 0 0 0 0 0 0 0 power_stage
 ICLC 0 clc 20m
 ICLD cld 0 20m
 
-* One clamp reverse-biased at VREC
+* One clamp as the power stage draws it (Nx=20, Ny=40: 800 units),
+* reverse-biased at VREC
 VCR cr 0 {vrec}
-XCR 0 cr 0 schottky_nbl1 Nx=20 Ny=20
+XCR 0 cr 0 schottky_nbl1 Nx=20 Ny=40
 
 .control
 op

@@ -206,9 +206,9 @@ not met is listed, with its reason, in ``signoff/pending``.
      - 20 mA, every corner
      - 0.31 to 0.39 V (800)
      - 0.45 V
-   * - Clamp leakage, one clamp
-     - reverse at VREC, tt / ff_hot
-     - 28 uA / 96 uA (800)
+   * - Clamp leakage, one 800-unit clamp as drawn
+     - reverse at VREC, tt (3.0 V) / ff_hot (3.15 V), ``clamps`` bench
+     - 55 uA / 192 uA (800, ``signoff sim``, 2026-12-25)
      -
    * - Boost interval, boosted 1X / 3X
      - gate-logic bench, tt
